@@ -1,0 +1,98 @@
+# ==========================================================================
+#  sizes_lib.tcl -- reads and checks the device size file
+# ==========================================================================
+
+namespace eval ivdo::sizes {
+    variable models {
+        nfet sky130_fd_pr__nfet_01v8
+        pfet sky130_fd_pr__pfet_01v8_hvt
+    }
+    variable table [dict create]
+}
+
+# load a size file; any malformed line is an error naming the file and line
+proc ivdo::sizes::load {path} {
+    variable table
+    if {![file readable $path]} {
+        error "sizes: cannot read $path"
+    }
+    set table [dict create]
+    set number 0
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "#"} continue
+        if {[catch {llength $text} count] || $count != 7 || [lindex $text 0] ne "size"} {
+            error "sizes: $path:$number: expected 'size cell device model w l nf', got '$text'"
+        }
+        lassign $text - cell device kind w l nf
+        add $cell $device $kind $w $l $nf "$path:$number"
+    }
+    if {[dict size $table] == 0} {
+        error "sizes: $path holds no size"
+    }
+    return $table
+}
+
+# one entry, checked
+proc ivdo::sizes::add {cell device kind w l nf where} {
+    variable table
+    variable models
+    if {![dict exists $models $kind]} {
+        error "sizes: $where: unknown model '$kind' (known: [dict keys $models])"
+    }
+    foreach {name value} [list w $w l $l] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sizes: $where: $name '$value' is not a positive number"
+        }
+        # Sizes sit on the 5 nm manufacturing grid.
+        set steps [expr {$value / 0.005}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            error "sizes: $where: $name $value is off the 0.005 um grid"
+        }
+    }
+    if {![string is integer -strict $nf] || $nf < 1} {
+        error "sizes: $where: nf '$nf' is not a positive integer"
+    }
+    if {[dict exists $table $cell $device]} {
+        error "sizes: $where: $cell $device is sized twice"
+    }
+    dict set table $cell $device [dict create \
+        kind $kind model [dict get $models $kind] w $w l $l nf $nf]
+}
+
+# size of one device as a dict: kind model w l nf
+proc ivdo::sizes::get {cell device} {
+    variable table
+    if {![dict exists $table $cell $device]} {
+        error "sizes: no size for $cell $device"
+    }
+    return [dict get $table $cell $device]
+}
+
+proc ivdo::sizes::cells {} {
+    variable table
+    return [dict keys $table]
+}
+
+proc ivdo::sizes::devices {cell} {
+    variable table
+    return [dict keys [dict get $table $cell]]
+}
+
+# distinct model, w, l triples over the whole file
+proc ivdo::sizes::distinct {} {
+    variable table
+    set seen [dict create]
+    dict for {cell devices} $table {
+        dict for {device entry} $devices {
+            dict with entry {
+                dict set seen [list $model $w $l] [list $cell $device]
+            }
+        }
+    }
+    return $seen
+}

@@ -1,0 +1,83 @@
+# ==========================================================================
+#  row.tcl -- rails, wells, boundary and pins of a row cell
+# ==========================================================================
+
+namespace eval ivdo::row {}
+
+# Rails as in sky130_fd_sc_hd: met1 0.48 wide and li1 0.17 wide, centred
+# on the cell edges, with an mcon every site.
+proc ivdo::row::rails {width} {
+    set height [ivdo::rules::get row_height]
+    set m1 [ivdo::rules::get rail_m1_half]
+    set li [ivdo::rules::get rail_li_half]
+    set site [ivdo::rules::get site_width]
+    foreach y [list 0 $height] {
+        ivdo::draw::rect metal1 0 [expr {$y - $m1}] $width [expr {$y + $m1}]
+        ivdo::draw::rect locali 0 [expr {$y - $li}] $width [expr {$y + $li}]
+        for {set x [expr {$site / 2.0}]} {$x < $width} {set x [expr {$x + $site}]} {
+            ivdo::draw::cut viali $x $y
+        }
+    }
+}
+
+# n-well over the upper part, overhanging both sides as the kit's cells do
+proc ivdo::row::wells {width} {
+    set height [ivdo::rules::get row_height]
+    set over [ivdo::rules::get nwell_overhang]
+    set bottom [ivdo::rules::get nwell_bottom]
+    ivdo::draw::rect nwell [expr {-$over}] $bottom [expr {$width + $over}] [expr {$height + $over}]
+    ivdo::draw::rect pwell 0 0 $width 0.34
+}
+
+# Abutment box, LEF properties and full-width implant bands. The bands
+# match the kit's, so that implants merge with any neighbour in any flip.
+proc ivdo::row::boundary {width} {
+    set height [ivdo::rules::get row_height]
+    set w [ivdo::draw::fmt $width]
+
+    # property values follow 'units microns' like every other coordinate
+    property FIXED_BBOX "0 0 $w $height"
+    property LEFclass CORE
+    property LEFsite unithd
+    property LEFsymmetry "X Y"
+    property MASKHINTS_HVTP "0 1.25 $w 2.72"
+    property MASKHINTS_PSDM "0 1.355 $w 2.91"
+    property MASKHINTS_NSDM "0 -0.19 $w 1.015"
+}
+
+# A port label over a box, with its index, class and use.
+proc ivdo::row::pin {name index layer x1 y1 x2 y2 class use {shape ""}} {
+    ivdo::draw::rect $layer $x1 $y1 $x2 $y2
+    box values [ivdo::draw::fmt $x1] [ivdo::draw::fmt $y1] [ivdo::draw::fmt $x2] [ivdo::draw::fmt $y2]
+    label $name c $layer
+
+    # port make wants exactly one label under the box: use the label's centre
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    box values [ivdo::draw::fmt $cx] [ivdo::draw::fmt $cy] [ivdo::draw::fmt $cx] [ivdo::draw::fmt $cy]
+    port make $index
+    port class $class
+    port use $use
+    if {$shape ne ""} {
+        port shape $shape
+    }
+}
+
+# a plain net label for probes
+proc ivdo::row::net_label {name layer x1 y1 x2 y2} {
+    box values [ivdo::draw::fmt $x1] [ivdo::draw::fmt $y1] [ivdo::draw::fmt $x2] [ivdo::draw::fmt $y2]
+    label $name c $layer
+}
+
+# supply pins of every row cell, numbered after the signal pins
+proc ivdo::row::supply_pins {width first} {
+    set height [ivdo::rules::get row_height]
+    set m1 [ivdo::rules::get rail_m1_half]
+    set over [ivdo::rules::get nwell_overhang]
+    set index $first
+    pin VGND [incr index 0] metal1 0 [expr {-$m1}] $width $m1 inout ground abutment
+    pin VNB  [incr index] pwell 0.145 0.25 0.315 0.34 inout ground
+    pin VPB  [incr index] nwell 0.145 [expr {$height - 0.34}] 0.315 [expr {$height - 0.25}] inout power
+    pin VPWR [incr index] metal1 0 [expr {$height - $m1}] $width [expr {$height + $m1}] inout power abutment
+    return $index
+}

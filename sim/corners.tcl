@@ -1,0 +1,60 @@
+# ==========================================================================
+#  corners.tcl -- process, supply and temperature corners
+# ==========================================================================
+
+namespace eval ivdo::corners {
+    #   name           process  vdd    temp
+    variable table {
+        tt_025C_1v80   tt       1.80    25
+        ss_100C_1v60   ss       1.60   100
+        ff_n40C_1v95   ff       1.95   -40
+        sf_025C_1v80   sf       1.80    25
+        fs_025C_1v80   fs       1.80    25
+        tt_110C_1v80   tt       1.80   110
+        ff_100C_1v95   ff       1.95   100
+    }
+    # ff_100C_1v95 is the added corner: the plan review found no fast-hot one.
+}
+
+# corner names in table order
+proc ivdo::corners::names {} {
+    variable table
+    set names {}
+    foreach {name process vdd temp} $table {
+        lappend names $name
+    }
+    return $names
+}
+
+# one corner as a dict: process vdd temp
+proc ivdo::corners::get {name} {
+    variable table
+    foreach {known process vdd temp} $table {
+        if {$known eq $name} {
+            return [dict create process $process vdd $vdd temp $temp]
+        }
+    }
+    error "corners: unknown corner '$name' (known: [names])"
+}
+
+# one field of a corner
+proc ivdo::corners::field {name field} {
+    set corner [get $name]
+    if {![dict exists $corner $field]} {
+        error "corners: unknown field '$field' (known: [dict keys $corner])"
+    }
+    return [dict get $corner $field]
+}
+
+# combined model library of the kit; the process name is its section
+proc ivdo::corners::library {} {
+    set root /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set root $::env(PDK_ROOT)
+    }
+    set path [file join $root sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "corners: model library $path not found"
+    }
+    return $path
+}

@@ -1,0 +1,224 @@
+# ==========================================================================
+#  ngspice.tcl -- one-thread ngspice runs in their own folders
+# ==========================================================================
+
+namespace eval ivdo::ngspice {
+    variable cap 16
+
+    # Log lines that mark a failed run, matched without regard to case.
+    variable failures {
+        {\merror\M}
+        {\mfatal\M}
+        {could not find}
+        {singular}
+        {timestep too small}
+        {bsim4.*parameter}
+        {simulation\(s\) aborted}
+        {no simulations run}
+    }
+
+    # Leave ng_nomodcheck unset: it skips the BSIM4 parameter check, and a
+    # size the models reject would then run and print a current.
+    variable spiceinit "set ngbehavior=hsa\nset num_threads=1\n"
+
+    variable runs     [dict create]
+    variable running  0
+    variable finished 0
+}
+
+# job count: nproc, capped
+proc ivdo::ngspice::jobs {} {
+    variable cap
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        set count 1
+    }
+    return [expr {min($count, $cap)}]
+}
+
+# fresh run folder holding the deck and a local .spiceinit
+proc ivdo::ngspice::prepare {root name deck} {
+    variable spiceinit
+    set folder [file normalize [file join $root $name]]
+    file delete -force $folder
+    file mkdir $folder
+
+    set handle [open [file join $folder deck.spice] w]
+    puts -nonewline $handle $deck
+    close $handle
+
+    set handle [open [file join $folder .spiceinit] w]
+    puts -nonewline $handle $spiceinit
+    close $handle
+    return $folder
+}
+
+# name = value lines of a log, numbers only
+proc ivdo::ngspice::measures {log} {
+    set found [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)} $line - name value]
+                && [string is double -strict $value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+# measures of a finished run, or an error naming what went wrong
+proc ivdo::ngspice::check {name folder log status expected} {
+    variable failures
+    set where "ngspice: run $name ($folder)"
+
+    set marked {}
+    foreach line [split $log \n] {
+        foreach pattern $failures {
+            if {[regexp -nocase -- $pattern $line]} {
+                lappend marked [string trim $line]
+                break
+            }
+        }
+    }
+    if {[llength $marked] > 0} {
+        error "$where: [join [lrange $marked 0 3] {; }]"
+    }
+    if {$status != 0} {
+        error "$where: exit status $status"
+    }
+
+    set found [measures $log]
+    if {[dict size $found] == 0} {
+        error "$where: no measure in the log"
+    }
+    foreach measure $expected {
+        if {![dict exists $found $measure]} {
+            error "$where: missing measure $measure"
+        }
+    }
+    return $found
+}
+
+# start one run in the background
+proc ivdo::ngspice::start {key} {
+    variable runs
+    variable running
+    set folder [dict get $runs $key folder]
+
+    # The pipe is opened from the run folder so ngspice reads its .spiceinit;
+    # HOME points there too so no user .spiceinit is read.
+    set command [list env OMP_NUM_THREADS=1 HOME=$folder ngspice -b deck.spice 2>@1]
+    set here [pwd]
+    cd $folder
+    set failed [catch {open |$command r} channel]
+    cd $here
+    if {$failed} {
+        dict set runs $key status 127
+        dict set runs $key log "cannot start ngspice: $channel"
+        finish $key
+        return
+    }
+
+    incr running
+    dict set runs $key log ""
+    fconfigure $channel -blocking 0 -translation auto
+    fileevent $channel readable [list [namespace current]::collect $key $channel]
+}
+
+# log output of one run; close it at the end of its output
+proc ivdo::ngspice::collect {key channel} {
+    variable runs
+    variable running
+    dict append runs $key log [read $channel]
+    if {![eof $channel]} return
+
+    fconfigure $channel -blocking 1
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        } else {
+            set status 1
+            dict append runs $key log "\nerror: $message\n"
+        }
+    }
+    dict set runs $key status $status
+    incr running -1
+    finish $key
+}
+
+# write the log and check the run
+proc ivdo::ngspice::finish {key} {
+    variable runs
+    variable finished
+    dict with runs $key {
+        set handle [open [file join $folder ngspice.log] w]
+        puts -nonewline $handle $log
+        close $handle
+        if {[catch {check $key $folder $log $status $expected} result]} {
+            set outcome [dict create ok 0 error $result folder $folder]
+        } else {
+            set outcome [dict create ok 1 measures $result folder $folder]
+        }
+    }
+    dict set runs $key outcome $outcome
+    set finished 1
+}
+
+# Run decks in parallel, at most jobs at a time. Each run is a list
+# {name deck expected}. Returns a dict name -> outcome, where an outcome is
+# {ok 1 measures DICT folder PATH} or {ok 0 error TEXT folder PATH}.
+proc ivdo::ngspice::parallel {root list {jobs {}}} {
+    variable runs
+    variable running
+    variable finished
+    if {$jobs eq ""} {
+        set jobs [jobs]
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "ngspice: job count '$jobs' is not a positive integer"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice: ngspice not found on PATH"
+    }
+
+    # run folders
+    set runs [dict create]
+    foreach run $list {
+        lassign $run name deck expected
+        if {[dict exists $runs $name]} {
+            error "ngspice: run name $name given twice"
+        }
+        set folder [prepare $root $name $deck]
+        dict set runs $name [dict create folder $folder expected $expected]
+    }
+
+    # at most jobs running at once
+    set running 0
+    set queue [dict keys $runs]
+    while {[llength $queue] > 0 || $running > 0} {
+        while {[llength $queue] > 0 && $running < $jobs} {
+            set queue [lassign $queue key]
+            start $key
+        }
+        if {$running > 0} {
+            set finished 0
+            vwait [namespace current]::finished
+        }
+    }
+
+    # outcomes
+    set outcomes [dict create]
+    dict for {name run} $runs {
+        dict set outcomes $name [dict get $run outcome]
+    }
+    return $outcomes
+}
+
+# one run; an error on any failure, else its measures
+proc ivdo::ngspice::run {root name deck expected} {
+    set outcome [dict get [parallel $root [list [list $name $deck $expected]] 1] $name]
+    if {![dict get $outcome ok]} {
+        error [dict get $outcome error]
+    }
+    return [dict get $outcome measures]
+}
