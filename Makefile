@@ -1,0 +1,52 @@
+# ==========================================================================
+#  Makefile -- builds, tests and signs off the Ivdo cells
+# ==========================================================================
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS    := $(shell tclsh cells/list_cells.tcl)
+SOURCES  := cells/sizes.tcl cells/sizes_lib.tcl
+LAYOUT   := $(wildcard layout/*.tcl layout/lib/*.tcl)
+
+# stage timer: prints the wall time of one recipe line
+timed = start=$$(date +%s%N); $(2); status=$$?; \
+	echo "stage $(1): $$(( ($$(date +%s%N) - start) / 1000000 )) ms"; exit $$status
+
+.PHONY: all schematic layout lef unit signoff test pending clean
+
+all: schematic layout
+
+schematic: $(CELLS:%=build/cells/%.spice)
+
+build/cells/%.spice: cells/schematic.tcl $(SOURCES)
+	tclsh cells/schematic.tcl build/cells $*
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: $(LAYOUT) $(SOURCES)
+	IVDO_CELLS=$* $(MAGIC) layout/build.tcl
+
+# copies the rebuilt views over the committed ones
+lef: layout schematic
+	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(CELLS:%=build/cells/%.spice) cells/
+
+unit:
+	@$(call timed,unit tests,tclsh tests/run.tcl)
+
+signoff: all
+	@$(call timed,signoff run,signoff run signoff/ivdo.toml)
+
+test: pending
+	@$(call timed,unit tests,tclsh tests/run.tcl)
+	@$(call timed,schematic,$(MAKE) --no-print-directory schematic)
+	@$(call timed,layout,$(MAKE) --no-print-directory layout)
+	@$(call timed,signoff run,signoff run signoff/ivdo.toml)
+
+pending:
+	@echo "signoff/pending: open items"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
