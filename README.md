@@ -1,0 +1,47 @@
+# Ivdo
+
+Ivdo is a library of wide fan-in OR cells in domino logic for SKY130,
+drawn on the 2.72 um rows of sky130_fd_sc_hd and placed among its cells.
+Three topologies are built at 8 and 16 inputs: the footed domino with a
+PMOS keeper (fd), the diode-footed domino with an NMOS keeper and a
+VREF-supplied inverter (dfd), and the current-comparison domino with a
+diode footer and a mirror (ccd). The library measures, after extraction,
+how the three compare in delay, clock cost, power, leakage and noise
+immunity.
+
+Layout is painted by Magic Tcl generators in layout/ from the size file
+cells/sizes.tcl, which also writes the schematics. The cells are extracted
+and judged by `signoff`.
+
+## 1. Set-up
+
+The two commands below build everything and run the tests.
+
+| Command     | Effect                                                                |
+|-------------|-----------------------------------------------------------------------|
+| `make`      | writes the schematics and paints every cell (build/cells, build/mag, build/gds, build/lef) |
+| `make test` | prints signoff/pending, runs the unit tests, builds, then runs `signoff run signoff/ivdo.toml` whole |
+
+`make lef` copies the rebuilt LEF and schematics over the committed ones
+after a size or layout change.
+
+## 2. Tools
+
+The project needs the tools below, with the SKY130 kit (sky130A) under
+PDK_ROOT (default /opt/pdk).
+
+| Tool                    | Use                                                        |
+|-------------------------|------------------------------------------------------------|
+| signoff                 | the sign-off: only a last line of SIGNOFF PASS is signed off |
+| Magic                   | layout generators, GDS and LEF                             |
+| Netgen                  | LVS inside signoff                                         |
+| KLayout                 | DRC inside signoff                                         |
+| ngspice                 | model-bin test, characterisation and study benches         |
+| OpenROAD-flow-scripts   | the tag-compare block                                      |
+| tclsh with tcllib       | generators, schematic writer and unit tests                |
+
+## 3. Sign-off state
+
+`signoff run signoff/ivdo.toml` ends in SIGNOFF OPEN while signoff/pending
+holds a row. Every row names an item of the plan that is not built or not
+met, with its reason. No release is cut while the list holds a row.
