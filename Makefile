@@ -13,7 +13,7 @@ LAYOUT   := $(wildcard layout/*.tcl layout/lib/*.tcl)
 timed = start=$$(date +%s%N); $(2); status=$$?; \
 	echo "stage $(1): $$(( ($$(date +%s%N) - start) / 1000000 )) ms"; exit $$status
 
-.PHONY: all schematic layout lef unit signoff test pending clean
+.PHONY: all schematic layout views unit signoff test pending clean
 
 all: schematic layout
 
@@ -28,7 +28,7 @@ build/gds/%.gds: $(LAYOUT) $(SOURCES)
 	IVDO_CELLS=$* $(MAGIC) layout/build.tcl
 
 # copies the rebuilt views over the committed ones
-lef: layout schematic
+views: layout schematic
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp $(CELLS:%=build/cells/%.spice) cells/
 

@@ -84,11 +84,8 @@ proc ivdo::fd::fd_or {cell fanin} {
         [list contact $x(foot) VPWR]]]
 
     # shared gate columns of the inverter and clock
-    foreach {name n p} {inv MINVN MINVP clk MFOOT MPRE} {
-        set lower [expr {$name eq "inv" ? [dict get $invn gate $n] : [dict get $foot gate $n]}]
-        set upper [dict get $pstrip gate $p]
-        ivdo::draw::rect polysilicon [lindex $lower 0] [lindex $lower 3] [lindex $lower 2] [lindex $upper 1]
-    }
+    ivdo::draw::gate_column [dict get $invn gate MINVN] [dict get $pstrip gate MINVP]
+    ivdo::draw::gate_column [dict get $foot gate MFOOT] [dict get $pstrip gate MPRE]
 
     # contact columns to rails, buses and X
     set li_end [ivdo::rules::get li_end]

@@ -56,6 +56,16 @@ proc ivdo::draw::poly_pad {x y} {
     return [list [expr {$x - $half}] [expr {$y - $end}] [expr {$x + $half}] [expr {$y + $end}]]
 }
 
+# joins an n gate to the p gate above it; both are poly extents from strip
+proc ivdo::draw::gate_column {lower upper} {
+    lassign $lower x1 - x2 top
+    lassign $upper u1 bottom u2
+    if {abs($x1 - $u1) > 1e-9 || abs($x2 - $u2) > 1e-9} {
+        error "gate_column: the n gate $lower and p gate $upper are not aligned"
+    }
+    rect polysilicon $x1 $top $x2 $bottom
+}
+
 # A diffusion strip: a row of gates and contact columns sharing one diffusion.
 # kind is n or p; edge is the diffusion's bottom (n) or top (p) in um.
 # items is a list of {contact X NET ?YLO YHI?} and {gate X NAME W L} in

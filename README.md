@@ -22,7 +22,7 @@ The two commands below build everything and run the tests.
 | `make`      | writes the schematics and paints every cell (build/cells, build/mag, build/gds, build/lef) |
 | `make test` | prints signoff/pending, runs the unit tests, builds, then runs `signoff run signoff/ivdo.toml` whole |
 
-`make lef` copies the rebuilt LEF and schematics over the committed ones
+`make views` copies the rebuilt LEF and schematics over the committed ones
 after a size or layout change.
 
 ## 2. Tools
