@@ -115,7 +115,6 @@ proc ivdo::fd::fd_or {cell fanin} {
 
     # buses
     set bus_left  [expr {$x(inv) - 0.145}]
-    ivdo::draw::rect metal1 $x(foot) [lindex $foot_bus 0] $last [lindex $foot_bus 1]
     ivdo::draw::rect metal1 [expr {$x(foot) - 0.145}] [lindex $foot_bus 0] [expr {$last + 0.145}] [lindex $foot_bus 1]
     ivdo::draw::rect metal1 $bus_left [lindex $dyn_bus 0] [expr {$last - 2 * $pitch_leg + 0.145}] [lindex $dyn_bus 1]
     ivdo::row::net_label FOOT metal1 [expr {$x(foot) - 0.145}] [lindex $foot_bus 0] [expr {$x(foot) + 0.145}] [lindex $foot_bus 1]
@@ -136,26 +135,19 @@ proc ivdo::fd::fd_or {cell fanin} {
     ivdo::draw::mcon $x(keep) $jumper_y h
     ivdo::draw::rect metal1 [expr {$x(out) - 0.145}] [lindex $x_jumper 0] [expr {$x(keep) + 0.145}] [lindex $x_jumper 1]
 
-    # output column joins the n and p drains
-    set low  [expr {$n_edge + 0.06 - $li_end}]
-    set high [expr {$p_edge - 0.06 + $li_end}]
-    set index $fanin
-    set pins {}
-
-    # clock pad
-    set pad [ivdo::draw::poly_pad $x(clk) $pad_clk]
-    lappend pins [list CLK [incr index] {*}$pad]
-
-    # input pads alternate between two heights so that neighbours clear
+    # pins in the schematic's order: inputs, CLK, supplies, X
     for {set i 0} {$i < $fanin} {incr i} {
         set y [expr {$i % 2 ? $pad_high : $pad_low}]
         set gate [dict get $foot gate MLEG$i]
-        set pad [ivdo::draw::poly_pad $gate_x($i) $y]
         ivdo::draw::rect polysilicon [lindex $gate 0] [lindex $gate 3] [lindex $gate 2] $y
-        ivdo::row::pin A$i [expr {$i + 1}] locali {*}$pad input signal
+        ivdo::row::pin A$i [expr {$i + 1}] locali {*}[ivdo::draw::poly_pad $gate_x($i) $y] input signal
     }
-    ivdo::row::pin CLK [expr {$fanin + 1}] locali {*}[lrange [lindex $pins 0] 2 end] input signal
+    ivdo::row::pin CLK [expr {$fanin + 1}] locali {*}[ivdo::draw::poly_pad $x(clk) $pad_clk] input signal
     set index [ivdo::row::supply_pins $width [expr {$fanin + 2}]]
+
+    # output column joins the n and p drains
+    set low  [expr {$n_edge + 0.06 - $li_end}]
+    set high [expr {$p_edge - 0.06 + $li_end}]
     ivdo::row::pin X [incr index] locali [expr {$x(out) - 0.085}] $low [expr {$x(out) + 0.085}] $high output signal
     return $width
 }

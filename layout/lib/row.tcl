@@ -69,15 +69,13 @@ proc ivdo::row::net_label {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-# supply pins of every row cell, numbered after the signal pins
+# supply pins of every row cell, numbered from first on; returns the last index
 proc ivdo::row::supply_pins {width first} {
     set height [ivdo::rules::get row_height]
     set m1 [ivdo::rules::get rail_m1_half]
-    set over [ivdo::rules::get nwell_overhang]
-    set index $first
-    pin VGND [incr index 0] metal1 0 [expr {-$m1}] $width $m1 inout ground abutment
-    pin VNB  [incr index] pwell 0.145 0.25 0.315 0.34 inout ground
-    pin VPB  [incr index] nwell 0.145 [expr {$height - 0.34}] 0.315 [expr {$height - 0.25}] inout power
-    pin VPWR [incr index] metal1 0 [expr {$height - $m1}] $width [expr {$height + $m1}] inout power abutment
-    return $index
+    pin VGND $first               metal1 0 [expr {-$m1}] $width $m1 inout ground abutment
+    pin VNB  [expr {$first + 1}]  pwell 0.145 0.25 0.315 0.34 inout ground
+    pin VPB  [expr {$first + 2}]  nwell 0.145 [expr {$height - 0.34}] 0.315 [expr {$height - 0.25}] inout power
+    pin VPWR [expr {$first + 3}]  metal1 0 [expr {$height - $m1}] $width [expr {$height + $m1}] inout power abutment
+    return [expr {$first + 3}]
 }
