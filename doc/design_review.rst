@@ -1,0 +1,634 @@
+=========================
+Ivdo design review table
+=========================
+
+This table holds every design finding against the plan of the Ivdo cell
+library. Each row gives the case that fails, its severity, the fix or the
+reason for none, and the test or run that covers it. The findings were
+found by reading the plan, in two reviews. The first review's ten findings
+and its note below the bar are all entered. Each of the second review's
+five cases was run as the shortest schematic sketch that could show it, and
+only the cases that held are entered. The sketch runs were made on
+2026-12-19 by the decks in bench/review, which bench/review/run.sh runs
+with one ngspice thread each.
+
+
+1. Parts built
+==============
+
+The parts of the plan stand as below. A row whose test belongs to a part
+not built is held open by a row of the pending list, and the table gives
+that row's key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Part
+     - State
+   * - ivdo__fd_or8_1 schematic, layout, LVS and DRC
+     - built
+   * - model-bin unit test, at every corner of the corner table
+     - built
+   * - study benches, characteriser, Liberty and Verilog models
+     - not built
+   * - ivdo__dfd_or8_1 and ivdo__ccd_or8_1
+     - not built
+   * - tag-compare block
+     - not built
+   * - 16-input cells
+     - not built
+   * - signoff/ivdo_corners.toml
+     - not built
+
+Keys under ``ivdo:`` are signoff's own. Keys under ``plan:`` are already in
+the pending list. Keys under ``review:`` are proposed here and are listed
+again in section 8.
+
+
+2. Severity
+===========
+
+Severity is graded as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 65
+
+   * - Grade
+     - Meaning
+   * - high
+     - A cell gives a wrong output, a planted fault survives, or the flow
+       cannot finish.
+   * - medium
+     - A figure reads wrong or is missing, or a check passes a worse state
+       than the one it should judge.
+   * - low
+     - A stale view could pass unnoticed, with no wrong result yet.
+
+
+3. Findings of the first review
+===============================
+
+The first review's findings are listed below in its own order. Every fix is
+now part of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 18
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending row
+   * - A1
+     - With idle inputs the eight off legs of fd_or8 leak too little to move
+       DYN in a 1 us hold. The keeper-cut fault then keeps X low and
+       survives. dfd and ccd behave alike.
+     - high
+     - hold_x_pct holds every input at 20 % of VDD through 1 ms of
+       evaluation at a 1 us maximum step.
+     - Spec row fd_or8_hold_x_pct, which the design form of the keeper-cut
+       fault must fail, and the same rows of dfd and ccd. Section 5.4 shows
+       the bench separating the two cells.
+     - ``ivdo:spec:fd_or8_hold_x_pct``,
+       ``plan:fault:fd_or8_keeper_cut_design``
+   * - A2
+     - The block flow buffers the vref port by default. Every dfd VREF pin
+       then sits at VPWR while DRC and LVS still pass.
+     - high
+     - The vref net is set dont_touch before global placement.
+     - A project test that fails unless the final netlist's vref net holds
+       only the port and the dfd VREF pins.
+     - ``plan:block:vref_net_test``
+   * - A3
+     - With M1's gate on VGND, SA rises to about VDD less a threshold and M2
+       still discharges DYN. Every logic vector passes and the ccd
+       footer-tie fault survives.
+     - high
+     - A window row on sa_high_mv, named by the fault entry.
+     - The sa_high_mv row of ccd and the ccd footer-tie fault entries.
+     - ``plan:spec:ccd_or8_rows``,
+       ``plan:fault:ccd_or8_footer_tie_design``
+   * - A4
+     - A spec row holds one number at every corner. A millivolt floor on X
+       cannot be met at ss_100C_1v60 and is loose at tt.
+     - medium
+     - x_high_pct, hold_x_pct and x_prehigh_pct are printed in percent of
+       the corner's VDD.
+     - Spec rows fd_or8_x_high_pct, fd_or8_hold_x_pct and
+       fd_or8_x_prehigh_pct at tt and ss, and the same rows of dfd and ccd.
+     - ``ivdo:spec:fd_or8_x_high_pct``
+   * - A5
+     - signoff rejects a cells configuration without a typical and a slow
+       corner, so a corners file with only the extra corners stops make
+       corners.
+     - medium
+     - signoff/ivdo_corners.toml holds every corner of the plan, section 6.
+     - One run of make corners in the study step.
+     - ``plan:corners:ivdo_corners``
+   * - A6
+     - An ideal clock source takes back on the falling edge what it gave on
+       the rising edge. Clock energy nets to near zero and the FOM favours
+       fd.
+     - high
+     - CLK is driven through sky130_fd_sc_hd__clkbuf_4 on its own supply
+       VCLK, less the unloaded buffer's figures in the same session.
+     - The cclk_ff and eclk_fj cross-checks.
+     - ``plan:crosscheck:cclk_ff``,
+       ``plan:crosscheck:eclk_fj``
+   * - A7
+     - The UNA difference has the same sign at Vn = 0 and at VDD, so the
+       bisection cannot bracket and no FOM is printed.
+     - medium
+     - The bracket runs from 50 mV to VDD. It must be negative at 50 mV and
+       positive at VDD, and a bracket that fails is an error.
+     - The UNA tests and the 10 mV sweep cross-check.
+     - ``review:test:una_bracket``,
+       ``plan:crosscheck:una_mv``
+   * - A8
+     - At ss_100C_1v60 with CLK low and A0 high, MPre loses to the leg and
+       M1 and MP turns on. The sketch with M5 0.42 um gives DYN 0.28 V, X
+       20.8 % of VDD and 113 uA (case3_dfd_prehigh.spice, 2026-12-19).
+     - medium
+     - M5 is sized against MP for this state at ss and sf, and resized with
+       MP. B3 changes the state it is sized for.
+     - The x_prehigh_pct row of dfd and signoff's logic check.
+     - ``plan:spec:dfd_or8_rows``,
+       ``plan:cell:ivdo__dfd_or8_1``
+   * - A9
+     - The CI budget as first planned came to 65 minutes on 2 cores, against
+       a bound of 60.
+     - high
+     - Budgets in core-minutes, a fixed 5 by 5 grid (4,200 points), one
+       ngspice process an arc, stated maximum steps and 18 fault entries.
+     - The stage times that make test prints. Unit tests, schematic,
+       layout and signoff run are timed now. The other stages do not exist
+       yet.
+     - ``review:ci:stage_budgets``
+   * - A10
+     - dfd's DYN has no DC pull-up in evaluation. An operating point
+       settles far below the transient's level, which keeps falling. The
+       sketch's DYN is 588 mV at 2 ns and 117 mV at 1 ms
+       (case1_dfd_long_eval.spice, 2026-12-19).
+     - medium
+     - dyn_low_mv is taken at the end of evaluation at the 4 ns period and
+       compared with M2's DC curve at the discharge current then flowing.
+       The operating-point check stays for sa_high_mv of ccd.
+     - The dyn_low_mv and sa_high_mv cross-checks.
+     - ``plan:crosscheck:dyn_low_mv``
+   * - A11
+     - Below the bar. The committed Verilog models had no [[rebuilt]]
+       entry, so a stale specify delay within the table's range would pass.
+     - low
+     - A [[rebuilt]] entry for the Verilog models.
+     - signoff's rebuilt check.
+     - ``plan:views:verilog``
+
+
+4. Findings of the second review
+================================
+
+The cases below held in their sketches. Their figures are in section 5,
+and the cases that did not enter are in section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 22 18
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending row
+   * - B1
+     - With CLK and A0 held high, DYN and FOOT drain together through M2.
+       FOOT falls 70 to 80 mV a decade, M4 charges KG back to VREF, and MN
+       pulls the true high X down. With MN 2 um X is at 10.3 % of VDD after
+       1 us (case1_dfd_long_eval.spice, 2026-12-19).
+     - high
+     - KG is driven by a VREF-supplied NOR of FOOT and X, so KG stays low
+       while X is high. In the sketch X then stays at 99.9 % of VDD or more
+       after 1 ms at every MN width run.
+     - A new dfd row, X above 90 % of VDD after 1 ms of evaluation with one
+       input high.
+     - ``review:spec:dfd_or8_x_high_long_pct``
+   * - B3
+     - With CLK low, all eight inputs high pull DYN lower than A0 alone.
+       With the M5 that holds A0 alone under 10 % (0.84 um), X reaches
+       13.2 % of VDD and the supply current rises from 117 uA to 155 uA
+       (case3_dfd_prehigh.spice, 2026-12-19).
+     - medium
+     - x_prehigh_pct and leak_prehigh_nw are the worse of A0 alone and all
+       inputs high, and M5 is sized for that state. The sketch needs M5
+       1.26 um.
+     - The x_prehigh_pct rows of every cell and the Liberty leakage
+       states. The fd_or8_x_prehigh_pct row already states the worse of
+       both.
+     - ``review:bench:prehigh_all_inputs``
+   * - B4
+     - The plan promises a stated ccd mirror margin, but no figure or row
+       measures it. Just above the ratio that fails, the cell evaluates
+       late. At ratio 3.15 tp is 1777 ps against 462 ps at ratio 4
+       (case4_ccd_mirror.spice, 2026-12-19).
+     - medium
+     - A figure mirror_margin, M2's current over the keeper's with one
+       input high and DYN at the inverter threshold. Its floor holds at
+       every corner over mismatch samples.
+     - A new ccd spec row on mirror_margin.
+     - ``review:spec:ccd_or8_mirror_margin``
+   * - B5
+     - No corner has fast devices hot. At ff_100C_1v95 the eight fd_or8
+       legs leak 509 nA, 6.9 times the plan's hottest corner, and the cell
+       without its keeper flips in 10.6 ns (case5_fd_hold_ff_100C_1v95.spice,
+       2026-12-19).
+     - medium
+     - ff_100C_1v95 joins the corners of the plan, section 6, and
+       signoff/ivdo_corners.toml. That configuration must end in SIGNOFF
+       PASS before a release.
+     - The model-bin unit test, which already runs ff_100C_1v95, and
+       signoff run of the corners configuration.
+     - ``review:corners:ff_100C_1v95``
+
+
+5. Review runs
+==============
+
+The decks below made every simulated figure of this document on
+2026-12-19. Each ran in its own folder under build/review with one thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 20 20 10
+
+   * - Deck (bench/review)
+     - Case
+     - Block
+     - Corner
+     - Wall time (s)
+   * - case1_dfd_long_eval.spice
+     - 1
+     - dfd sketch
+     - tt_025C_1v80
+     - 14
+   * - case3_dfd_prehigh.spice
+     - 3
+     - dfd sketch
+     - ss_100C_1v60
+     - 11
+   * - case4_ccd_mirror.spice
+     - 4
+     - ccd sketch
+     - tt_025C_1v80
+     - 17
+   * - case5_fd_hold_tt_025C_1v80.spice
+     - 5
+     - ivdo__fd_or8_1
+     - tt_025C_1v80
+     - 10
+   * - case5_fd_hold_ff_n40C_1v95.spice
+     - 5
+     - ivdo__fd_or8_1
+     - ff_n40C_1v95
+     - 10
+   * - case5_fd_hold_ff_100C_1v95.spice
+     - 5
+     - ivdo__fd_or8_1
+     - ff_100C_1v95
+     - 10
+   * - case5_fd_hold_tt_110C_1v80.spice
+     - 5
+     - ivdo__fd_or8_1
+     - tt_110C_1v80
+     - 10
+
+The dfd sketch (bench/review/dfd_or8_sketch.spice) takes the sizes of the
+plan, section 3.2, with legs 0.42 um, M2 1.0 um, M3 0.84 um, MP 2.0 um,
+VREF 1.10 V and 5 fF. MPre, M1 and M4 are 0.42 um, the minimum, as in the
+sizing of "A New Circuit Scheme for Wide Dynamic Circuits", section 4. MN
+and M5 are stated per run. The ccd sketch sizes are stated in its deck.
+Every sketch length is 0.15 um except the ccd keeper's 0.30 um.
+
+5.1 Case 1, dfd long evaluation
+-------------------------------
+
+The table below is from case1_dfd_long_eval.spice (2026-12-19) at
+tt_025C_1v80. Times count from A0 at 50 %. X is in percent of VDD. The hold
+column is X with MP fully on and MN gated by VREF, which the plan asks MN
+to keep under 10 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 10 10 10 10
+
+   * - MN (um)
+     - Hold (%)
+     - tp (ps)
+     - X at 2 ns
+     - X at 1 us
+     - X at 10 us
+     - X at 1 ms
+   * - 0.42
+     - 94.1
+     - 370
+     - 100.1
+     - 90.7
+     - 92.1
+     - 93.4
+   * - 1.00
+     - 83.5
+     - 420
+     - 100.1
+     - 62.0
+     - 72.8
+     - 80.8
+   * - 2.00
+     - 45.3
+     - 893
+     - 86.5
+     - 10.3
+     - 13.2
+     - 29.0
+   * - 4.00
+     - 7.7
+     - 19095
+     - 8.3
+     - 3.7
+     - 4.5
+     - 6.1
+
+FOOT falls from 587 mV at 2 ns to 340 mV at 1 us, 259 mV at 10 us and
+117 mV at 1 ms, with KG back at 1100 mV. The same deck gives the NOR fix
+below, with the same stimulus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 10 10 10
+
+   * - MN (um)
+     - tp (ps)
+     - X at 2 ns
+     - X at 1 us
+     - X at 10 us
+     - X at 1 ms
+   * - 0.42
+     - 397
+     - 100.1
+     - 100.0
+     - 100.0
+     - 100.0
+   * - 1.00
+     - 520
+     - 99.8
+     - 100.0
+     - 100.0
+     - 100.0
+   * - 2.00
+     - 1219
+     - 98.6
+     - 100.0
+     - 100.0
+     - 100.0
+   * - 4.00
+     - 14301
+     - 4.4
+     - 100.6
+     - 99.9
+     - 99.9
+
+The case held. The sag depends on MN. At the minimum MN, X dips to 90.7 %.
+With MN 2 um it falls to 10.3 % within 1 us. With the 4 um that meets the
+hold rule, X never rises far (tp 19 ns) and stays under 7 %. The NOR was
+not run for hold or UNA.
+
+5.2 Case 3, dfd precharge with inputs high
+------------------------------------------
+
+The table below is from case3_dfd_prehigh.spice (2026-12-19) at
+ss_100C_1v60 with CLK low and MN 0.42 um. Static power counts VPWR and
+VREF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 14 12 12 14
+
+   * - M5 (um)
+     - X, A0 (%)
+     - VPWR, A0 (uA)
+     - Power, A0 (nW)
+     - X, all (%)
+     - VPWR, all (uA)
+     - Power, all (nW)
+   * - 0.42
+     - 20.8
+     - 113.4
+     - 181440
+     - 45.4
+     - 140.6
+     - 224957
+   * - 0.84
+     - 8.5
+     - 117.0
+     - 187200
+     - 13.2
+     - 155.2
+     - 248352
+   * - 1.26
+     - 5.4
+     - 117.9
+     - 188614
+     - 8.0
+     - 157.2
+     - 251521
+
+DYN sits at 281 mV with A0 alone and at 147 mV with all inputs high. KG
+stays at VREF in both states, so MN helps M5. The case held.
+
+5.3 Case 4, ccd mirror margin
+-----------------------------
+
+The table below is from case4_ccd_mirror.spice (2026-12-19) at
+tt_025C_1v80. The margin is M2's current over the keeper's at DC, with A0
+high, DYN forced to the inverter threshold (815 mV) and the keeper's gate
+at VGND. The keeper then carries 30.1 uA and SA sits at 840 mV. tp is A0 to
+X over a 40 ns evaluation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 12 16
+
+   * - Ratio
+     - M2 (uA)
+     - Margin
+     - tp (ps)
+     - DYN at 40 ns (mV)
+   * - 4.0
+     - 36.9
+     - 1.23
+     - 462
+     - 0
+   * - 3.5
+     - 31.0
+     - 1.03
+     - 624
+     - 0
+   * - 3.2
+     - 27.5
+     - 0.91
+     - 1168
+     - 0
+   * - 3.15
+     - 26.9
+     - 0.89
+     - 1777
+     - 0
+   * - 3.1
+     - 26.3
+     - 0.87
+     - no switch
+     - 969
+   * - 3.0
+     - 25.1
+     - 0.84
+     - no switch
+     - 1044
+   * - 2.0
+     - 15.1
+     - 0.50
+     - no switch
+     - 1409
+
+Ratios 3 and 2 fail and ratio 4 evaluates. A ratio just above the failing
+one evaluates late, at 2.5 to 3.8 times the delay of ratio 4. The boundary
+lies at a DC margin near 0.88 rather than 1. The margin takes the keeper
+fully on, while in the transient X starts to rise and weakens it. The case
+held.
+
+5.4 Case 5, fd_or8 hold with and without keeper
+-----------------------------------------------
+
+The table below is from the four case5_fd_hold decks (2026-12-19), each
+named by its corner, on the committed ivdo__fd_or8_1 schematic. Every
+input sits at 20 % of VDD through 1 ms of evaluation. The unkept cell is
+the same schematic with the keeper's gate on VPWR. tt_110C_1v80 is run
+beside the new corner for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 16 18 16
+
+   * - Corner
+     - Leg leakage (nA)
+     - Highest X, kept (%)
+     - Same after 10 ns (%)
+     - Unkept X flips at
+   * - tt_025C_1v80
+     - 4.05
+     - 0.14
+     - 0.0003
+     - 1.21 us
+   * - ff_n40C_1v95
+     - 3.22
+     - 0.09
+     - 0.0005
+     - 2.02 us
+   * - ff_100C_1v95
+     - 509
+     - 0.12
+     - 0.0004
+     - 10.6 ns
+   * - tt_110C_1v80
+     - 73.6
+     - 0.15
+     - 0.0009
+     - 69 ns
+
+The kept cell holds at every corner, and DYN ends 6 mV low at
+ff_100C_1v95. The case held as a gap in the corners. The fast-hot corner
+stresses the keeper most, but the committed fd_or8 passes there. dfd, ccd
+and una_mv at that corner wait for their cells and bench.
+
+
+6. Cases not entered
+====================
+
+Case 2 cannot be shown yet, so it is not in the table. The block captures
+the domino results on the falling CLK edge that also starts precharge. X
+falls tpre after the cell's own CLK edge, so each miss register is right
+only while its clock arrives less than tpre minus its hold time after the
+cell's. The plan bounds neither that skew nor that path. No block, Liberty
+or CLK to X arc exists yet, so no run was made. The proposed check is the
+project's STA failing on hold from CLK falling through X to each miss
+register, with propagated clocks at tt, ss and ff. The fix adds delay between X
+and the register until that check passes. The pending row
+``review:block:hold_x_to_miss`` holds it until the block exists.
+
+
+7. Further results of the review runs
+=====================================
+
+The runs showed four more points, listed below for decision. None is yet
+a row of the table.
+
+1. The dfd keeper cannot yet be sized. MN needs about 4 um to hold X under
+   10 % against a fully driven MP, and the cell then takes 19 ns to
+   evaluate (14 ns with the NOR), because FOOT peaks near 590 mV and M3
+   pulls KG down slowly. At 0.42 um the cell evaluates in 370 ps, but X
+   stays at 94 % against a fully driven MP (case1_dfd_long_eval.spice,
+   2026-12-19). The proposed pending row is ``review:sizing:dfd_or8_mn``.
+2. The unkept fd_or8 flips after 1.21 us at tt_025C_1v80 and 2.02 us at
+   ff_n40C_1v95 (case5_fd_hold_tt_025C_1v80.spice and
+   case5_fd_hold_ff_n40C_1v95.spice, 2026-12-19). The plan, section 7.2,
+   quotes 2.8 us and 4.9 us from an earlier run whose deck is not in the
+   tree. The fd_or8 bench will set the figure.
+3. The highest kept X over the whole evaluation is the CLK edge's
+   feedthrough (0.14 % at tt in case5_fd_hold_tt_025C_1v80.spice,
+   2026-12-19), far above the level after 10 ns. Both are far under 10 %,
+   but the definition of hold_x_pct should say whether the edge counts.
+4. With the minimum widths above, the dfd sketch gives the same precharge
+   operating point as the plan, section 2.1 (DYN 0.28 V, X 21 %, 113 uA
+   in case3_dfd_prehigh.spice, 2026-12-19). The ccd sketch fails at ratio
+   3.1 and below, while the plan's sketch failed only at ratio 2. Ratio 4
+   keeps a DC margin of only 1.23 here (case4_ccd_mirror.spice,
+   2026-12-19).
+
+
+8. Proposed pending rows
+========================
+
+The rows below are proposed for the pending list. Each stays until its
+part is built and the row passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 52
+
+   * - Key
+     - Reason
+   * - ``review:spec:dfd_or8_x_high_long_pct``
+     - X above 90 % of VDD after 1 ms of evaluation with one input high,
+       and the NOR keeper drive. Waits for ivdo__dfd_or8_1.
+   * - ``review:bench:prehigh_all_inputs``
+     - x_prehigh_pct and leak_prehigh_nw as the worse of A0 alone and all
+       inputs high in every bench. Waits for the study benches.
+   * - ``review:spec:ccd_or8_mirror_margin``
+     - Floor on M2's current over the keeper's at every corner over
+       mismatch samples. Waits for ivdo__ccd_or8_1.
+   * - ``review:corners:ff_100C_1v95``
+     - The fast-hot corner in signoff/ivdo_corners.toml, ending in SIGNOFF
+       PASS before a release. Waits for that file.
+   * - ``review:block:hold_x_to_miss``
+     - STA hold from CLK falling through X to each miss register at tt, ss
+       and ff. Waits for the block and the CLK to X arc.
+   * - ``review:test:una_bracket``
+     - A UNA test in which a bracket that fails is an error. Waits for the
+       study bench.
+   * - ``review:ci:stage_budgets``
+     - Characterisation, block and fault-replay stages are not built, so
+       their budgets are not measured.
+   * - ``review:sizing:dfd_or8_mn``
+     - An MN width that holds X against a fully driven MP and still meets
+       the delay target. Waits for the dfd sizing study.
