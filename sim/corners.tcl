@@ -3,6 +3,8 @@
 # ==========================================================================
 
 namespace eval ivdo::corners {
+    # ff_100C_1v95 is the added corner: the plan review found no fast-hot one.
+
     #   name           process  vdd    temp
     variable table {
         tt_025C_1v80   tt       1.80    25
@@ -13,7 +15,6 @@ namespace eval ivdo::corners {
         tt_110C_1v80   tt       1.80   110
         ff_100C_1v95   ff       1.95   100
     }
-    # ff_100C_1v95 is the added corner: the plan review found no fast-hot one.
 }
 
 # corner names in table order

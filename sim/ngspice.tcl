@@ -3,6 +3,7 @@
 # ==========================================================================
 
 namespace eval ivdo::ngspice {
+    # most runs at once, whatever nproc says
     variable cap 16
 
     # Log lines that mark a failed run, matched without regard to case.
@@ -22,6 +23,7 @@ namespace eval ivdo::ngspice {
     variable spiceinit "set ngbehavior=hsa\nset num_threads=1\n"
 
     variable runs     [dict create]
+    variable logs     [dict create]
     variable running  0
     variable finished 0
 }
@@ -100,8 +102,10 @@ proc ivdo::ngspice::check {name folder log status expected} {
 # start one run in the background
 proc ivdo::ngspice::start {key} {
     variable runs
+    variable logs
     variable running
     set folder [dict get $runs $key folder]
+    dict set logs $key ""
 
     # The pipe is opened from the run folder so ngspice reads its .spiceinit;
     # HOME points there too so no user .spiceinit is read.
@@ -111,25 +115,33 @@ proc ivdo::ngspice::start {key} {
     set failed [catch {open |$command r} channel]
     cd $here
     if {$failed} {
-        dict set runs $key status 127
-        dict set runs $key log "cannot start ngspice: $channel"
-        finish $key
+        dict append logs $key "cannot start ngspice: $channel\n"
+        finish $key 127
         return
     }
 
     incr running
-    dict set runs $key log ""
     fconfigure $channel -blocking 0 -translation auto
     fileevent $channel readable [list [namespace current]::collect $key $channel]
 }
 
 # log output of one run; close it at the end of its output
 proc ivdo::ngspice::collect {key channel} {
-    variable runs
+    variable logs
     variable running
-    dict append runs $key log [read $channel]
-    if {![eof $channel]} return
 
+    # An error here would stop the event loop's caller for good, so any
+    # error ends the run as a failure.
+    if {[catch {
+        dict append logs $key [read $channel]
+        set done [eof $channel]
+    } message]} {
+        dict append logs $key "\nerror: reading ngspice output: $message\n"
+        set done 1
+    }
+    if {!$done} return
+
+    fileevent $channel readable {}
     fconfigure $channel -blocking 1
     set status 0
     if {[catch {close $channel} message options]} {
@@ -138,27 +150,31 @@ proc ivdo::ngspice::collect {key channel} {
             set status [lindex $code 2]
         } else {
             set status 1
-            dict append runs $key log "\nerror: $message\n"
+            dict append logs $key "\nerror: $message\n"
         }
     }
-    dict set runs $key status $status
     incr running -1
-    finish $key
+    finish $key $status
 }
 
 # write the log and check the run
-proc ivdo::ngspice::finish {key} {
+proc ivdo::ngspice::finish {key status} {
     variable runs
+    variable logs
     variable finished
-    dict with runs $key {
+    set folder   [dict get $runs $key folder]
+    set expected [dict get $runs $key expected]
+    set log      [dict get $logs $key]
+
+    if {[catch {
         set handle [open [file join $folder ngspice.log] w]
         puts -nonewline $handle $log
         close $handle
-        if {[catch {check $key $folder $log $status $expected} result]} {
-            set outcome [dict create ok 0 error $result folder $folder]
-        } else {
-            set outcome [dict create ok 1 measures $result folder $folder]
-        }
+        check $key $folder $log $status $expected
+    } result]} {
+        set outcome [dict create ok 0 error $result folder $folder]
+    } else {
+        set outcome [dict create ok 1 measures $result folder $folder]
     }
     dict set runs $key outcome $outcome
     set finished 1
@@ -169,6 +185,7 @@ proc ivdo::ngspice::finish {key} {
 # {ok 1 measures DICT folder PATH} or {ok 0 error TEXT folder PATH}.
 proc ivdo::ngspice::parallel {root list {jobs {}}} {
     variable runs
+    variable logs
     variable running
     variable finished
     if {$jobs eq ""} {
@@ -183,6 +200,7 @@ proc ivdo::ngspice::parallel {root list {jobs {}}} {
 
     # run folders
     set runs [dict create]
+    set logs [dict create]
     foreach run $list {
         lassign $run name deck expected
         if {[dict exists $runs $name]} {

@@ -1,0 +1,165 @@
+# ==========================================================================
+#  modelbin.test -- model-bin check, size reader and ngspice driver
+# ==========================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here  [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+set root  [file dirname $here]
+set build [file join $root build test modelbin]
+source [file join $here modelbin.tcl]
+
+# every expected item found in the result
+customMatch includes {apply {{expected actual} {
+    foreach item $expected {
+        if {$item ni $actual} {
+            return 0
+        }
+    }
+    return 1
+}}}
+
+# model w l corner of each failure
+proc named {failures} {
+    set named {}
+    foreach failure $failures {
+        lappend named [list [dict get $failure model] [dict get $failure w] \
+            [dict get $failure l] [dict get $failure corner]]
+    }
+    return $named
+}
+
+proc deck {name} {
+    set handle [open [file join $::cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# corner table
+
+test corners-names {seven corners, the fast-hot one last} -body {
+    ivdo::corners::names
+} -result {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 sf_025C_1v80 fs_025C_1v80 tt_110C_1v80 ff_100C_1v95}
+
+test corners-fast-hot {added corner fields} -body {
+    ivdo::corners::get ff_100C_1v95
+} -result {process ff vdd 1.95 temp 100}
+
+test corners-unknown {unknown corner fails} -body {
+    ivdo::corners::get tt_nokit
+} -returnCodes error -match glob -result {corners: unknown corner 'tt_nokit'*}
+
+# ngspice driver
+
+test driver-measure {measure read from the log} -body {
+    dict get [ivdo::ngspice::run $build/driver measure [deck deck_measure.spice] middle] middle
+} -result 0.9
+
+test driver-no-measure {run that prints no measure fails} -body {
+    ivdo::ngspice::run $build/driver no_measure [deck deck_no_measure.spice] middle
+} -returnCodes error -match glob -result {ngspice: run no_measure *: no measure in the log}
+
+test driver-missing-measure {run without an expected measure fails} -body {
+    ivdo::ngspice::run $build/driver missing_measure [deck deck_measure.spice] {middle current}
+} -returnCodes error -match glob -result {*missing measure current}
+
+test driver-error {ngspice error fails the run} -body {
+    ivdo::ngspice::run $build/driver unknown_subcircuit [deck deck_unknown_subcircuit.spice] middle
+} -returnCodes error -match glob -result {*unknown subckt*}
+
+test driver-missing-section {absent library section fails the run} -body {
+    set library [file join $cases library_one_section.spice]
+    set text [string map [list @LIBRARY@ $library] [deck deck_missing_section.spice]]
+    ivdo::ngspice::run $build/driver missing_section $text middle
+} -returnCodes error -match glob -result {*section definition ss not found*}
+
+test driver-no-ngspice {ngspice missing from PATH fails} -setup {
+    set path $::env(PATH)
+    set ::env(PATH) $build
+    array unset ::auto_execs ngspice
+} -body {
+    ivdo::ngspice::run $build/driver no_ngspice [deck deck_measure.spice] middle
+} -cleanup {
+    set ::env(PATH) $path
+    array unset ::auto_execs ngspice
+} -returnCodes error -result {ngspice: ngspice not found on PATH}
+
+test driver-parallel {runs in parallel keep their own outcome} -body {
+    set runs {}
+    foreach index {1 2 3 4} {
+        lappend runs [list run$index [deck deck_measure.spice] middle]
+    }
+    lappend runs [list run5 [deck deck_no_measure.spice] middle]
+    set outcomes [ivdo::ngspice::parallel $build/parallel $runs 2]
+    set flags {}
+    dict for {name outcome} $outcomes {
+        lappend flags $name [dict get $outcome ok]
+    }
+    set flags
+} -result {run1 1 run2 1 run3 1 run4 1 run5 0}
+
+test driver-run-folder {own folder, one thread, model checks kept} -body {
+    ivdo::ngspice::run $build/driver folder [deck deck_measure.spice] middle
+    set folder [file join $build driver folder]
+    set handle [open [file join $folder .spiceinit] r]
+    set spiceinit [read $handle]
+    close $handle
+    list [lsort [glob -tails -directory $folder -types f * .*]] \
+        [string match *num_threads=1* $spiceinit] \
+        [string match *nomodcheck* $spiceinit]
+} -result {{.spiceinit deck.spice ngspice.log} 1 0}
+
+# size file reader
+
+test sizes-missing-file {missing size file fails} -body {
+    ivdo::modelbin::check [file join $cases no_such_sizes.tcl] $build/missing
+} -returnCodes error -match glob -result {sizes: cannot read *no_such_sizes.tcl}
+
+test sizes-garbled-width {width 0.4x2 fails} -body {
+    ivdo::modelbin::check [file join $cases sizes_garbled.tcl] $build/garbled
+} -returnCodes error -match glob -result {*w '0.4x2' is not a positive number}
+
+test sizes-missing-field {size line short of a field fails} -body {
+    ivdo::modelbin::check [file join $cases sizes_missing_field.tcl] $build/missing_field
+} -returnCodes error -match glob -result {*expected 'size cell device model w l nf'*}
+
+test sizes-off-grid {width 0.4225 fails} -body {
+    ivdo::sizes::load [file join $cases sizes_off_grid.tcl]
+} -returnCodes error -match glob -result {*w 0.4225 is off the 0.005 um grid}
+
+test sizes-nf-zero {nf 0 fails} -body {
+    ivdo::sizes::load [file join $cases sizes_nf_zero.tcl]
+} -returnCodes error -match glob -result {*nf '0' is not a positive integer}
+
+test sizes-duplicate {device sized twice fails} -body {
+    ivdo::sizes::load [file join $cases sizes_duplicate.tcl]
+} -returnCodes error -match glob -result {*ivdo__case MBAD is sized twice}
+
+test sizes-unknown-model {unknown model kind fails} -body {
+    ivdo::sizes::load [file join $cases sizes_unknown_model.tcl]
+} -returnCodes error -match glob -result {*unknown model 'nofet'*}
+
+# model bins
+
+test modelbin-cell-sizes {every cell size runs at all seven corners} -body {
+    named [ivdo::modelbin::check [file join $root cells sizes.tcl] $build/cells]
+} -result {}
+
+test modelbin-past-limit {hvt pfet 0.42/0.50 reported at ss_100C_1v60} -body {
+    set ::past [ivdo::modelbin::check [file join $cases sizes_past_limit.tcl] $build/past_limit]
+    named $::past
+} -match includes -result {{sky130_fd_pr__pfet_01v8_hvt 0.42 0.50 ss_100C_1v60}}
+
+test modelbin-past-limit-message {failure quotes the BSIM4 parameter check} -body {
+    foreach failure $::past {
+        if {[dict get $failure corner] eq "ss_100C_1v60"} {
+            return [dict get $failure message]
+        }
+    }
+} -match glob -result {*Fatal*BSIM4*parameter checking*}
+
+cleanupTests
