@@ -149,10 +149,13 @@ test modelbin-cell-sizes {every cell size runs at all seven corners} -body {
     named [ivdo::modelbin::check [file join $root cells sizes.tcl] $build/cells]
 } -result {}
 
-test modelbin-past-limit {hvt pfet 0.42/0.50 reported at ss_100C_1v60} -body {
-    set ::past [ivdo::modelbin::check [file join $cases sizes_past_limit.tcl] $build/past_limit]
+# The past-limit size runs at tt, where the kit accepts it, and at ss,
+# where it does not; two corners keep the case to two model loads.
+test modelbin-past-limit {hvt pfet 0.42/0.50 fails at ss_100C_1v60 only} -body {
+    set ::past [ivdo::modelbin::check [file join $cases sizes_past_limit.tcl] \
+        $build/past_limit {tt_025C_1v80 ss_100C_1v60}]
     named $::past
-} -match includes -result {{sky130_fd_pr__pfet_01v8_hvt 0.42 0.50 ss_100C_1v60}}
+} -result {{sky130_fd_pr__pfet_01v8_hvt 0.42 0.50 ss_100C_1v60}}
 
 test modelbin-past-limit-message {failure quotes the BSIM4 parameter check} -body {
     foreach failure $::past {
