@@ -59,6 +59,7 @@ foreach cell $cells {
     cd [file join $build mag]
     save $cell
     cd $here
+    ivdo::row::mend_hints [file join $build mag $cell.mag] [lindex [property FIXED_BBOX] 2]
     gds write [file join $build gds $cell.gds]
     set lef [file join $build lef $cell.lef]
     lef write $lef

@@ -29,6 +29,14 @@ proc ivdo::row::wells {width} {
     ivdo::draw::rect pwell 0 0 $width 0.34
 }
 
+# implant bands as in the kit's cells, in um: layer x1 y1 x2 y2
+proc ivdo::row::implant_bands {width} {
+    return [list \
+        HVTP 0 1.25  $width 2.72 \
+        PSDM 0 1.355 $width 2.91 \
+        NSDM 0 -0.19 $width 1.015]
+}
+
 # Abutment box, LEF properties and full-width implant bands. The bands
 # match the kit's, so that implants merge with any neighbour in any flip.
 proc ivdo::row::boundary {width} {
@@ -40,9 +48,31 @@ proc ivdo::row::boundary {width} {
     property LEFclass CORE
     property LEFsite unithd
     property LEFsymmetry "X Y"
-    property MASKHINTS_HVTP "0 1.25 $w 2.72"
-    property MASKHINTS_PSDM "0 1.355 $w 2.91"
-    property MASKHINTS_NSDM "0 -0.19 $w 1.015"
+    foreach {layer x1 y1 x2 y2} [implant_bands $w] {
+        property MASKHINTS_$layer "$x1 $y1 $x2 $y2"
+    }
+}
+
+# Magic 8.3.629 saves mask hints set in the session without their values,
+# and drops them on reading the .mag back. The saved file is mended with
+# the values in its own units (5 nm at magscale 1 2).
+proc ivdo::row::mend_hints {path width} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    foreach {layer x1 y1 x2 y2} [implant_bands $width] {
+        set values {}
+        foreach value [list $x1 $y1 $x2 $y2] {
+            lappend values [expr {round($value * 200)}]
+        }
+        set line "string MASKHINTS_$layer [join $values]"
+        if {![regsub -line "^string MASKHINTS_$layer.*\$" $text $line text]} {
+            error "mend_hints: no MASKHINTS_$layer line in $path"
+        }
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
 }
 
 # A port label over a box, with its index, class and use.
