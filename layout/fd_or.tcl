@@ -30,16 +30,22 @@ proc ivdo::fd::fd_or {cell fanin} {
     set pad_inv     1.265
     set pad_keeper  1.635
 
-    # columns of the inverter, keeper and clocked devices
+    # columns of the inverter, keeper and clocked devices; the keeper's
+    # extra 0.075 keeps its pad 0.235 from the inverter's p diffusion
+    set keeper_side [expr {max($pitch_wide, [dict get $MKEEP l] / 2.0 \
+        + [ivdo::rules::get gate_to_contact] + [ivdo::rules::get contact] / 2.0)}]
     set x(out)    0.29
     set x(inv)    [expr {$x(out)  + $pitch_wide}]
     set x(rail)   [expr {$x(inv)  + $pitch_leg}]
-    set x(keep)   [expr {$x(rail) + $pitch_wide + 0.075}]
-    set x(dyn)    [expr {$x(keep) + $pitch_wide}]
+    set x(keep)   [expr {$x(rail) + $keeper_side + 0.075}]
+    set x(dyn)    [expr {$x(keep) + $keeper_side}]
     set x(clk)    [expr {$x(dyn)  + $pitch_wide}]
     set x(foot)   [expr {$x(clk)  + $pitch_wide}]
 
     # legs: FOOT, A0, DYN, A1, FOOT ... ending on FOOT
+    if {$fanin % 2} {
+        error "fd_or: fan-in $fanin must be even so that the strip ends on FOOT"
+    }
     set legs [list [list contact $x(foot) FOOT]]
     set column $x(foot)
     for {set i 0} {$i < $fanin} {incr i} {
@@ -48,9 +54,6 @@ proc ivdo::fd::fd_or {cell fanin} {
         set gate_x($i) $column
         set column [expr {$column + $pitch_leg}]
         lappend legs [list contact $column [expr {$i % 2 ? "FOOT" : "DYN"}]]
-    }
-    if {$fanin % 2} {
-        error "fd_or: fan-in $fanin must be even so that the strip ends on FOOT"
     }
     set last $column
 
