@@ -14,6 +14,9 @@ proc ivdo::fd::fd_or {cell fanin} {
     }}
     foreach device {MPRE MKEEP MLEG MFOOT MINVN MINVP} {
         set $device [apply $size $device]
+        if {[dict get [set $device] nf] != 1} {
+            error "fd_or: $device has [dict get [set $device] nf] fingers; the generator draws one finger a device"
+        }
     }
     set pitch_leg  0.23
     set pitch_wide 0.34

@@ -1,0 +1,71 @@
+# ==========================================================================
+#  layout_driver.tcl -- Magic batch cases for the layout test
+# ==========================================================================
+# Run by Magic in batch mode from the repository root, with IVDO_BUILD the
+# run folder and IVDO_CELLS ivdo__fd_or8_1. Every case prints one line
+#   ivdo-case NAME ok|error RESULT
+# as a Tcl list; layout/build.tcl then builds the OR8 from cells/sizes.tcl
+# and ends the session.
+
+set cases [file dirname [file normalize [info script]]]
+set root  [file dirname [file dirname $cases]]
+source [file join $root cells sizes_lib.tcl]
+foreach part {rules draw row views} {
+    source [file join $root layout lib $part.tcl]
+}
+source [file join $root layout fd_or.tcl]
+
+set build $env(IVDO_BUILD)
+foreach folder {mag gds lef} {
+    file mkdir [file join $build $folder]
+}
+units microns
+drc off
+snap internal
+
+# one case on one line
+proc case {name script} {
+    set code [catch {uplevel #0 $script} result]
+    puts [list ivdo-case $name [expr {$code ? "error" : "ok"}] $result]
+}
+
+# generator and views as layout/build.tcl writes them; returns the width
+proc generate {cell fanin} {
+    global build
+    cellname delete $cell
+    load $cell -silent
+    box values 0 0 0 0
+    ivdo::fd::fd_or $cell $fanin
+    return [ivdo::views::write $cell $build]
+}
+
+# strip items at a pitch: a wide gate, then a narrow one
+proc steps {pitch} {
+    set x 0.29
+    return [list \
+        [list contact $x LEFT] \
+        [list gate [expr {$x + $pitch}] WIDE 0.84 0.15] \
+        [list contact [expr {$x + 2 * $pitch}] MIDDLE] \
+        [list gate [expr {$x + 3 * $pitch}] NARROW 0.42 0.15] \
+        [list contact [expr {$x + 4 * $pitch}] RIGHT]]
+}
+
+ivdo::sizes::load [file join $cases layout_sizes.tcl]
+
+# fan-in 16 and odd fan-in
+case or16 {generate ivdo__fd_or16_1 16}
+case or7 {generate ivdo__fd_or7_1 7}
+case or4_fingers {generate ivdo__fd_or4_1 4}
+
+# strips
+load layout_scratch -silent
+case strip_no_room {ivdo::draw::strip n 0.30 [steps 0.23]}
+case strip_room {dict keys [dict get [ivdo::draw::strip n 0.30 [steps 0.34]] gate]}
+
+# gate columns
+case gate_column_misaligned {ivdo::draw::gate_column {3.00 0.17 3.15 0.85} {3.05 1.60 3.20 2.56}}
+case gate_column_aligned {ivdo::draw::gate_column {3.00 0.17 3.15 0.85} {3.00 1.60 3.15 2.56}}
+
+# the shipped entry builds the OR8 and quits
+puts "ivdo-cases done"
+source [file join $root layout build.tcl]

@@ -1,0 +1,27 @@
+# ==========================================================================
+#  layout_sizes.tcl -- sizes for the layout test cases
+# ==========================================================================
+
+#     cell             device  model    w     l     nf
+size  ivdo__fd_or16_1  MPRE    pfet     0.64  0.15  1
+size  ivdo__fd_or16_1  MKEEP   pfet     0.42  0.30  1
+size  ivdo__fd_or16_1  MLEG    nfet     0.42  0.15  1
+size  ivdo__fd_or16_1  MFOOT   nfet     0.64  0.15  1
+size  ivdo__fd_or16_1  MINVN   nfet     0.42  0.15  1
+size  ivdo__fd_or16_1  MINVP   pfet     0.84  0.15  1
+
+# odd fan-in
+size  ivdo__fd_or7_1   MPRE    pfet     0.64  0.15  1
+size  ivdo__fd_or7_1   MKEEP   pfet     0.42  0.30  1
+size  ivdo__fd_or7_1   MLEG    nfet     0.42  0.15  1
+size  ivdo__fd_or7_1   MFOOT   nfet     0.64  0.15  1
+size  ivdo__fd_or7_1   MINVN   nfet     0.42  0.15  1
+size  ivdo__fd_or7_1   MINVP   pfet     0.84  0.15  1
+
+# two fingers, which the generator does not draw
+size  ivdo__fd_or4_1   MPRE    pfet     0.64  0.15  1
+size  ivdo__fd_or4_1   MKEEP   pfet     0.42  0.30  1
+size  ivdo__fd_or4_1   MLEG    nfet     0.42  0.15  1
+size  ivdo__fd_or4_1   MFOOT   nfet     0.64  0.15  1
+size  ivdo__fd_or4_1   MINVN   nfet     0.42  0.15  1
+size  ivdo__fd_or4_1   MINVP   pfet     0.84  0.15  2

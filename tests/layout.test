@@ -1,0 +1,297 @@
+# ==========================================================================
+#  layout.test -- footed domino layouts and primitives in Magic
+# ==========================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here  [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+set root  [file dirname $here]
+set build [file join $root build test layout run]
+source [file join $root cells schematic.tcl]
+cd $root
+
+proc slurp {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Magic session
+
+# One Magic process runs every case of the driver, then layout/build.tcl
+# for the OR8; its output and exit status are kept for all the tests.
+proc session {} {
+    global build cases env
+    if {[info exists ::session]} {
+        return $::session
+    }
+    if {[auto_execok magic] eq ""} {
+        error "magic not found on PATH"
+    }
+    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set rc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
+    if {![file readable $rc]} {
+        error "cannot read $rc"
+    }
+    file delete -force $build
+    file mkdir $build
+    set env(IVDO_BUILD) $build
+    set env(IVDO_CELLS) ivdo__fd_or8_1
+    set status 0
+    if {[catch {exec timeout 120 magic -dnull -noconsole -rcfile $rc \
+            [file join $cases layout_driver.tcl] << "" 2>@1} output]} {
+        if {[lindex $::errorCode 0] ne "CHILDSTATUS"} {
+            error "magic: $output"
+        }
+        set status [lindex $::errorCode 2]
+    }
+    set ::session [dict create output $output status $status]
+    return $::session
+}
+
+# outcome of one driver case: ok or error, and its result
+proc outcome {name} {
+    foreach line [split [dict get [session] output] \n] {
+        if {[string match "ivdo-case *" $line] && [lindex $line 1] eq $name} {
+            return [lrange $line 2 3]
+        }
+    }
+    error "driver printed no line for case $name"
+}
+
+# views
+
+proc mag {cell} {
+    return [slurp [file join $::build mag $cell.mag]]
+}
+
+proc lef {cell} {
+    return [slurp [file join $::build lef $cell.lef]]
+}
+
+# width and height in um from FIXED_BBOX, in 5 nm units at magscale 1 2
+proc mag_size {text} {
+    if {![regexp -line {^magscale 1 2$} $text]} {
+        error "mag: magscale is not 1 2"
+    }
+    if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text - x1 y1 x2 y2]} {
+        error "mag: no FIXED_BBOX"
+    }
+    return [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+}
+
+proc lef_size {text} {
+    if {![regexp -line {^\s*SIZE (\S+) BY (\S+) ;$} $text - width height]} {
+        error "lef: no SIZE"
+    }
+    return [list $width $height]
+}
+
+# labels of the top cell in file order: name, layer and port index ("" if none)
+proc mag_labels {text} {
+    set labels {}
+    foreach line [split $text \n] {
+        if {[regexp {^rlabel (\S+) -?\d+ -?\d+ -?\d+ -?\d+ \d+ (\S+)$} $line - layer name]} {
+            lappend labels [list $name $layer ""]
+        } elseif {[regexp {^port (\d+) } $line - index] && [llength $labels] > 0} {
+            lset labels end 2 $index
+        }
+    }
+    return $labels
+}
+
+# port names by port index
+proc mag_ports {text} {
+    set ports {}
+    foreach label [mag_labels $text] {
+        lassign $label name - index
+        if {$index ne ""} {
+            lappend ports [list $index $name]
+        }
+    }
+    set names {}
+    foreach port [lsort -integer -index 0 $ports] {
+        lappend names [lindex $port 1]
+    }
+    return $names
+}
+
+# pins in file order, each a dict: name layers shape
+proc lef_pins {text} {
+    set pins {}
+    set pin ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^PIN (\S+)$} $line - name]} {
+            set pin [dict create name $name layers {} shape ""]
+        } elseif {$pin eq ""} {
+            continue
+        } elseif {[regexp {^LAYER (\S+) ;$} $line - layer]} {
+            dict lappend pin layers $layer
+        } elseif {[regexp {^SHAPE (\S+) ;$} $line - shape]} {
+            dict set pin shape $shape
+        } elseif {$line eq "END [dict get $pin name]"} {
+            lappend pins $pin
+            set pin ""
+        }
+    }
+    return $pins
+}
+
+# whole 0.46 um sites
+proc on_sites {width} {
+    set sites [expr {$width / 0.46}]
+    return [expr {abs($sites - round($sites)) < 1e-6}]
+}
+
+# ports of the writer's OR8
+proc schematic_ports {} {
+    ivdo::sizes::load [file join $::root cells sizes.tcl]
+    foreach line [split [ivdo::schematic::netlist ivdo__fd_or8_1] \n] {
+        if {[string match ".subckt *" $line]} {
+            return [lrange $line 2 end]
+        }
+    }
+    error "schematic: no .subckt line"
+}
+
+# session
+
+test layout-session {driver and layout/build.tcl run to the end} -body {
+    set output [dict get [session] output]
+    list [dict get [session] status] \
+        [string match "*ivdo-cases done*" $output] \
+        [regexp -line {^build: ivdo__fd_or8_1 width \S+ um$} $output]
+} -result {0 1 1}
+
+# OR8 from cells/sizes.tcl
+
+test layout-or8-size {width on the 0.46 site, height 2.72, mag and LEF agree} -body {
+    session
+    lassign [mag_size [mag ivdo__fd_or8_1]] width height
+    lassign [lef_size [lef ivdo__fd_or8_1]] lef_width lef_height
+    list [on_sites $width] [format %.3f $height] \
+        [expr {abs($width - $lef_width) < 1e-6}] [format %.3f $lef_height]
+} -result {1 2.720 1 2.720}
+
+test layout-or8-pin-layers {pin layers and rail shape in the LEF} -body {
+    session
+    set pins [dict create]
+    foreach pin [lef_pins [lef ivdo__fd_or8_1]] {
+        dict set pins [dict get $pin name] $pin
+    }
+    set wanted {VGND met1 ABUTMENT VPWR met1 ABUTMENT VPB nwell "" VNB pwell "" X li1 ""}
+    for {set i 7} {$i >= 0} {incr i -1} {
+        set wanted [linsert $wanted 0 A$i li1 ""]
+    }
+    lappend wanted CLK li1 ""
+    set wrong {}
+    foreach {name layer shape} $wanted {
+        if {![dict exists $pins $name]} {
+            lappend wrong "$name missing"
+            continue
+        }
+        set pin [dict get $pins $name]
+        if {$layer ni [dict get $pin layers]} {
+            lappend wrong "$name on [dict get $pin layers], not $layer"
+        }
+        if {[dict get $pin shape] ne $shape} {
+            lappend wrong "$name shape '[dict get $pin shape]', not '$shape'"
+        }
+    }
+    set wrong
+} -result {}
+
+test layout-or8-port-order {mag port indices follow the schematic's ports} -body {
+    session
+    set ports [mag_ports [mag ivdo__fd_or8_1]]
+    list [expr {$ports eq [schematic_ports]}] $ports
+} -result {1 {A0 A1 A2 A3 A4 A5 A6 A7 CLK VGND VNB VPB VPWR X}}
+
+test layout-or8-lef-order {LEF pins follow the schematic's ports} -body {
+    session
+    set names {}
+    foreach pin [lef_pins [lef ivdo__fd_or8_1]] {
+        lappend names [dict get $pin name]
+    }
+    expr {$names eq [schematic_ports]}
+} -result 1
+
+test layout-or8-net-labels {DYN and FOOT labels in the top cell} -body {
+    session
+    set found {}
+    foreach label [mag_labels [mag ivdo__fd_or8_1]] {
+        lassign $label name layer index
+        if {$name in {DYN FOOT} && $index eq ""} {
+            lappend found $name
+        }
+    }
+    lsort $found
+} -result {DYN FOOT}
+
+test layout-or8-mask-hints {mask hints carry four values across the cell} -body {
+    session
+    set text [mag ivdo__fd_or8_1]
+    set width [expr {round([lindex [mag_size $text] 0] / 0.005)}]
+    set found {}
+    foreach layer {HVTP PSDM NSDM} {
+        if {![regexp -line "^string MASKHINTS_$layer (-?\\d+) (-?\\d+) (-?\\d+) (-?\\d+)\$" \
+                $text - x1 y1 x2 y2]} {
+            lappend found $layer none
+            continue
+        }
+        lappend found $layer [expr {$x1 == 0 && $x2 == $width && $y2 > $y1}]
+    }
+    set found
+} -result {HVTP 1 PSDM 1 NSDM 1}
+
+# fan-in 16 from tests/cases/layout_sizes.tcl
+
+test layout-or16-builds {fan-in 16 builds on the site grid} -body {
+    lassign [outcome or16] code width
+    lassign [mag_size [mag ivdo__fd_or16_1]] mag_width
+    list $code [on_sites $width] [expr {abs($width - $mag_width) < 1e-6}]
+} -result {ok 1 1}
+
+test layout-or16-wider {fan-in 16 is wider than fan-in 8} -body {
+    lassign [outcome or16] code width
+    lassign [lef_size [lef ivdo__fd_or8_1]] width8
+    list $code [expr {$width > $width8 + 1e-6}]
+} -result {ok 1}
+
+test layout-or16-ports {fan-in 16 ports A0..A15 CLK and supplies} -body {
+    outcome or16
+    mag_ports [mag ivdo__fd_or16_1]
+} -result {A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 CLK VGND VNB VPB VPWR X}
+
+# failures
+
+test layout-odd-fanin {fan-in 7 fails in the generator} -body {
+    outcome or7
+} -result {error {fd_or: fan-in 7 must be even so that the strip ends on FOOT}}
+
+test layout-fingers {a size of two fingers fails in the generator} -body {
+    outcome or4_fingers
+} -result {error {fd_or: MINVP has 2 fingers; the generator draws one finger a device}}
+
+test layout-strip-no-room {wide gate beside a narrow one at 0.23 pitch fails} -body {
+    outcome strip_no_room
+} -result {error {strip: no room for the step between WIDE and NARROW}}
+
+test layout-strip-room {the same gates at 0.34 pitch draw} -body {
+    outcome strip_room
+} -result {ok {WIDE NARROW}}
+
+test layout-gate-column-misaligned {n and p gates 0.05 apart fail} -body {
+    outcome gate_column_misaligned
+} -match glob -result {error {gate_column: the n gate 3.00 0.17 3.15 0.85 and p gate 3.05 * are not aligned}}
+
+test layout-gate-column-aligned {aligned n and p gates join} -body {
+    outcome gate_column_aligned
+} -result {ok {}}
+
+cleanupTests
