@@ -10,7 +10,8 @@ and its note below the bar are all entered. Each of the second review's
 five cases was run as the shortest schematic sketch that could show it, and
 only the cases that held are entered. The sketch runs were made on
 2026-12-19 by the decks in bench/review, which bench/review/run.sh runs
-with one ngspice thread each.
+with one ngspice thread each. Section 9 compares one figure of each kind
+with a second simulation or a hand calculation.
 
 
 1. Parts built
@@ -303,6 +304,36 @@ The decks below made every simulated figure of this document on
      - 5
      - ivdo__fd_or8_1
      - tt_110C_1v80
+     - 10
+   * - xcheck_case1_x_long_step.spice
+     - 1
+     - dfd sketch
+     - tt_025C_1v80
+     - 17
+   * - xcheck_tp_fine_step.spice
+     - 1
+     - dfd sketch
+     - tt_025C_1v80
+     - 12
+   * - xcheck_case3_prehigh_tran.spice
+     - 3
+     - dfd sketch
+     - ss_100C_1v60
+     - 9
+   * - xcheck_case4_mirror_dcsweep.spice
+     - 4
+     - ccd sketch
+     - tt_025C_1v80
+     - 23
+   * - xcheck_case5_leak_tt_025C_1v80.spice
+     - 5
+     - ivdo__fd_or8_1
+     - tt_025C_1v80
+     - 9
+   * - xcheck_case5_leak_ff_100C_1v95.spice
+     - 5
+     - ivdo__fd_or8_1
+     - ff_100C_1v95
      - 10
 
 The dfd sketch (bench/review/dfd_or8_sketch.spice) takes the sizes of the
@@ -632,3 +663,222 @@ part is built and the row passes.
    * - ``review:sizing:dfd_or8_mn``
      - An MN width that holds X against a fully driven MP and still meets
        the delay target. Waits for the dfd sizing study.
+
+
+9. Cross-checks
+===============
+
+A figure that signoff does not simulate again must be compared, at one
+point, with a hand calculation or a second simulation. The table below
+does this for each kind of figure of section 5. Each tolerance was set
+before the second run and is tight enough to catch a factor of 2 or a
+swapped edge or sense. The difference is the second value less the first.
+The second decks ran on 2026-12-19 through bench/review/run.sh with one
+ngspice thread each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 10 10 16 9 7
+
+   * - Figure
+     - First method and value
+     - Second method and value
+     - Difference
+     - Tolerance
+     - Deck (bench/review)
+     - Date
+     - Within
+   * - Case 5, leg leakage, ff_100C_1v95
+     - Transient at 1 ms, 508.7 nA
+     - .op with DYN held at VDD, 507.2 nA
+     - -0.3 %
+     - 5 %
+     - xcheck_case5_leak_ff_100C_1v95.spice
+     - 2026-12-19
+     - yes
+   * - Case 5, leg leakage, tt_025C_1v80
+     - Transient at 1 ms, 4.047 nA
+     - .op with DYN held at VDD, 4.082 nA
+     - +0.9 %
+     - 5 %
+     - xcheck_case5_leak_tt_025C_1v80.spice
+     - 2026-12-19
+     - yes
+   * - Case 5, unkept flip time, ff_100C_1v95
+     - Transient, 10.64 ns
+     - Hand calculation, 8.51 ns
+     - 0.80 times
+     - factor 1.4
+     - xcheck_case5_leak_ff_100C_1v95.spice
+     - 2026-12-19
+     - yes
+   * - Case 5, unkept flip time, tt_025C_1v80
+     - Transient, 1.205 us
+     - Hand calculation, 1.008 us
+     - 0.84 times
+     - factor 1.4
+     - xcheck_case5_leak_tt_025C_1v80.spice
+     - 2026-12-19
+     - yes
+   * - Case 3, X with all inputs high, M5 0.84 um
+     - .op, 13.152 %
+     - Settled transient, 13.152 %
+     - under 0.001 points
+     - 0.2 points of VDD
+     - xcheck_case3_prehigh_tran.spice
+     - 2026-12-19
+     - yes
+   * - Case 3, VPWR current, same state
+     - .op, 155.22 uA
+     - Settled transient, 155.22 uA
+     - under 0.01 %
+     - 1 %
+     - xcheck_case3_prehigh_tran.spice
+     - 2026-12-19
+     - yes
+   * - Case 3, static power, same state
+     - .op, 248352 nW
+     - Settled transient, 248352 nW
+     - under 0.01 %
+     - 1 %
+     - xcheck_case3_prehigh_tran.spice
+     - 2026-12-19
+     - yes
+   * - Case 4, mirror margin, ratio 4
+     - .op of separate devices, 1.2270
+     - DC sweeps inside the cell, 1.2270
+     - under 0.001 %
+     - 2 %
+     - xcheck_case4_mirror_dcsweep.spice
+     - 2026-12-19
+     - yes
+   * - Case 1, X at 1 ms, MN 2.00 um
+     - Transient at 1 us maximum step, 29.0 %
+     - Same cell alone at 0.1 us maximum step, 27.8 %
+     - -1.2 points
+     - 1 point of VDD
+     - xcheck_case1_x_long_step.spice
+     - 2026-12-19
+     - no
+   * - Case 1, tp, MN 0.42 um
+     - Transient at 1 us maximum step, 370.0 ps
+     - Same cell alone at 1 ps maximum step, 362.5 ps
+     - -2.0 %
+     - 5 %
+     - xcheck_tp_fine_step.spice
+     - 2026-12-19
+     - yes
+
+Nine of the ten cross-checks are within their tolerance. The X level of
+case 1 after 1 ms is not, and section 9.4 gives its numbers.
+
+9.1 Case 5, leakage and flip time
+---------------------------------
+
+The .op runs the committed ivdo__fd_or8_1 with CLK at VDD, every input at
+20 % of VDD and DYN held at VDD by a source on the cell's own node. FOOT
+then sits at 0.71 mV at ff_100C_1v95, through the footer as in the cell.
+The transient figure is read at 1 ms, when the kept cell's DYN is 6 mV
+below VDD.
+
+The hand calculation takes t = C_DYN (VDD - V_switch) / I_leak for the
+keeper-cut copy of the cell. C_DYN comes from .ac runs at 1 MHz with DYN
+driven by a source at 11 levels from V_switch to VDD, averaged over that
+swing by the trapezoidal rule. C_DYN times the swing is then the charge
+that the leakage must remove. C_DYN is 2.6 to 2.7 fF near VDD and rises to
+4.6 fF at ff_100C_1v95 and 6.0 fF at tt at V_switch, where the inverter
+switches. V_switch is the DYN level at which X crosses half of VDD in a DC
+sweep. I_leak is the net current that drains DYN, taken from .op at the
+same 11 levels and averaged the same way. It falls from 507 nA at VDD to
+240 nA at V_switch at ff_100C_1v95, and from 4.10 nA to 1.77 nA at tt.
+
+::
+
+   t = C_DYN (VDD - V_switch) / I_leak
+     = 2.99 fF x (1.950 V - 0.895 V) / 370.5 nA = 8.51 ns    ff_100C_1v95
+     = 2.92 fF x (1.800 V - 0.811 V) / 2.870 nA = 1008 ns    tt_025C_1v80
+
+Both results are within the factor of 1.4. With the leg leakage at VDD as
+I_leak (507.2 nA and 4.082 nA), the same formula gives 6.22 ns and 709 ns.
+These are 1.7 times short of the transient, which is beyond that factor,
+because the drain current falls to under half over the swing. Summing
+C_DYN over I_leak level by level gives 9.17 ns and 1113 ns. The
+transient's further 16 % and 8 % were not traced.
+
+9.2 Case 3, precharge with inputs high
+--------------------------------------
+
+The transient starts with the inputs low and DYN precharged, raises all
+eight inputs at 1 ns and runs for 1 us at ss_100C_1v60. The values are
+means over the last 500 ns. The trapezoidal steps ring about the settled
+state by 3.6 uA peak to peak on the VPWR current, so a single point at
+1 us reads 155.9 uA and X 13.16 %.
+
+9.3 Case 4, mirror margin
+-------------------------
+
+The second method reads M2 and the keeper inside the evaluating ratio-4
+cell, with DYN swept by a source and X held at VGND. The currents are taken
+at the threshold where the loaded cell's own transfer curve gives X equal
+to DYN, 815.3 mV as in case4_ccd_mirror.spice. SA inside the cell sits at
+839.7 mV, the same as in the separate sense stage. The same deck reads
+the ratio-4 transient at the moment DYN first falls through 815.3 mV. M2
+then carries 34.6 uA and the keeper 29.2 uA, a ratio of 1.19, with X still
+at 17 mV and SA at 834 mV. At ratio 4 the keeper is thus still almost
+fully on when DYN crosses the threshold. The transient was not read at the
+ratios near the boundary, where section 5.3 places the effect of X.
+
+9.4 Case 1, X after a long evaluation
+-------------------------------------
+
+An .op of the end state is not the same physical state. DYN has no DC
+pull-up in evaluation and is still falling at 1 ms (finding A10), so the
+check reruns the MN 2.00 um cell alone at finer maximum steps. The table
+below gives X in percent of VDD and FOOT at 1 ms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 12 12 14
+
+   * - Run
+     - Maximum step
+     - X at 1 us
+     - X at 1 ms
+     - FOOT at 1 ms (mV)
+   * - case1_dfd_long_eval.spice, eight cells
+     - 1 us
+     - 10.3
+     - 29.0
+     - 117
+   * - xcheck_case1_x_long_step.spice, one cell
+     - 1 us
+     - 10.4
+     - 28.7
+     - 119
+   * - xcheck_case1_x_long_step.spice, one cell
+     - 0.1 us
+     - 10.2
+     - 27.8
+     - 124
+   * - xcheck_case1_x_long_step.spice, one cell
+     - 0.02 us
+     - 10.2
+     - 27.5
+     - 126
+
+The X level at 1 ms falls by 1.2 points at the 0.1 us step, which exceeds
+the tolerance of 1 point, and by 1.5 points at 0.02 us. The MN 2.00 um
+figure of 29.0 % in section 5.1 is therefore about 1.5 points high against
+the finest run. FOOT and DYN at 1 ms, given as 117 mV in section 5.1 and
+finding A10, read 126 mV in the finest run. The other MN widths and the
+NOR cells were not run again. Finding B1 stands, as X stays far under 90 %
+of VDD at every step, and the figures at 1 us agree within 0.2 points.
+
+9.5 Case 1, tp
+--------------
+
+The delay of the MN 0.42 um cell was run again alone over 6 ns at a 1 ps
+maximum step. .meas gives 362.5 ps, and the 50 % crossings interpolated
+between the printed points give the same value. Only this tp was
+checked. The tp figures of case 4 were run at a 10 ps maximum step and
+were not checked again.

@@ -21,6 +21,12 @@ decks=(
     case5_fd_hold_ff_n40C_1v95
     case5_fd_hold_ff_100C_1v95
     case5_fd_hold_tt_110C_1v80
+    xcheck_case1_x_long_step
+    xcheck_tp_fine_step
+    xcheck_case3_prehigh_tran
+    xcheck_case4_mirror_dcsweep
+    xcheck_case5_leak_tt_025C_1v80
+    xcheck_case5_leak_ff_100C_1v95
 )
 if [ $# -gt 0 ]; then
     decks=("$@")
