@@ -249,7 +249,7 @@ test layout-or8-mask-hints {mask hints carry four values across the cell} -body 
     set found
 } -result {HVTP 1 PSDM 1 NSDM 1}
 
-# fan-in 16 from tests/cases/layout_sizes.tcl
+# fan-in 16 from tests/cases/generator_sizes.tcl
 
 test layout-or16-builds {fan-in 16 builds on the site grid} -body {
     lassign [outcome or16] code width

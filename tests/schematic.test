@@ -52,7 +52,7 @@ test schematic-or8-committed {writer output equals cells/ivdo__fd_or8_1.spice} -
 # fan-in 16
 
 test schematic-or16-legs {sixteen legs MLEG0 to MLEG15 on A0 to A15} -setup {
-    ivdo::sizes::load [file join $cases schematic_sizes.tcl]
+    ivdo::sizes::load [file join $cases generator_sizes.tcl]
 } -body {
     set found [devices [ivdo::schematic::netlist ivdo__fd_or16_1]]
     set legs {}
@@ -65,7 +65,7 @@ test schematic-or16-legs {sixteen legs MLEG0 to MLEG15 on A0 to A15} -setup {
 } -result {16 {DYN A0 FOOT} {DYN A15 FOOT}}
 
 test schematic-or16-ports {port order A0..A15 CLK VGND VNB VPB VPWR X} -setup {
-    ivdo::sizes::load [file join $cases schematic_sizes.tcl]
+    ivdo::sizes::load [file join $cases generator_sizes.tcl]
 } -body {
     ports [ivdo::schematic::netlist ivdo__fd_or16_1]
 } -result {A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 CLK VGND VNB VPB VPWR X}
@@ -79,7 +79,7 @@ test schematic-unknown-cell {cell name with no generator fails} -setup {
 } -returnCodes error -result {schematic: no generator for ivdo__inv_1}
 
 test schematic-topology-not-built {dfd with sizes given fails} -setup {
-    ivdo::sizes::load [file join $cases schematic_sizes.tcl]
+    ivdo::sizes::load [file join $cases generator_sizes.tcl]
 } -body {
     ivdo::schematic::netlist ivdo__dfd_or8_1
 } -returnCodes error -result {schematic: topology dfd is not built yet}
@@ -93,7 +93,7 @@ test schematic-missing-device {device absent from the size file fails} -setup {
 # fingers
 
 test schematic-nf-two {nf 2 writes m=2} -setup {
-    ivdo::sizes::load [file join $cases schematic_sizes.tcl]
+    ivdo::sizes::load [file join $cases generator_sizes.tcl]
 } -body {
     set found [devices [ivdo::schematic::netlist ivdo__fd_or4_1]]
     list [lrange [dict get $found MINVP] end-2 end] [lindex [dict get $found MINVN] end]

@@ -50,7 +50,7 @@ proc steps {pitch} {
         [list contact [expr {$x + 4 * $pitch}] RIGHT]]
 }
 
-ivdo::sizes::load [file join $cases layout_sizes.tcl]
+ivdo::sizes::load [file join $cases generator_sizes.tcl]
 
 # fan-in 16 and odd fan-in
 case or16 {generate ivdo__fd_or16_1 16}
