@@ -43,8 +43,8 @@ that row's key.
      - not built
 
 Keys under ``ivdo:`` are signoff's own. Keys under ``plan:`` are already in
-the pending list. Keys under ``review:`` are proposed here and are listed
-again in section 8.
+the pending list. Keys under ``review:`` come from this review, stand in
+the pending list too, and are listed again in section 8.
 
 
 2. Severity
@@ -609,7 +609,7 @@ a row of the table.
    evaluate (14 ns with the NOR), because FOOT peaks near 590 mV and M3
    pulls KG down slowly. At 0.42 um the cell evaluates in 370 ps, but X
    stays at 94 % against a fully driven MP (case1_dfd_long_eval.spice,
-   2026-12-19). The proposed pending row is ``review:sizing:dfd_or8_mn``.
+   2026-12-19). The pending row ``review:sizing:dfd_or8_mn`` holds it.
 2. The unkept fd_or8 flips after 1.21 us at tt_025C_1v80 and 2.02 us at
    ff_n40C_1v95 (case5_fd_hold_tt_025C_1v80.spice and
    case5_fd_hold_ff_n40C_1v95.spice, 2026-12-19). The plan, section 7.2,
@@ -627,11 +627,11 @@ a row of the table.
    2026-12-19).
 
 
-8. Proposed pending rows
-========================
+8. Pending rows of the review
+=============================
 
-The rows below are proposed for the pending list. Each stays until its
-part is built and the row passes.
+The rows below stand in signoff/pending. Each stays until its part is
+built and the row passes.
 
 .. list-table::
    :header-rows: 1
@@ -663,6 +663,9 @@ part is built and the row passes.
    * - ``review:sizing:dfd_or8_mn``
      - An MN width that holds X against a fully driven MP and still meets
        the delay target. Waits for the dfd sizing study.
+   * - ``review:xcheck:case1_x_long``
+     - The case 1 cross-check of X at 1 ms lies outside its tolerance
+       (section 9).
 
 
 9. Cross-checks
