@@ -4,7 +4,7 @@
 # usage: tclsh cells/schematic.tcl OUTDIR [CELL ...]
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here sizes_lib.tcl]
+source [file join $here sizes_reader.tcl]
 
 namespace eval ivdo::schematic {}
 
@@ -12,7 +12,7 @@ namespace eval ivdo::schematic {}
 proc ivdo::schematic::device {cell name size_key drain gate source bulk} {
     set size [ivdo::sizes::get $cell $size_key]
     dict with size {
-        set line [format "X%-7s %-5s %-5s %-5s %-4s %s w=%s l=%s" \
+        set line [format "X%-7s %-5s %-5s %-5s %-4s %-27s w=%-4s l=%s" \
             $name $drain $gate $source $bulk $model $w $l]
         if {$nf > 1} {
             append line " m=$nf"
@@ -45,9 +45,7 @@ proc ivdo::schematic::fd_or {cell fanin} {
 
 # cell name to generator and fan-in
 proc ivdo::schematic::netlist {cell} {
-    if {![regexp {^ivdo__(fd|dfd|ccd)_or(\d+)_\d+$} $cell -> topology fanin]} {
-        error "schematic: no generator for $cell"
-    }
+    lassign [ivdo::sizes::name_parts $cell] topology fanin
     if {[info commands ::ivdo::schematic::${topology}_or] eq ""} {
         error "schematic: topology $topology is not built yet"
     }

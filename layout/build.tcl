@@ -7,7 +7,7 @@
 # IVDO_BUILD the output folder (default: build).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root cells sizes_lib.tcl]
+source [file join $root cells sizes_reader.tcl]
 foreach part {rules draw row views} {
     source [file join $root layout lib $part.tcl]
 }

@@ -10,7 +10,7 @@ set here  [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 set root  [file dirname $here]
 set build [file join $root build test modelbin]
-source [file join $here modelbin.tcl]
+source [file join $root sim modelbin.tcl]
 
 # every expected item found in the result
 customMatch includes {apply {{expected actual} {

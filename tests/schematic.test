@@ -76,7 +76,7 @@ test schematic-unknown-cell {cell name with no generator fails} -setup {
     ivdo::sizes::load [file join $root cells sizes.tcl]
 } -body {
     ivdo::schematic::netlist ivdo__inv_1
-} -returnCodes error -result {schematic: no generator for ivdo__inv_1}
+} -returnCodes error -result {sizes: ivdo__inv_1 is not a cell name of the form ivdo__TOPOLOGY_orN_D}
 
 test schematic-topology-not-built {dfd with sizes given fails} -setup {
     ivdo::sizes::load [file join $cases generator_sizes.tcl]

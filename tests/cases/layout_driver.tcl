@@ -9,7 +9,7 @@
 
 set cases [file dirname [file normalize [info script]]]
 set root  [file dirname [file dirname $cases]]
-source [file join $root cells sizes_lib.tcl]
+source [file join $root cells sizes_reader.tcl]
 foreach part {rules draw row views} {
     source [file join $root layout lib $part.tcl]
 }

@@ -2,11 +2,9 @@
 #  modelbin.tcl -- every device size operates at every corner
 # ==========================================================================
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here .. cells sizes_lib.tcl]
-source [file join $here .. sim corners.tcl]
-source [file join $here .. sim ngspice.tcl]
-unset here
+foreach part {{.. cells sizes_reader.tcl} corners.tcl ngspice.tcl} {
+    source [file join [file dirname [file normalize [info script]]] {*}$part]
+}
 
 namespace eval ivdo::modelbin {}
 

@@ -1,5 +1,5 @@
 # ==========================================================================
-#  sizes_lib.tcl -- reads and checks the device size file
+#  sizes_reader.tcl -- reads and checks the device size file
 # ==========================================================================
 
 namespace eval ivdo::sizes {
@@ -73,14 +73,17 @@ proc ivdo::sizes::get {cell device} {
     return [dict get $table $cell $device]
 }
 
+# topology and fan-in of a cell name such as ivdo__fd_or8_1
+proc ivdo::sizes::name_parts {cell} {
+    if {![regexp {^ivdo__(fd|dfd|ccd)_or(\d+)_\d+$} $cell -> topology fanin]} {
+        error "sizes: $cell is not a cell name of the form ivdo__TOPOLOGY_orN_D"
+    }
+    return [list $topology $fanin]
+}
+
 proc ivdo::sizes::cells {} {
     variable table
     return [dict keys $table]
-}
-
-proc ivdo::sizes::devices {cell} {
-    variable table
-    return [dict keys [dict get $table $cell]]
 }
 
 # distinct model, w, l triples over the whole file
