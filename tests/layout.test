@@ -11,7 +11,11 @@ set cases [file join $here cases]
 set root  [file dirname $here]
 set build [file join $root build test layout run]
 source [file join $root cells schematic.tcl]
+source [file join $root layout lib rules.tcl]
 cd $root
+
+set grid [ivdo::rules::get grid]
+set site [ivdo::rules::get site_width]
 
 proc slurp {path} {
     set handle [open $path r]
@@ -41,6 +45,7 @@ proc session {} {
     file mkdir $build
     set env(IVDO_BUILD) $build
     set env(IVDO_CELLS) ivdo__fd_or8_1
+    set env(IVDO_RULES_COPY) [rules_copy m1_spacing 0.16]
     set status 0
     if {[catch {exec timeout 120 magic -dnull -noconsole -rcfile $rc \
             [file join $cases layout_driver.tcl] << "" 2>@1} output]} {
@@ -51,6 +56,19 @@ proc session {} {
     }
     set ::session [dict create output $output status $status]
     return $::session
+}
+
+# copy of layout/lib/rules.tcl in the run folder with one value changed
+proc rules_copy {name value} {
+    set text [slurp [file join $::root layout lib rules.tcl]]
+    if {[regsub -line "^(\\s+$name\\s+)\\S+(\\s+\\S+)\$" $text "\\1$value\\2" text] != 1} {
+        error "rules.tcl has no single line for $name"
+    }
+    set path [file join $::build rules_copy.tcl]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
 }
 
 # outcome of one driver case: ok or error, and its result
@@ -65,15 +83,15 @@ proc outcome {name} {
 
 # views
 
-proc mag {cell} {
-    return [slurp [file join $::build mag $cell.mag]]
+proc mag {cell {folder ""}} {
+    return [slurp [file join $::build $folder mag $cell.mag]]
 }
 
 proc lef {cell} {
     return [slurp [file join $::build lef $cell.lef]]
 }
 
-# width and height in um from FIXED_BBOX, in 5 nm units at magscale 1 2
+# width and height in um from FIXED_BBOX, in grid units at magscale 1 2
 proc mag_size {text} {
     if {![regexp -line {^magscale 1 2$} $text]} {
         error "mag: magscale is not 1 2"
@@ -81,7 +99,23 @@ proc mag_size {text} {
     if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text - x1 y1 x2 y2]} {
         error "mag: no FIXED_BBOX"
     }
-    return [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+    return [list [expr {($x2 - $x1) * $::grid}] [expr {($y2 - $y1) * $::grid}]]
+}
+
+# box of a label in um
+proc mag_label_box {text name} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line - x1 y1 x2 y2 label]
+                && $label eq $name} {
+            lappend found [list [expr {$x1 * $::grid}] [expr {$y1 * $::grid}] \
+                [expr {$x2 * $::grid}] [expr {$y2 * $::grid}]]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "mag: [llength $found] labels named $name"
+    }
+    return [lindex $found 0]
 }
 
 proc lef_size {text} {
@@ -142,9 +176,30 @@ proc lef_pins {text} {
     return $pins
 }
 
-# whole 0.46 um sites
+# OBS rectangles by layer, each {x1 y1 x2 y2}
+proc lef_obstructions {text} {
+    set found [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "OBS"} {
+            set inside 1
+        } elseif {!$inside} {
+            continue
+        } elseif {$line eq "END"} {
+            break
+        } elseif {[regexp {^LAYER (\S+) ;$} $line - layer]} {
+            dict set found $layer {}
+        } elseif {[regexp {^RECT (\S+) (\S+) (\S+) (\S+) ;$} $line - x1 y1 x2 y2]} {
+            dict lappend found $layer [list $x1 $y1 $x2 $y2]
+        }
+    }
+    return $found
+}
+
+# whole sites
 proc on_sites {width} {
-    set sites [expr {$width / 0.46}]
+    set sites [expr {$width / $::site}]
     return [expr {abs($sites - round($sites)) < 1e-6}]
 }
 
@@ -196,8 +251,8 @@ test layout-or8-pin-layers {pin layers and rail shape in the LEF} -body {
             continue
         }
         set pin [dict get $pins $name]
-        if {$layer ni [dict get $pin layers]} {
-            lappend wrong "$name on [dict get $pin layers], not $layer"
+        if {[dict get $pin layers] ne $layer} {
+            lappend wrong "$name on [dict get $pin layers], not $layer alone"
         }
         if {[dict get $pin shape] ne $shape} {
             lappend wrong "$name shape '[dict get $pin shape]', not '$shape'"
@@ -205,6 +260,23 @@ test layout-or8-pin-layers {pin layers and rail shape in the LEF} -body {
     }
     set wrong
 } -result {}
+
+test layout-or8-rails-obstruct {li1 rails of both edges stand in OBS, as in the kit} -body {
+    session
+    lassign [lef_size [lef ivdo__fd_or8_1]] width height
+    set half [ivdo::rules::get rail_li_half]
+    set rails {}
+    foreach rect [dict get [lef_obstructions [lef ivdo__fd_or8_1]] li1] {
+        lassign $rect x1 y1 x2 y2
+        foreach y [list 0 $height] {
+            if {abs($x1) < 1e-6 && abs($x2 - $width) < 1e-6
+                    && abs($y1 - ($y - $half)) < 1e-6 && abs($y2 - ($y + $half)) < 1e-6} {
+                lappend rails $y
+            }
+        }
+    }
+    lsort -real $rails
+} -result {0 2.720}
 
 test layout-or8-port-order {mag port indices follow the schematic's ports} -body {
     session
@@ -270,6 +342,14 @@ test layout-or16-ports {fan-in 16 ports A0..A15 CLK and supplies} -body {
 
 # failures
 
+test layout-dfd-not-built {a topology with no generator fails} -body {
+    outcome dfd_not_built
+} -result {error {layout: topology dfd is not built yet (ivdo__dfd_or8_1)}}
+
+test layout-not-a-cell {a name outside the pattern fails} -body {
+    outcome not_a_cell
+} -result {error {sizes: ivdo__inv_1 is not a cell name of the form ivdo__TOPOLOGY_orN_D}}
+
 test layout-odd-fanin {fan-in 7 fails in the generator} -body {
     outcome or7
 } -result {error {fd_or: fan-in 7 must be even so that the strip ends on FOOT}}
@@ -293,5 +373,24 @@ test layout-gate-column-misaligned {n and p gates 0.05 apart fail} -body {
 test layout-gate-column-aligned {aligned n and p gates join} -body {
     outcome gate_column_aligned
 } -result {ok {}}
+
+# a rule changed in a copy of rules.tcl
+
+# m1.2 from 0.14 to 0.16 adds 0.02 under the FOOT bus and 0.02 between the
+# buses, and the pad rows stand on the DYN bus
+test layout-rule-copy-moves {m1.2 raised 0.02 moves FOOT, DYN and CLK} -body {
+    lassign [outcome rule_copy] code width
+    set moves {}
+    foreach name {FOOT DYN CLK A1} {
+        lassign [mag_label_box [mag ivdo__fd_or8_1] $name] x1 y1
+        lassign [mag_label_box [mag ivdo__fd_or8_1 rule_copy] $name] u1 v1
+        lappend moves $name [format %.3f [expr {$u1 - $x1}]] [format %.3f [expr {$v1 - $y1}]]
+    }
+    list $code $width $moves
+} -result {ok 6.44 {FOOT 0.000 0.020 DYN 0.000 0.040 CLK 0.000 0.040 A1 0.000 0.040}}
+
+test layout-rule-copy-one-line {a rule name with no line in rules.tcl fails} -body {
+    rules_copy no_such_rule 0.16
+} -returnCodes error -result {rules.tcl has no single line for no_such_rule}
 
 cleanupTests

@@ -17,16 +17,16 @@ proc ivdo::draw::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# contact square of side 0.17 centred on x y
+# contact square centred on x y: mcon for viali, licon for the rest
 proc ivdo::draw::cut {layer x y} {
-    set half [expr {[ivdo::rules::get contact] / 2.0}]
+    set half [expr {[ivdo::rules::get [expr {$layer eq "viali" ? "mcon" : "licon"}]] / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] \
         [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # li1 to met1 via with its met1 landing; the long side of the landing runs along dir
 proc ivdo::draw::mcon {x y {dir h}} {
-    set half [expr {[ivdo::rules::get contact] / 2.0}]
+    set half [expr {[ivdo::rules::get mcon] / 2.0}]
     set end  [expr {$half + [ivdo::rules::get m1_end]}]
     set side [expr {$half + [ivdo::rules::get m1_side]}]
     if {$dir eq "h"} {
@@ -44,16 +44,17 @@ proc ivdo::draw::li_strap {x y1 y2} {
     rect locali [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-# Poly contact at x y with its pad; the pad is 0.27 wide and reaches 0.08
-# past the cut above and below, and the li1 pad covers the same height.
+# Poly contact at x y with its poly and li1 pads, both long in y; returns
+# the li1 pad
 proc ivdo::draw::poly_pad {x y} {
-    set half   [expr {[ivdo::rules::get contact] / 2.0}]
-    set side   [expr {$half + [ivdo::rules::get pc_poly_side]}]
-    set end    [expr {$half + [ivdo::rules::get pc_poly_end]}]
+    set half [expr {[ivdo::rules::get licon] / 2.0}]
+    set side [expr {$half + [ivdo::rules::get pc_poly_side]}]
+    set end  [expr {$half + [ivdo::rules::get pc_poly_end]}]
+    set li   [expr {$half + [ivdo::rules::get li_end]}]
     rect polysilicon [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
-    rect locali [expr {$x - $half}] [expr {$y - $end}] [expr {$x + $half}] [expr {$y + $end}]
+    rect locali [expr {$x - $half}] [expr {$y - $li}] [expr {$x + $half}] [expr {$y + $li}]
     cut polycont $x $y
-    return [list [expr {$x - $half}] [expr {$y - $end}] [expr {$x + $half}] [expr {$y + $end}]]
+    return [list [expr {$x - $half}] [expr {$y - $li}] [expr {$x + $half}] [expr {$y + $li}]]
 }
 
 # joins an n gate to the p gate above it; both are poly extents from strip
@@ -73,7 +74,7 @@ proc ivdo::draw::gate_column {lower upper} {
 # centres, and for every gate its poly extent.
 proc ivdo::draw::strip {kind edge items} {
     set enclose [ivdo::rules::get diff_enclose]
-    set cut     [ivdo::rules::get contact]
+    set cut     [ivdo::rules::get licon]
     set past    [ivdo::rules::get diff_past_gate]
     set keepout [ivdo::rules::get poly_to_diff]
     set endcap  [ivdo::rules::get poly_endcap]

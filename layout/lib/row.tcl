@@ -26,15 +26,16 @@ proc ivdo::row::wells {width} {
     set over [ivdo::rules::get nwell_overhang]
     set bottom [ivdo::rules::get nwell_bottom]
     ivdo::draw::rect nwell [expr {-$over}] $bottom [expr {$width + $over}] [expr {$height + $over}]
-    ivdo::draw::rect pwell 0 0 $width 0.34
+    ivdo::draw::rect pwell 0 0 $width [ivdo::rules::get pwell_top]
 }
 
 # implant bands as in the kit's cells, in um: layer x1 y1 x2 y2
 proc ivdo::row::implant_bands {width} {
+    set rule ivdo::rules::get
     return [list \
-        HVTP 0 1.25  $width 2.72 \
-        PSDM 0 1.355 $width 2.91 \
-        NSDM 0 -0.19 $width 1.015]
+        HVTP 0 [$rule hvtp_bottom] $width [$rule row_height] \
+        PSDM 0 [$rule psdm_bottom] $width [$rule psdm_top] \
+        NSDM 0 [$rule nsdm_bottom] $width [$rule nsdm_top]]
 }
 
 # Abutment box, LEF properties and full-width implant bands. The bands
@@ -55,15 +56,16 @@ proc ivdo::row::boundary {width} {
 
 # Magic 8.3.629 saves mask hints set in the session without their values,
 # and drops them on reading the .mag back. The saved file is mended with
-# the values in its own units (5 nm at magscale 1 2).
+# the values in its own units, one grid step each at magscale 1 2.
 proc ivdo::row::mend_hints {path width} {
+    set grid [ivdo::rules::get grid]
     set handle [open $path r]
     set text [read $handle]
     close $handle
     foreach {layer x1 y1 x2 y2} [implant_bands $width] {
         set values {}
         foreach value [list $x1 $y1 $x2 $y2] {
-            lappend values [expr {round($value * 200)}]
+            lappend values [expr {round($value / $grid)}]
         }
         set line "string MASKHINTS_$layer [join $values]"
         if {![regsub -line "^string MASKHINTS_$layer.*\$" $text $line text]} {
@@ -102,10 +104,17 @@ proc ivdo::row::net_label {name layer x1 y1 x2 y2} {
 # supply pins of every row cell, numbered from first on; returns the last index
 proc ivdo::row::supply_pins {width first} {
     set height [ivdo::rules::get row_height]
-    set m1 [ivdo::rules::get rail_m1_half]
-    pin VGND $first               metal1 0 [expr {-$m1}] $width $m1 inout ground abutment
-    pin VNB  [expr {$first + 1}]  pwell 0.145 0.25 0.315 0.34 inout ground
-    pin VPB  [expr {$first + 2}]  nwell 0.145 [expr {$height - 0.34}] 0.315 [expr {$height - 0.25}] inout power
-    pin VPWR [expr {$first + 3}]  metal1 0 [expr {$height - $m1}] $width [expr {$height + $m1}] inout power abutment
+    set m1     [ivdo::rules::get rail_m1_half]
+
+    # body labels, VPB mirrored from VNB about the row's middle
+    set left   [ivdo::rules::get body_label_left]
+    set right  [expr {$left + [ivdo::rules::get body_label_width]}]
+    set top    [ivdo::rules::get pwell_top]
+    set bottom [expr {$top - [ivdo::rules::get body_label_height]}]
+
+    pin VGND $first              metal1 0 [expr {-$m1}] $width $m1 inout ground abutment
+    pin VNB  [expr {$first + 1}] pwell $left $bottom $right $top inout ground
+    pin VPB  [expr {$first + 2}] nwell $left [expr {$height - $top}] $right [expr {$height - $bottom}] inout power
+    pin VPWR [expr {$first + 3}] metal1 0 [expr {$height - $m1}] $width [expr {$height + $m1}] inout power abutment
     return [expr {$first + 3}]
 }

@@ -30,8 +30,10 @@ proc ivdo::views::write {cell build} {
     ivdo::row::mend_hints [file join $build mag $cell.mag] $width
 
     gds write [file join $build gds $cell.gds]
+    # -toplayer: rail pins keep met1 alone and their li1 goes to OBS, as in
+    # the kit's LEF; every signal net of a cell must then top out on li1
     set lef [file join $build lef $cell.lef]
-    lef write $lef
+    lef write $lef -toplayer
     stamp_lef $lef
     return $width
 }

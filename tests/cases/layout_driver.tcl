@@ -2,41 +2,23 @@
 #  layout_driver.tcl -- Magic batch cases for the layout test
 # ==========================================================================
 # Run by Magic in batch mode from the repository root, with IVDO_BUILD the
-# run folder and IVDO_CELLS ivdo__fd_or8_1. Every case prints one line
+# run folder, IVDO_CELLS ivdo__fd_or8_1 and IVDO_RULES_COPY a copy of
+# layout/lib/rules.tcl with one value changed. Every case prints one line
 #   ivdo-case NAME ok|error RESULT
 # as a Tcl list; layout/build.tcl then builds the OR8 from cells/sizes.tcl
 # and ends the session.
 
 set cases [file dirname [file normalize [info script]]]
 set root  [file dirname [file dirname $cases]]
-source [file join $root cells sizes_reader.tcl]
-foreach part {rules draw row views} {
-    source [file join $root layout lib $part.tcl]
-}
-source [file join $root layout fd_or.tcl]
+source [file join $root layout lib load.tcl]
 
 set build $env(IVDO_BUILD)
-foreach folder {mag gds lef} {
-    file mkdir [file join $build $folder]
-}
-units microns
-drc off
-snap internal
+ivdo::layout::session
 
 # one case on one line
 proc case {name script} {
     set code [catch {uplevel #0 $script} result]
     puts [list ivdo-case $name [expr {$code ? "error" : "ok"}] $result]
-}
-
-# generator and views as layout/build.tcl writes them; returns the width
-proc generate {cell fanin} {
-    global build
-    cellname delete $cell
-    load $cell -silent
-    box values 0 0 0 0
-    ivdo::fd::fd_or $cell $fanin
-    return [ivdo::views::write $cell $build]
 }
 
 # strip items at a pitch: a wide gate, then a narrow one
@@ -50,12 +32,13 @@ proc steps {pitch} {
         [list contact [expr {$x + 4 * $pitch}] RIGHT]]
 }
 
+# cells by name
 ivdo::sizes::load [file join $cases generator_sizes.tcl]
-
-# fan-in 16 and odd fan-in
-case or16 {generate ivdo__fd_or16_1 16}
-case or7 {generate ivdo__fd_or7_1 7}
-case or4_fingers {generate ivdo__fd_or4_1 4}
+case or16 {ivdo::layout::build ivdo__fd_or16_1 $build}
+case or7 {ivdo::layout::build ivdo__fd_or7_1 $build}
+case or4_fingers {ivdo::layout::build ivdo__fd_or4_1 $build}
+case dfd_not_built {ivdo::layout::build ivdo__dfd_or8_1 $build}
+case not_a_cell {ivdo::layout::build ivdo__inv_1 $build}
 
 # strips
 load layout_scratch -silent
@@ -65,6 +48,12 @@ case strip_room {dict keys [dict get [ivdo::draw::strip n 0.30 [steps 0.34]] gat
 # gate columns
 case gate_column_misaligned {ivdo::draw::gate_column {3.00 0.17 3.15 0.85} {3.05 1.60 3.20 2.56}}
 case gate_column_aligned {ivdo::draw::gate_column {3.00 0.17 3.15 0.85} {3.00 1.60 3.15 2.56}}
+
+# the OR8 under the changed rule copy, then the rules restored
+ivdo::sizes::load [file join $root cells sizes.tcl]
+source $env(IVDO_RULES_COPY)
+case rule_copy {ivdo::layout::build ivdo__fd_or8_1 [file join $build rule_copy]}
+source [file join $root layout lib rules.tcl]
 
 # the shipped entry builds the OR8 and quits
 puts "ivdo-cases done"

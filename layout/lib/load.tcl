@@ -1,0 +1,38 @@
+# ==========================================================================
+#  load.tcl -- sources the layout parts and builds a cell by name
+# ==========================================================================
+
+namespace eval ivdo::layout {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+apply {{root} {
+    uplevel #0 [list source [file join $root cells sizes_reader.tcl]]
+    foreach part {rules draw row views} {
+        uplevel #0 [list source [file join $root layout lib $part.tcl]]
+    }
+    foreach generator [lsort [glob -directory [file join $root layout] *_or.tcl]] {
+        uplevel #0 [list source $generator]
+    }
+}} $ivdo::layout::root
+
+# Magic settings every generator assumes
+proc ivdo::layout::session {} {
+    units microns
+    drc off
+    snap internal
+}
+
+# paint one cell from its name and write its views; returns its width in um
+proc ivdo::layout::build {cell folder} {
+    lassign [ivdo::sizes::name_parts $cell] topology fanin
+    set generator ::ivdo::${topology}::${topology}_or
+    if {[info commands $generator] eq ""} {
+        error "layout: topology $topology is not built yet ($cell)"
+    }
+    cellname delete $cell
+    load $cell -silent
+    box values 0 0 0 0
+    $generator $cell $fanin
+    return [ivdo::views::write $cell $folder]
+}
