@@ -39,10 +39,10 @@ signoff: all
 	@$(call timed,signoff run,signoff run signoff/ivdo.toml)
 
 test: pending
-	@$(call timed,unit tests,tclsh tests/run.tcl)
+	@$(MAKE) --no-print-directory unit
 	@$(call timed,schematic,$(MAKE) --no-print-directory schematic)
 	@$(call timed,layout,$(MAKE) --no-print-directory layout)
-	@$(call timed,signoff run,signoff run signoff/ivdo.toml)
+	@$(MAKE) --no-print-directory signoff
 
 pending:
 	@echo "signoff/pending: open items"

@@ -10,8 +10,10 @@ how the three compare in delay, clock cost, power, leakage and noise
 immunity.
 
 Layout is painted by Magic Tcl generators in layout/ from the size file
-cells/sizes.tcl, which also writes the schematics. The cells are extracted
-and judged by `signoff`.
+cells/sizes.tcl, which also writes the schematics. Every rule value the
+generators use is named once, beside its SKY130 rule name, in
+layout/lib/rules.tcl, and layout/lib/load.tcl builds any cell from its
+name. The cells are extracted and judged by `signoff`.
 
 ## 1. Set-up
 
@@ -38,7 +40,7 @@ PDK_ROOT (default /opt/pdk).
 | KLayout                 | DRC inside signoff                                         |
 | ngspice                 | model-bin test, characterisation and study benches         |
 | OpenROAD-flow-scripts   | the tag-compare block                                      |
-| tclsh with tcllib       | generators, schematic writer and unit tests                |
+| tclsh with tcltest      | generators, schematic writer and unit tests                |
 
 ## 3. Sign-off state
 
