@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS    := $(shell tclsh cells/list_cells.tcl)
-SOURCES  := cells/sizes.tcl cells/sizes_reader.tcl
+SOURCES  := cells/sizes.tcl cells/sizes_reader.tcl layout/lib/rules.tcl
 LAYOUT   := $(wildcard layout/*.tcl layout/lib/*.tcl)
 
 # stage timer: prints the wall time of one recipe line

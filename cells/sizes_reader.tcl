@@ -2,12 +2,51 @@
 #  sizes_reader.tcl -- reads and checks the device size file
 # ==========================================================================
 
+source [file join [file dirname [file normalize [info script]]] .. layout lib rules.tcl]
+
 namespace eval ivdo::sizes {
+    # The minimum is the shortest lmin over the model's bins in the kit.
+
+    #   kind   model                          minimum l (um)
     variable models {
-        nfet sky130_fd_pr__nfet_01v8
-        pfet sky130_fd_pr__pfet_01v8_hvt
+        nfet   sky130_fd_pr__nfet_01v8        0.15
+        pfet   sky130_fd_pr__pfet_01v8_hvt    0.15
     }
     variable table [dict create]
+}
+
+# kinds in table order
+proc ivdo::sizes::kinds {} {
+    variable models
+    set kinds {}
+    foreach {kind model minimum} $models {
+        lappend kinds $kind
+    }
+    return $kinds
+}
+
+# kit model and minimum length of a kind, as a dict
+proc ivdo::sizes::kind {kind} {
+    variable models
+    foreach {known model minimum} $models {
+        if {$known eq $kind} {
+            return [dict create model $model minimum $minimum]
+        }
+    }
+    error "sizes: unknown model '$kind' (known: [kinds])"
+}
+
+# minimum length of a kit model
+proc ivdo::sizes::minimum {model} {
+    variable models
+    set known {}
+    foreach {kind name minimum} $models {
+        if {$name eq $model} {
+            return $minimum
+        }
+        lappend known $name
+    }
+    error "sizes: no minimum length for model '$model' (known: $known)"
 }
 
 # load a size file; any malformed line is an error naming the file and line
@@ -40,19 +79,24 @@ proc ivdo::sizes::load {path} {
 # one entry, checked
 proc ivdo::sizes::add {cell device kind w l nf where} {
     variable table
-    variable models
-    if {![dict exists $models $kind]} {
-        error "sizes: $where: unknown model '$kind' (known: [dict keys $models])"
+    if {$kind ni [kinds]} {
+        error "sizes: $where: unknown model '$kind' (known: [kinds])"
     }
+    set kit  [kind $kind]
+    set grid [ivdo::rules::get grid]
     foreach {name value} [list w $w l $l] {
         if {![string is double -strict $value] || $value <= 0} {
             error "sizes: $where: $name '$value' is not a positive number"
         }
         # Sizes sit on the 5 nm manufacturing grid.
-        set steps [expr {$value / 0.005}]
+        set steps [expr {$value / $grid}]
         if {abs($steps - round($steps)) > 1e-6} {
-            error "sizes: $where: $name $value is off the 0.005 um grid"
+            error "sizes: $where: $name $value is off the $grid um grid"
         }
+    }
+    set minimum [dict get $kit minimum]
+    if {round($l / $grid) < round($minimum / $grid)} {
+        error "sizes: $where: l $l is shorter than the $minimum um minimum of $kind"
     }
     if {![string is integer -strict $nf] || $nf < 1} {
         error "sizes: $where: nf '$nf' is not a positive integer"
@@ -61,7 +105,7 @@ proc ivdo::sizes::add {cell device kind w l nf where} {
         error "sizes: $where: $cell $device is sized twice"
     }
     dict set table $cell $device [dict create \
-        kind $kind model [dict get $models $kind] w $w l $l nf $nf]
+        kind $kind model [dict get $kit model] w $w l $l nf $nf]
 }
 
 # size of one device as a dict: kind model w l nf

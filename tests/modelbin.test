@@ -32,6 +32,54 @@ proc named {failures} {
     return $named
 }
 
+# failing lengths named in each failure message
+proc steps {failures} {
+    set steps {}
+    foreach failure $failures {
+        if {![regexp {from l (\S+) to l (\S+):} [dict get $failure message] - shorter longer]} {
+            error "no length step in '[dict get $failure message]'"
+        }
+        lappend steps [list $shorter $longer]
+    }
+    return $steps
+}
+
+# Stand-in for the ngspice driver: currents fall as 1/l, doubled at the
+# lengths in stub(rises); a deck matching stub(reject) fails.
+array set stub {reject {} rises {}}
+proc stub_parallel {root list {jobs {}}} {
+    set outcomes [dict create]
+    foreach run $list {
+        lassign $run name text expected
+        if {$::stub(reject) ne "" && [string match $::stub(reject) $text]} {
+            dict set outcomes $name [dict create ok 0 error "stub: $name rejected" folder {}]
+            continue
+        }
+        set measures [dict create]
+        foreach {- index l} [regexp -all -inline -line {^X(\d+) .* l=(\S+)$} $text] {
+            set current [expr {-1e-6 / $l}]
+            if {$l in $::stub(rises)} {
+                set current [expr {2 * $current}]
+            }
+            dict set measures current_$index $current
+        }
+        dict set outcomes $name [dict create ok 1 measures $measures folder {}]
+    }
+    return $outcomes
+}
+
+# stand-in swapped in and out
+proc stub_on {reject rises} {
+    array set ::stub [list reject $reject rises $rises]
+    rename ::ivdo::ngspice::parallel ::ivdo::ngspice::parallel_kept
+    rename ::stub_parallel ::ivdo::ngspice::parallel
+}
+
+proc stub_off {} {
+    rename ::ivdo::ngspice::parallel ::stub_parallel
+    rename ::ivdo::ngspice::parallel_kept ::ivdo::ngspice::parallel
+}
+
 proc deck {name} {
     set handle [open [file join $::cases $name] r]
     set text [read $handle]
@@ -143,6 +191,94 @@ test sizes-unknown-model {unknown model kind fails} -body {
     ivdo::sizes::load [file join $cases sizes_unknown_model.tcl]
 } -returnCodes error -match glob -result {*unknown model 'nofet'*}
 
+test sizes-short-length {length 0.145 under the 0.15 minimum fails} -body {
+    ivdo::sizes::load [file join $cases sizes_short_length.tcl]
+} -returnCodes error -match glob -result {*l 0.145 is shorter than the 0.15 um minimum of nfet}
+
+test sizes-minimum {minimum length of each kit model} -body {
+    list [ivdo::sizes::minimum sky130_fd_pr__nfet_01v8] \
+        [ivdo::sizes::minimum sky130_fd_pr__pfet_01v8_hvt]
+} -result {0.15 0.15}
+
+test sizes-minimum-unknown {model outside the table fails} -body {
+    ivdo::sizes::minimum nokit
+} -returnCodes error -match glob -result {*no minimum length for model 'nokit'*}
+
+# length steps
+
+test lengths-on-step {0.30 steps from the minimum} -body {
+    ivdo::modelbin::lengths sky130_fd_pr__pfet_01v8_hvt 0.30
+} -result {0.15 0.20 0.25 0.30}
+
+test lengths-off-step {0.32 comes last, after 0.30} -body {
+    ivdo::modelbin::lengths sky130_fd_pr__pfet_01v8_hvt 0.32
+} -result {0.15 0.20 0.25 0.30 0.32}
+
+test lengths-minimum {a minimum length has no step} -body {
+    ivdo::modelbin::lengths sky130_fd_pr__nfet_01v8 0.15
+} -result {0.15}
+
+test lengths-shared {a step shared by two sizes is one instance} -body {
+    ivdo::modelbin::points {{sky130_fd_pr__pfet_01v8_hvt 0.42 0.25}
+        {sky130_fd_pr__pfet_01v8_hvt 0.42 0.20}}
+} -result {{sky130_fd_pr__pfet_01v8_hvt 0.42 0.15} {sky130_fd_pr__pfet_01v8_hvt 0.42 0.20} {sky130_fd_pr__pfet_01v8_hvt 0.42 0.25}}
+
+test falling-passes {a falling sequence passes} -body {
+    ivdo::modelbin::failing_steps {30.55 24.97 21.38 18.12}
+} -result {}
+
+test falling-two-points {two unequal points, in both orders} -body {
+    list [ivdo::modelbin::failing_steps {18.12 19.82}] \
+        [ivdo::modelbin::failing_steps {19.82 18.12}]
+} -result {0 {}}
+
+test falling-first-rise {a rise at the first step fails} -body {
+    ivdo::modelbin::failing_steps {20.00 21.00 15.00 10.00}
+} -result {0}
+
+test falling-last-rise {a rise at the last step fails} -body {
+    ivdo::modelbin::failing_steps {30.00 20.00 15.00 16.00}
+} -result {2}
+
+test falling-equal {an equal step fails} -body {
+    ivdo::modelbin::failing_steps {30.00 20.00 20.00 10.00}
+} -result {1}
+
+test falling-empty {an empty sequence is an error} -body {
+    ivdo::modelbin::failing_steps {}
+} -returnCodes error -match glob -result {*0 current(s) given*}
+
+test falling-one-point {a one-point sequence is an error} -body {
+    ivdo::modelbin::failing_steps {30.55}
+} -returnCodes error -match glob -result {*1 current(s) given*}
+
+test falling-not-number {a non-numeric current is an error} -body {
+    ivdo::modelbin::failing_steps {30.55 abc 18.12}
+} -returnCodes error -match glob -result {*current 'abc' is not a number}
+
+test falling-nan {a NaN current is an error} -body {
+    ivdo::modelbin::failing_steps {30.55 nan 18.12}
+} -returnCodes error -match glob -result {*current 'nan' is not a number}
+
+# rerun by size, stand-in driver
+
+test modelbin-rerun-rejected-step {a rejected length step names its size} -setup {
+    stub_on {*pfet_01v8_hvt w=0.42 l=0.25*} {}
+} -body {
+    named [ivdo::modelbin::check [file join $cases sizes_rerun.tcl] $build/stub tt_025C_1v80]
+} -cleanup {
+    stub_off
+} -result {{sky130_fd_pr__pfet_01v8_hvt 0.42 0.30 tt_025C_1v80}}
+
+test modelbin-rerun-steps {sizes that pass alone still have their steps judged} -setup {
+    stub_on {*pfet_01v8_hvt w=0.42 l=0.25*} {0.20}
+} -body {
+    set failures [ivdo::modelbin::check [file join $cases sizes_rerun.tcl] $build/stub tt_025C_1v80]
+    list [named $failures] [steps [lrange $failures 1 end]]
+} -cleanup {
+    stub_off
+} -result {{{sky130_fd_pr__pfet_01v8_hvt 0.42 0.30 tt_025C_1v80} {sky130_fd_pr__pfet_01v8_hvt 0.64 0.25 tt_025C_1v80}} {{0.15 0.20}}}
+
 # model bins
 
 test modelbin-cell-sizes {every cell size runs at all seven corners} -body {
@@ -164,5 +300,17 @@ test modelbin-past-limit-message {failure quotes the BSIM4 parameter check} -bod
         }
     }
 } -match glob -result {*Fatal*BSIM4*parameter checking*}
+
+# The keeper case runs at the two corners of the plan's table: at ss the
+# current rises from 0.30 on, at tt it falls at every step.
+test modelbin-keeper-rise {hvt pfet 0.42/0.40 grows stronger at ss_100C_1v60 only} -body {
+    set ::rise [ivdo::modelbin::check [file join $cases sizes_keeper_rise.tcl] \
+        $build/keeper_rise {tt_025C_1v80 ss_100C_1v60}]
+    named $::rise
+} -result {{sky130_fd_pr__pfet_01v8_hvt 0.42 0.40 ss_100C_1v60} {sky130_fd_pr__pfet_01v8_hvt 0.42 0.40 ss_100C_1v60}}
+
+test modelbin-keeper-rise-steps {failures name 0.30 to 0.35 and 0.35 to 0.40} -body {
+    steps $::rise
+} -result {{0.30 0.35} {0.35 0.40}}
 
 cleanupTests
