@@ -4,14 +4,20 @@ Ivdo design review table
 
 This table holds every design finding against the plan of the Ivdo cell
 library. Each row gives the case that fails, its severity, the fix or the
-reason for none, and the test or run that covers it. The findings were
-found by reading the plan, in two reviews. The first review's ten findings
-and its note below the bar are all entered. Each of the second review's
-five cases was run as the shortest schematic sketch that could show it, and
-only the cases that held are entered. The sketch runs were made on
-2026-12-19 by the decks in bench/review, which bench/review/run.sh runs
-with one ngspice thread each. Section 9 compares one figure of each kind
-with a second simulation or a hand calculation.
+reason for none, and the test or run that covers it. The findings come
+from three rounds of review of the plan. The first review's ten findings
+and its note below the bar are entered in section 3. Each of the second
+review's five cases was run as the shortest schematic sketch that could
+show it, and the cases that held are entered in section 4. The plan's own
+second round, after the dfd cell changed, is entered in section 5 as it
+was reported, with no run of the project's own.
+
+The sketch runs of section 4 were first made on 2026-12-19 by a shell
+script. They were made again on 2026-12-20 by bench/review/run.tcl, which
+runs them through the project's ngspice driver with one thread each, and
+section 6 lists them. A figure names the run and the date that made it.
+Section 10 compares one figure of each kind with a second simulation or a
+hand calculation.
 
 
 1. Parts built
@@ -31,20 +37,33 @@ that row's key.
      - built
    * - model-bin unit test, at every corner of the corner table
      - built
-   * - study benches, characteriser, Liberty and Verilog models
+   * - study benches, characteriser, Verilog models, and Liberty at
+       tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95
      - not built
-   * - ivdo__dfd_or8_1 and ivdo__ccd_or8_1
+   * - dfd circuit study, with the reference and library forms measured on
+       schematics
      - not built
-   * - tag-compare block
+   * - ivdo__dfd_or8_1 with the NOR on KG and the conditional DYN keeper,
+       and ivdo__ccd_or8_1
+     - not built
+   * - tag-compare block and its hold STA
      - not built
    * - 16-input cells
      - not built
-   * - signoff/ivdo_corners.toml
+   * - ff_n40C_1v95 as the third corner of signoff/ivdo.toml
+     - not built
+   * - signoff/ivdo_corners.toml, make corners and its mismatch samples
      - not built
 
-Keys under ``ivdo:`` are signoff's own. Keys under ``plan:`` are already in
-the pending list. Keys under ``review:`` come from this review, stand in
-the pending list too, and are listed again in section 8.
+signoff/ivdo.toml holds tt_025C_1v80 and ss_100C_1v60. The plan, section 6,
+now has seven corners. ff_n40C_1v95 is to join CI for Liberty and the
+block's hold STA, and ff_100C_1v95 is among the corners of make corners.
+The model-bin unit test already runs all seven.
+
+Keys under ``ivdo:`` are signoff's own. Keys under ``plan:`` stand for
+parts of the plan. Those of section 5 were added to the pending list with
+that section. Keys under ``review:`` come from the second review, stand in
+the pending list too, and are listed again in section 9.
 
 
 2. Severity
@@ -92,7 +111,7 @@ now part of the plan.
      - hold_x_pct holds every input at 20 % of VDD through 1 ms of
        evaluation at a 1 us maximum step.
      - Spec row fd_or8_hold_x_pct, which the design form of the keeper-cut
-       fault must fail, and the same rows of dfd and ccd. Section 5.4 shows
+       fault must fail, and the same rows of dfd and ccd. Section 6.4 shows
        the bench separating the two cells.
      - ``ivdo:spec:fd_or8_hold_x_pct``,
        ``plan:fault:fd_or8_keeper_cut_design``
@@ -152,7 +171,7 @@ now part of the plan.
    * - A8
      - At ss_100C_1v60 with CLK low and A0 high, MPre loses to the leg and
        M1 and MP turns on. The sketch with M5 0.42 um gives DYN 0.28 V, X
-       20.8 % of VDD and 113 uA (case3_dfd_prehigh.spice, 2026-12-19).
+       20.8 % of VDD and 113 uA (run case3_dfd_prehigh, 2026-12-20).
      - medium
      - M5 is sized against MP for this state at ss and sf, and resized with
        MP. B3 changes the state it is sized for.
@@ -173,7 +192,7 @@ now part of the plan.
      - dfd's DYN has no DC pull-up in evaluation. An operating point
        settles far below the transient's level, which keeps falling. The
        sketch's DYN is 588 mV at 2 ns and 117 mV at 1 ms
-       (case1_dfd_long_eval.spice, 2026-12-19).
+       (run case1_dfd_long_eval, 2026-12-20).
      - medium
      - dyn_low_mv is taken at the end of evaluation at the 4 ns period and
        compared with M2's DC curve at the discharge current then flowing.
@@ -192,8 +211,8 @@ now part of the plan.
 4. Findings of the second review
 ================================
 
-The cases below held in their sketches. Their figures are in section 5,
-and the cases that did not enter are in section 6.
+The cases below held in their sketches. Their figures are in section 6,
+and the cases that did not enter are in section 7.
 
 .. list-table::
    :header-rows: 1
@@ -208,8 +227,8 @@ and the cases that did not enter are in section 6.
    * - B1
      - With CLK and A0 held high, DYN and FOOT drain together through M2.
        FOOT falls 70 to 80 mV a decade, M4 charges KG back to VREF, and MN
-       pulls the true high X down. With MN 2 um X is at 10.3 % of VDD after
-       1 us (case1_dfd_long_eval.spice, 2026-12-19).
+       pulls the true high X down. With MN 2 um X is at 10.1 % of VDD after
+       1 us (run case1_dfd_long_eval, 2026-12-20).
      - high
      - KG is driven by a VREF-supplied NOR of FOOT and X, so KG stays low
        while X is high. In the sketch X then stays at 99.9 % of VDD or more
@@ -221,7 +240,7 @@ and the cases that did not enter are in section 6.
      - With CLK low, all eight inputs high pull DYN lower than A0 alone.
        With the M5 that holds A0 alone under 10 % (0.84 um), X reaches
        13.2 % of VDD and the supply current rises from 117 uA to 155 uA
-       (case3_dfd_prehigh.spice, 2026-12-19).
+       (run case3_dfd_prehigh, 2026-12-20).
      - medium
      - x_prehigh_pct and leak_prehigh_nw are the worse of A0 alone and all
        inputs high, and M5 is sized for that state. The sketch needs M5
@@ -234,7 +253,7 @@ and the cases that did not enter are in section 6.
      - The plan promises a stated ccd mirror margin, but no figure or row
        measures it. Just above the ratio that fails, the cell evaluates
        late. At ratio 3.15 tp is 1777 ps against 462 ps at ratio 4
-       (case4_ccd_mirror.spice, 2026-12-19).
+       (run case4_ccd_mirror, 2026-12-20).
      - medium
      - A figure mirror_margin, M2's current over the keeper's with one
        input high and DYN at the inverter threshold. Its floor holds at
@@ -244,8 +263,8 @@ and the cases that did not enter are in section 6.
    * - B5
      - No corner has fast devices hot. At ff_100C_1v95 the eight fd_or8
        legs leak 509 nA, 6.9 times the plan's hottest corner, and the cell
-       without its keeper flips in 10.6 ns (case5_fd_hold_ff_100C_1v95.spice,
-       2026-12-19).
+       without its keeper flips in 10.6 ns (run case5_fd_hold_ff_100C_1v95,
+       2026-12-20).
      - medium
      - ff_100C_1v95 joins the corners of the plan, section 6, and
        signoff/ivdo_corners.toml. That configuration must end in SIGNOFF
@@ -255,98 +274,263 @@ and the cases that did not enter are in section 6.
      - ``review:corners:ff_100C_1v95``
 
 
-5. Review runs
-==============
+5. Findings of the plan's second round
+======================================
 
-The decks below made every simulated figure of this document on
-2026-12-19. Each ran in its own folder under build/review with one thread.
+After schematic feasibility runs of 2026-12-20, the plan's dfd cell gained
+a NOR on KG and a conditional DYN keeper (the plan, section 3.2), and the
+changed plan was reviewed again ("Design review of the architecture",
+sections 12 to 16). The five findings of that round are entered below in
+its order. Their failing cases and figures are quoted from that review and
+from the plan, sections 3.2 and 8. The runs behind them were sketch runs
+made outside the project. The project ran none of these cases, and no
+run of section 6 belongs to them. Every fix is now part of the plan, but
+no row is covered yet. Each is covered only once its part is built, and
+its pending rows hold it open until then.
+
+Grades follow section 2. The plan's review grades finding 12 high, but it
+is medium here. The cell's output stays right, and the static current
+passes only because no figure reads the state it flows in.
+
+The table below gives one row for each finding, in the columns of sections
+3 and 4.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 8 20 20 10
+   :widths: 6 30 8 26 22 18
 
-   * - Deck (bench/review)
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Pending row
+   * - C1
+     - After a true evaluation KG is at 0 V and KGB at VREF (1.0 V). A DYN
+       keeper of pfet_01v8_hvt 0.42/0.15 um then has 0.95 V of gate drive
+       and conducts about 10 uA at ff_100C_1v95 from VPWR through DYN, a
+       leg and M2. leak_eval_nw and leak_pre_nw judge idle states only,
+       so every row passes.
+     - medium
+     - A figure leak_evaluated_nw, the static power with CLK high after an
+       evaluation, the worse of A0 alone and all inputs high, read once X
+       has settled. fd and dfd share its bound, which a microampere at ff
+       fails. ccd's first stage conducts in that state by design and is
+       counted by power_uw. The dfd circuit study chooses a keeper drive
+       with no static path.
+     - Spec rows fd_or8_leak_evaluated_nw and dfd_or8_leak_evaluated_nw,
+       and the same rows of the 16-input cells.
+     - ``plan:spec:fd_or8_leak_evaluated_nw``,
+       ``plan:spec:dfd_or8_leak_evaluated_nw``,
+       ``plan:study:dfd_circuit``
+   * - C2
+     - With MN's gate on VGND, the conditional keeper holds DYN high
+       through the 1 ms hold and MP stays off. X settles where MP's
+       off-current meets that of M5 and MN, at 2.7 % of VDD at tt, 0.05 %
+       at ss and 0.02 % at ff_100C_1v95 in the review's probes of the X
+       node alone. Only ff_n40C_1v95 reached 0.33 V. hold_x_pct passes
+       and the keeper-cut fault survives. No fault cut the DYN keeper's
+       gate, on which the hold now rests.
+     - high
+     - A dfd figure x_kick_ns, the time MN takes to bring X back below
+       10 % of VDD after a stated charge lifts X in evaluation to a stated
+       level under the trip point of the NOR on KG. The dfd keeper-cut
+       fault must fail it. A new fault cuts the DYN keeper's gate node
+       (KGB), in design form in dfd_or8 and dfd_or16 and in layout form
+       in dfd_or8.
+     - Spec row dfd_or8_x_kick_ns. Fault entries dfd_or8_keeper_cut_design
+       and dfd_or16_keeper_cut_design (fail x_kick_ns),
+       dfd_or8_dyn_keeper_cut_design and dfd_or16_dyn_keeper_cut_design (fail
+       hold_x_pct) and dfd_or8_dyn_keeper_cut_layout (fails lvs).
+     - ``plan:spec:dfd_or8_x_kick_ns``,
+       ``plan:fault:dfd_or8_keeper_cut_design``,
+       ``plan:fault:dfd_or16_keeper_cut_design``,
+       ``plan:fault:dfd_or8_dyn_keeper_cut_design``,
+       ``plan:fault:dfd_or16_dyn_keeper_cut_design``,
+       ``plan:fault:dfd_or8_dyn_keeper_cut_layout``
+   * - C3
+     - A precharge that starts with X high reads X near 100 % of VDD at
+       its first instant, because X falls only after tpre, and the
+       x_prehigh_pct row below 10 % fails every cell. x_high_long_pct
+       read from the rise of A0 starts at 0 V, and its row above 90 %
+       fails every dfd and ccd cell.
+     - high
+     - x_prehigh_pct is read over the last 0.5 ns of precharge, and
+       tpre_ps bounds the fall. x_high_long_pct is read from tp plus 1 ns
+       after A0 rises.
+     - Spec row fd_or8_x_prehigh_pct, which ivdo__fd_or8_1 must pass from
+       either starting state of X once its bench is written (step 3), and
+       the x_prehigh_pct and x_high_long_pct rows of dfd and ccd, which
+       their cells must pass.
+     - ``ivdo:spec:fd_or8_x_prehigh_pct``,
+       ``review:bench:prehigh_all_inputs``,
+       ``review:spec:dfd_or8_x_high_long_pct``,
+       ``plan:spec:ccd_or8_x_high_long_pct``
+   * - C4
+     - Hold from CLK falling through X to each miss register is to be
+       checked at ff, but CI writes Liberty at tt and ss only, so the
+       check cannot run or falls back to tt. ff_100C_1v95 is also the
+       wrong fast corner. The kit's dfxtp_1 CLK to Q is 166 ps at
+       ff_n40C_1v95 and 172 ps at ff_100C_1v95, and the route probe's
+       hold violations were 40 ps to 70 ps.
+     - medium
+     - The characteriser writes Liberty at ff_n40C_1v95 in CI, and
+       signoff/ivdo.toml lists that corner beside tt and ss. The block's
+       hold STA runs at tt, ss and ff_n40C_1v95.
+     - The project's block STA, which fails on hold from CLK falling
+       through X to each miss register at ff_n40C_1v95 with propagated
+       clocks, and signoff's liberty check at that corner.
+     - ``plan:corners:ff_n40C_1v95``,
+       ``review:block:hold_x_to_miss``,
+       ``ivdo:liberty``
+   * - C5
+     - 168 arc processes with 4 s of model loading each add 11
+       core-minutes to characterisation. The benches are 18 to 20
+       sessions rather than 12, with the kit references and the dfd
+       reference form. 30 ccd mismatch samples of a 40 s session add about
+       40 core-minutes, and 12 design-form fault replays at two corners
+       are 24 sessions. The sum is about 140 core-minutes, 70 minutes on 2
+       cores against the bound of 60.
+     - high
+     - One ngspice process for each cell and corner sweeps every arc (18
+       model loads). mirror_margin has an operating-point bench of its
+       own. Mismatch samples and the benches at the corners beyond tt and
+       ss run under make corners, which gates a release and not each
+       landing. The budget is 99 core-minutes, about 50 minutes on 2
+       cores.
+     - The stage times that .ci/run prints at each landing, recorded in
+       "Ivdo CI stage costs". Only the stages of one cell are measured
+       now.
+     - ``review:ci:stage_budgets``,
+       ``review:spec:ccd_or8_mirror_margin``,
+       ``plan:bench:ccd_or8_mirror_margin``,
+       ``plan:bench:dfd_or8_reference``,
+       ``plan:corners:ivdo_corners``
+
+
+6. Review runs
+==============
+
+The runs below made every simulated figure of sections 6, 8 and 10 on
+2026-12-20. bench/review/run.tcl writes the deck of each run from a body in
+bench/review and a corner of the corner table, and runs the decks three at
+a time through the project's ngspice driver. Each ran in its own folder
+under build/review with one thread. The wall time is that of the run
+alone, from the start of its ngspice process to the end of its output. The
+table below gives each run with its body and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 28 6 14 14 8
+
+   * - Run
+     - Body (bench/review)
      - Case
      - Block
      - Corner
      - Wall time (s)
-   * - case1_dfd_long_eval.spice
-     - 1
-     - dfd sketch
-     - tt_025C_1v80
-     - 14
-   * - case3_dfd_prehigh.spice
-     - 3
-     - dfd sketch
-     - ss_100C_1v60
-     - 11
-   * - case4_ccd_mirror.spice
-     - 4
-     - ccd sketch
-     - tt_025C_1v80
-     - 17
-   * - case5_fd_hold_tt_025C_1v80.spice
-     - 5
-     - ivdo__fd_or8_1
-     - tt_025C_1v80
-     - 10
-   * - case5_fd_hold_ff_n40C_1v95.spice
-     - 5
-     - ivdo__fd_or8_1
-     - ff_n40C_1v95
-     - 10
-   * - case5_fd_hold_ff_100C_1v95.spice
-     - 5
-     - ivdo__fd_or8_1
-     - ff_100C_1v95
-     - 10
-   * - case5_fd_hold_tt_110C_1v80.spice
-     - 5
-     - ivdo__fd_or8_1
-     - tt_110C_1v80
-     - 10
-   * - xcheck_case1_x_long_step.spice
-     - 1
-     - dfd sketch
-     - tt_025C_1v80
-     - 17
-   * - xcheck_tp_fine_step.spice
+   * - case1_dfd_long_eval
+     - case1_dfd_long_eval.spice
      - 1
      - dfd sketch
      - tt_025C_1v80
      - 12
-   * - xcheck_case3_prehigh_tran.spice
+   * - case3_dfd_prehigh
+     - case3_dfd_prehigh.spice
      - 3
      - dfd sketch
      - ss_100C_1v60
-     - 9
-   * - xcheck_case4_mirror_dcsweep.spice
+     - 10
+   * - case4_ccd_mirror
+     - case4_ccd_mirror.spice
      - 4
      - ccd sketch
      - tt_025C_1v80
-     - 23
-   * - xcheck_case5_leak_tt_025C_1v80.spice
+     - 14
+   * - case5_fd_hold_tt_025C_1v80
+     - case5_fd_hold.spice
      - 5
      - ivdo__fd_or8_1
      - tt_025C_1v80
      - 9
-   * - xcheck_case5_leak_ff_100C_1v95.spice
+   * - case5_fd_hold_ff_n40C_1v95
+     - case5_fd_hold.spice
+     - 5
+     - ivdo__fd_or8_1
+     - ff_n40C_1v95
+     - 8
+   * - case5_fd_hold_ff_100C_1v95
+     - case5_fd_hold.spice
      - 5
      - ivdo__fd_or8_1
      - ff_100C_1v95
+     - 7
+   * - case5_fd_hold_tt_110C_1v80
+     - case5_fd_hold.spice
+     - 5
+     - ivdo__fd_or8_1
+     - tt_110C_1v80
+     - 9
+   * - xcheck_case1_x_long_step
+     - xcheck_case1_x_long_step.spice
+     - 1
+     - dfd sketch
+     - tt_025C_1v80
+     - 16
+   * - xcheck_tp_fine_step
+     - xcheck_tp_fine_step.spice
+     - 1
+     - dfd sketch
+     - tt_025C_1v80
+     - 12
+   * - xcheck_case3_prehigh_tran
+     - xcheck_case3_prehigh_tran.spice
+     - 3
+     - dfd sketch
+     - ss_100C_1v60
      - 10
+   * - xcheck_case4_mirror_dcsweep
+     - xcheck_case4_mirror_dcsweep.spice
+     - 4
+     - ccd sketch
+     - tt_025C_1v80
+     - 110
+   * - xcheck_case5_leak_tt_025C_1v80
+     - xcheck_case5_leak.spice
+     - 5
+     - ivdo__fd_or8_1
+     - tt_025C_1v80
+     - 11
+   * - xcheck_case5_leak_ff_100C_1v95
+     - xcheck_case5_leak.spice
+     - 5
+     - ivdo__fd_or8_1
+     - ff_100C_1v95
+     - 11
+
+The project's ngspice driver runs ngspice in its HSPICE compatibility mode
+(ngbehavior hsa), as the kit's own start-up file and signoff's runs do. The
+shell script of 2026-12-19 did not set it. Nine figures of
+case1_dfd_long_eval in section 6.1 changed with it, and so did the text of
+sections 4, 6.1, 8 and 10.4 that quotes them. The deck of 2026-12-19 gives
+the new values with the mode and the old values without it. Every other
+figure of sections 6, 8 and 10 is the same to its printed digits. The mode
+also made xcheck_case4_mirror_dcsweep about five times slower. Its deck of
+2026-12-19 took 19 s without the mode and 96 s with it, with the same
+figures, in one run of each side by side.
 
 The dfd sketch (bench/review/dfd_or8_sketch.spice) takes the sizes of the
 plan, section 3.2, with legs 0.42 um, M2 1.0 um, M3 0.84 um, MP 2.0 um,
 VREF 1.10 V and 5 fF. MPre, M1 and M4 are 0.42 um, the minimum, as in the
 sizing of "A New Circuit Scheme for Wide Dynamic Circuits", section 4. MN
-and M5 are stated per run. The ccd sketch sizes are stated in its deck.
-Every sketch length is 0.15 um except the ccd keeper's 0.30 um.
+and M5 are stated per run. The ccd sketch sizes are stated in
+bench/review/ccd_or8_sketch.spice. Every sketch length is 0.15 um except
+the ccd keeper's 0.30 um.
 
-5.1 Case 1, dfd long evaluation
+6.1 Case 1, dfd long evaluation
 -------------------------------
 
-The table below is from case1_dfd_long_eval.spice (2026-12-19) at
+The table below is from the run case1_dfd_long_eval (2026-12-20) at
 tt_025C_1v80. Times count from A0 at 50 %. X is in percent of VDD. The hold
 column is X with MP fully on and MN gated by VREF, which the plan asks MN
 to keep under 10 %.
@@ -366,33 +550,33 @@ to keep under 10 %.
      - 94.1
      - 370
      - 100.1
-     - 90.7
+     - 90.9
      - 92.1
      - 93.4
    * - 1.00
      - 83.5
      - 420
      - 100.1
-     - 62.0
+     - 62.7
      - 72.8
      - 80.8
    * - 2.00
      - 45.3
      - 893
      - 86.5
-     - 10.3
-     - 13.2
+     - 10.1
+     - 13.1
      - 29.0
    * - 4.00
      - 7.7
-     - 19095
+     - 19124
      - 8.3
      - 3.7
      - 4.5
      - 6.1
 
 FOOT falls from 587 mV at 2 ns to 340 mV at 1 us, 259 mV at 10 us and
-117 mV at 1 ms, with KG back at 1100 mV. The same deck gives the NOR fix
+117 mV at 1 ms, with KG back at 1100 mV. The same run gives the NOR fix
 below, with the same stimulus.
 
 .. list-table::
@@ -424,21 +608,21 @@ below, with the same stimulus.
      - 100.0
      - 100.0
    * - 4.00
-     - 14301
+     - 11503
      - 4.4
-     - 100.6
-     - 99.9
-     - 99.9
+     - 100.0
+     - 100.0
+     - 100.0
 
-The case held. The sag depends on MN. At the minimum MN, X dips to 90.7 %.
-With MN 2 um it falls to 10.3 % within 1 us. With the 4 um that meets the
+The case held. The sag depends on MN. At the minimum MN, X dips to 90.9 %.
+With MN 2 um it falls to 10.1 % within 1 us. With the 4 um that meets the
 hold rule, X never rises far (tp 19 ns) and stays under 7 %. The NOR was
 not run for hold or UNA.
 
-5.2 Case 3, dfd precharge with inputs high
+6.2 Case 3, dfd precharge with inputs high
 ------------------------------------------
 
-The table below is from case3_dfd_prehigh.spice (2026-12-19) at
+The table below is from the run case3_dfd_prehigh (2026-12-20) at
 ss_100C_1v60 with CLK low and MN 0.42 um. Static power counts VPWR and
 VREF.
 
@@ -478,10 +662,10 @@ VREF.
 DYN sits at 281 mV with A0 alone and at 147 mV with all inputs high. KG
 stays at VREF in both states, so MN helps M5. The case held.
 
-5.3 Case 4, ccd mirror margin
+6.3 Case 4, ccd mirror margin
 -----------------------------
 
-The table below is from case4_ccd_mirror.spice (2026-12-19) at
+The table below is from the run case4_ccd_mirror (2026-12-20) at
 tt_025C_1v80. The margin is M2's current over the keeper's at DC, with A0
 high, DYN forced to the inverter threshold (815 mV) and the keeper's gate
 at VGND. The keeper then carries 30.1 uA and SA sits at 840 mV. tp is A0 to
@@ -538,10 +722,10 @@ lies at a DC margin near 0.88 rather than 1. The margin takes the keeper
 fully on, while in the transient X starts to rise and weakens it. The case
 held.
 
-5.4 Case 5, fd_or8 hold with and without keeper
+6.4 Case 5, fd_or8 hold with and without keeper
 -----------------------------------------------
 
-The table below is from the four case5_fd_hold decks (2026-12-19), each
+The table below is from the four case5_fd_hold runs (2026-12-20), each
 named by its corner, on the committed ivdo__fd_or8_1 schematic. Every
 input sits at 20 % of VDD through 1 ms of evaluation. The unkept cell is
 the same schematic with the keeper's gate on VPWR. tt_110C_1v80 is run
@@ -583,7 +767,7 @@ stresses the keeper most, but the committed fd_or8 passes there. dfd, ccd
 and una_mv at that corner wait for their cells and bench.
 
 
-6. Cases not entered
+7. Cases not entered
 ====================
 
 Case 2 cannot be shown yet, so it is not in the table. The block captures
@@ -598,7 +782,7 @@ and the register until that check passes. The pending row
 ``review:block:hold_x_to_miss`` holds it until the block exists.
 
 
-7. Further results of the review runs
+8. Further results of the review runs
 =====================================
 
 The runs showed four more points, listed below for decision. None is yet
@@ -606,32 +790,35 @@ a row of the table.
 
 1. The dfd keeper cannot yet be sized. MN needs about 4 um to hold X under
    10 % against a fully driven MP, and the cell then takes 19 ns to
-   evaluate (14 ns with the NOR), because FOOT peaks near 590 mV and M3
+   evaluate (12 ns with the NOR), because FOOT peaks near 590 mV and M3
    pulls KG down slowly. At 0.42 um the cell evaluates in 370 ps, but X
-   stays at 94 % against a fully driven MP (case1_dfd_long_eval.spice,
-   2026-12-19). The pending row ``review:sizing:dfd_or8_mn`` holds it.
+   stays at 94 % against a fully driven MP (run case1_dfd_long_eval,
+   2026-12-20). The pending row ``review:sizing:dfd_or8_mn`` holds it.
 2. The unkept fd_or8 flips after 1.21 us at tt_025C_1v80 and 2.02 us at
-   ff_n40C_1v95 (case5_fd_hold_tt_025C_1v80.spice and
-   case5_fd_hold_ff_n40C_1v95.spice, 2026-12-19). The plan, section 7.2,
+   ff_n40C_1v95 (runs case5_fd_hold_tt_025C_1v80 and
+   case5_fd_hold_ff_n40C_1v95, 2026-12-20). The plan, section 7.2,
    quotes 2.8 us and 4.9 us from an earlier run whose deck is not in the
    tree. The fd_or8 bench will set the figure.
 3. The highest kept X over the whole evaluation is the CLK edge's
-   feedthrough (0.14 % at tt in case5_fd_hold_tt_025C_1v80.spice,
-   2026-12-19), far above the level after 10 ns. Both are far under 10 %,
+   feedthrough (0.14 % at tt in run case5_fd_hold_tt_025C_1v80,
+   2026-12-20), far above the level after 10 ns. Both are far under 10 %,
    but the definition of hold_x_pct should say whether the edge counts.
 4. With the minimum widths above, the dfd sketch gives the same precharge
    operating point as the plan, section 2.1 (DYN 0.28 V, X 21 %, 113 uA
-   in case3_dfd_prehigh.spice, 2026-12-19). The ccd sketch fails at ratio
+   in run case3_dfd_prehigh, 2026-12-20). The ccd sketch fails at ratio
    3.1 and below, while the plan's sketch failed only at ratio 2. Ratio 4
-   keeps a DC margin of only 1.23 here (case4_ccd_mirror.spice,
-   2026-12-19).
+   keeps a DC margin of only 1.23 here (run case4_ccd_mirror,
+   2026-12-20).
 
 
-8. Pending rows of the review
+9. Pending rows of the review
 =============================
 
 The rows below stand in signoff/pending. Each stays until its part is
-built and the row passes.
+built and the row passes. Where a row also holds a finding of section 5,
+its reason names that finding's key. The rows that section 5 adds are
+under ``plan:``, because their fixes are part of the plan, and its table
+gives their keys.
 
 .. list-table::
    :header-rows: 1
@@ -640,44 +827,55 @@ built and the row passes.
    * - Key
      - Reason
    * - ``review:spec:dfd_or8_x_high_long_pct``
-     - X above 90 % of VDD after 1 ms of evaluation with one input high,
-       and the NOR keeper drive. Waits for ivdo__dfd_or8_1.
+     - X above 90 % of VDD over 1 ms of evaluation with one input high,
+       read from tp plus 1 ns after A0 rises (C3), and the NOR keeper
+       drive. Waits for ivdo__dfd_or8_1, step 5 of the plan.
    * - ``review:bench:prehigh_all_inputs``
      - x_prehigh_pct and leak_prehigh_nw as the worse of A0 alone and all
-       inputs high in every bench. Waits for the study benches.
+       inputs high in every bench, from either starting state of X (C3).
+       Waits for the study benches.
    * - ``review:spec:ccd_or8_mirror_margin``
-     - Floor on M2's current over the keeper's at every corner over
-       mismatch samples. Waits for ivdo__ccd_or8_1.
+     - Floor on M2's current over the keeper's at every corner and over
+       mismatch samples, read by an operating-point bench of its own. The
+       samples run under make corners (C5). Waits for ivdo__ccd_or8_1,
+       step 6 of the plan.
    * - ``review:corners:ff_100C_1v95``
-     - The fast-hot corner in signoff/ivdo_corners.toml, ending in SIGNOFF
-       PASS before a release. Waits for that file.
+     - The fast-hot corner, now in the plan, section 6, in
+       signoff/ivdo_corners.toml, ending in SIGNOFF PASS before a release.
+       Waits for that file.
    * - ``review:block:hold_x_to_miss``
      - STA hold from CLK falling through X to each miss register at tt, ss
-       and ff. Waits for the block and the CLK to X arc.
+       and ff_n40C_1v95 with propagated clocks (C4). Waits for the block,
+       the CLK to X arc and Liberty at ff_n40C_1v95.
    * - ``review:test:una_bracket``
      - A UNA test in which a bracket that fails is an error. Waits for the
        study bench.
    * - ``review:ci:stage_budgets``
-     - Characterisation, block and fault-replay stages are not built, so
-       their budgets are not measured.
+     - Characterisation at three corners, the block flow, the benches and
+       the fault replays are not built, so their budgets in the plan,
+       section 11 (99 core-minutes in all), are not measured (C5).
    * - ``review:sizing:dfd_or8_mn``
      - An MN width that holds X against a fully driven MP and still meets
-       the delay target. Waits for the dfd sizing study.
+       the delay target. Waits for the dfd circuit study, step 4 of the
+       plan, in which the DYN keeper holds DYN and x_kick_ns judges MN.
    * - ``review:xcheck:case1_x_long``
      - The case 1 cross-check of X at 1 ms lies outside its tolerance
-       (section 9).
+       (section 10).
+   * - ``review:bench:hold_x_edge``
+     - The definition of hold_x_pct must say whether the CLK edge's
+       feedthrough counts (section 8, item 3). Waits for the fd_or8 bench.
 
 
-9. Cross-checks
-===============
+10. Cross-checks
+================
 
 A figure that signoff does not simulate again must be compared, at one
 point, with a hand calculation or a second simulation. The table below
-does this for each kind of figure of section 5. Each tolerance was set
+does this for each kind of figure of section 6. Each tolerance was set
 before the second run and is tight enough to catch a factor of 2 or a
 swapped edge or sense. The difference is the second value less the first.
-The second decks ran on 2026-12-19 through bench/review/run.sh with one
-ngspice thread each.
+The second runs were made on 2026-12-20 by bench/review/run.tcl through the
+project's ngspice driver with one thread each.
 
 .. list-table::
    :header-rows: 1
@@ -688,7 +886,7 @@ ngspice thread each.
      - Second method and value
      - Difference
      - Tolerance
-     - Deck (bench/review)
+     - Run
      - Date
      - Within
    * - Case 5, leg leakage, ff_100C_1v95
@@ -696,87 +894,87 @@ ngspice thread each.
      - .op with DYN held at VDD, 507.2 nA
      - -0.3 %
      - 5 %
-     - xcheck_case5_leak_ff_100C_1v95.spice
-     - 2026-12-19
+     - xcheck_case5_leak_ff_100C_1v95
+     - 2026-12-20
      - yes
    * - Case 5, leg leakage, tt_025C_1v80
      - Transient at 1 ms, 4.047 nA
      - .op with DYN held at VDD, 4.082 nA
      - +0.9 %
      - 5 %
-     - xcheck_case5_leak_tt_025C_1v80.spice
-     - 2026-12-19
+     - xcheck_case5_leak_tt_025C_1v80
+     - 2026-12-20
      - yes
    * - Case 5, unkept flip time, ff_100C_1v95
      - Transient, 10.64 ns
      - Hand calculation, 8.51 ns
      - 0.80 times
      - factor 1.4
-     - xcheck_case5_leak_ff_100C_1v95.spice
-     - 2026-12-19
+     - xcheck_case5_leak_ff_100C_1v95
+     - 2026-12-20
      - yes
    * - Case 5, unkept flip time, tt_025C_1v80
      - Transient, 1.205 us
      - Hand calculation, 1.008 us
      - 0.84 times
      - factor 1.4
-     - xcheck_case5_leak_tt_025C_1v80.spice
-     - 2026-12-19
+     - xcheck_case5_leak_tt_025C_1v80
+     - 2026-12-20
      - yes
    * - Case 3, X with all inputs high, M5 0.84 um
      - .op, 13.152 %
      - Settled transient, 13.152 %
      - under 0.001 points
      - 0.2 points of VDD
-     - xcheck_case3_prehigh_tran.spice
-     - 2026-12-19
+     - xcheck_case3_prehigh_tran
+     - 2026-12-20
      - yes
    * - Case 3, VPWR current, same state
      - .op, 155.22 uA
      - Settled transient, 155.22 uA
      - under 0.01 %
      - 1 %
-     - xcheck_case3_prehigh_tran.spice
-     - 2026-12-19
+     - xcheck_case3_prehigh_tran
+     - 2026-12-20
      - yes
    * - Case 3, static power, same state
      - .op, 248352 nW
      - Settled transient, 248352 nW
      - under 0.01 %
      - 1 %
-     - xcheck_case3_prehigh_tran.spice
-     - 2026-12-19
+     - xcheck_case3_prehigh_tran
+     - 2026-12-20
      - yes
    * - Case 4, mirror margin, ratio 4
      - .op of separate devices, 1.2270
      - DC sweeps inside the cell, 1.2270
      - under 0.001 %
      - 2 %
-     - xcheck_case4_mirror_dcsweep.spice
-     - 2026-12-19
+     - xcheck_case4_mirror_dcsweep
+     - 2026-12-20
      - yes
    * - Case 1, X at 1 ms, MN 2.00 um
      - Transient at 1 us maximum step, 29.0 %
      - Same cell alone at 0.1 us maximum step, 27.8 %
      - -1.2 points
      - 1 point of VDD
-     - xcheck_case1_x_long_step.spice
-     - 2026-12-19
+     - xcheck_case1_x_long_step
+     - 2026-12-20
      - no
    * - Case 1, tp, MN 0.42 um
      - Transient at 1 us maximum step, 370.0 ps
      - Same cell alone at 1 ps maximum step, 362.5 ps
      - -2.0 %
      - 5 %
-     - xcheck_tp_fine_step.spice
-     - 2026-12-19
+     - xcheck_tp_fine_step
+     - 2026-12-20
      - yes
 
 Nine of the ten cross-checks are within their tolerance. The X level of
-case 1 after 1 ms is not, and section 9.4 gives its numbers.
+case 1 after 1 ms is not, and section 10.4 gives its numbers.
 
-9.1 Case 5, leakage and flip time
----------------------------------
+10.1 Case 5, leakage and flip time
+----------------------------------
 
 The .op runs the committed ivdo__fd_or8_1 with CLK at VDD, every input at
 20 % of VDD and DYN held at VDD by a source on the cell's own node. FOOT
@@ -808,8 +1006,8 @@ because the drain current falls to under half over the swing. Summing
 C_DYN over I_leak level by level gives 9.17 ns and 1113 ns. The
 transient's further 16 % and 8 % were not traced.
 
-9.2 Case 3, precharge with inputs high
---------------------------------------
+10.2 Case 3, precharge with inputs high
+---------------------------------------
 
 The transient starts with the inputs low and DYN precharged, raises all
 eight inputs at 1 ns and runs for 1 us at ss_100C_1v60. The values are
@@ -817,22 +1015,22 @@ means over the last 500 ns. The trapezoidal steps ring about the settled
 state by 3.6 uA peak to peak on the VPWR current, so a single point at
 1 us reads 155.9 uA and X 13.16 %.
 
-9.3 Case 4, mirror margin
--------------------------
+10.3 Case 4, mirror margin
+--------------------------
 
 The second method reads M2 and the keeper inside the evaluating ratio-4
 cell, with DYN swept by a source and X held at VGND. The currents are taken
 at the threshold where the loaded cell's own transfer curve gives X equal
-to DYN, 815.3 mV as in case4_ccd_mirror.spice. SA inside the cell sits at
+to DYN, 815.3 mV as in the run case4_ccd_mirror. SA inside the cell sits at
 839.7 mV, the same as in the separate sense stage. The same deck reads
 the ratio-4 transient at the moment DYN first falls through 815.3 mV. M2
 then carries 34.6 uA and the keeper 29.2 uA, a ratio of 1.19, with X still
 at 17 mV and SA at 834 mV. At ratio 4 the keeper is thus still almost
 fully on when DYN crosses the threshold. The transient was not read at the
-ratios near the boundary, where section 5.3 places the effect of X.
+ratios near the boundary, where section 6.3 places the effect of X.
 
-9.4 Case 1, X after a long evaluation
--------------------------------------
+10.4 Case 1, X after a long evaluation
+--------------------------------------
 
 An .op of the end state is not the same physical state. DYN has no DC
 pull-up in evaluation and is still falling at 1 ms (finding A10), so the
@@ -848,22 +1046,22 @@ below gives X in percent of VDD and FOOT at 1 ms.
      - X at 1 us
      - X at 1 ms
      - FOOT at 1 ms (mV)
-   * - case1_dfd_long_eval.spice, eight cells
+   * - case1_dfd_long_eval, eight cells
      - 1 us
-     - 10.3
+     - 10.1
      - 29.0
      - 117
-   * - xcheck_case1_x_long_step.spice, one cell
+   * - xcheck_case1_x_long_step, one cell
      - 1 us
      - 10.4
      - 28.7
      - 119
-   * - xcheck_case1_x_long_step.spice, one cell
+   * - xcheck_case1_x_long_step, one cell
      - 0.1 us
      - 10.2
      - 27.8
      - 124
-   * - xcheck_case1_x_long_step.spice, one cell
+   * - xcheck_case1_x_long_step, one cell
      - 0.02 us
      - 10.2
      - 27.5
@@ -871,14 +1069,14 @@ below gives X in percent of VDD and FOOT at 1 ms.
 
 The X level at 1 ms falls by 1.2 points at the 0.1 us step, which exceeds
 the tolerance of 1 point, and by 1.5 points at 0.02 us. The MN 2.00 um
-figure of 29.0 % in section 5.1 is therefore about 1.5 points high against
-the finest run. FOOT and DYN at 1 ms, given as 117 mV in section 5.1 and
+figure of 29.0 % in section 6.1 is therefore about 1.5 points high against
+the finest run. FOOT and DYN at 1 ms, given as 117 mV in section 6.1 and
 finding A10, read 126 mV in the finest run. The other MN widths and the
 NOR cells were not run again. Finding B1 stands, as X stays far under 90 %
-of VDD at every step, and the figures at 1 us agree within 0.2 points.
+of VDD at every step, and the figures at 1 us agree within 0.4 points.
 
-9.5 Case 1, tp
---------------
+10.5 Case 1, tp
+---------------
 
 The delay of the MN 0.42 um cell was run again alone over 6 ns at a 1 ps
 maximum step. .meas gives 362.5 ps, and the 50 % crossings interpolated

@@ -106,6 +106,7 @@ proc ivdo::ngspice::start {key} {
     variable running
     set folder [dict get $runs $key folder]
     dict set logs $key ""
+    dict set runs $key started [clock milliseconds]
 
     # The pipe is opened from the run folder so ngspice reads its .spiceinit;
     # HOME points there too so no user .spiceinit is read.
@@ -165,6 +166,7 @@ proc ivdo::ngspice::finish {key status} {
     set folder   [dict get $runs $key folder]
     set expected [dict get $runs $key expected]
     set log      [dict get $logs $key]
+    set seconds  [format %.3f [expr {([clock milliseconds] - [dict get $runs $key started]) / 1000.0}]]
 
     if {[catch {
         set handle [open [file join $folder ngspice.log] w]
@@ -172,9 +174,9 @@ proc ivdo::ngspice::finish {key status} {
         close $handle
         check $key $folder $log $status $expected
     } result]} {
-        set outcome [dict create ok 0 error $result folder $folder]
+        set outcome [dict create ok 0 error $result folder $folder seconds $seconds]
     } else {
-        set outcome [dict create ok 1 measures $result folder $folder]
+        set outcome [dict create ok 1 measures $result folder $folder seconds $seconds]
     }
     dict set runs $key outcome $outcome
     set finished 1
@@ -182,7 +184,8 @@ proc ivdo::ngspice::finish {key status} {
 
 # Run decks in parallel, at most jobs at a time. Each run is a list
 # {name deck expected}. Returns a dict name -> outcome, where an outcome is
-# {ok 1 measures DICT folder PATH} or {ok 0 error TEXT folder PATH}.
+# {ok 1 measures DICT folder PATH seconds S} or {ok 0 error TEXT folder PATH
+# seconds S}, S being the run's own wall time from start to finish.
 proc ivdo::ngspice::parallel {root list {jobs {}}} {
     variable runs
     variable logs

@@ -1,23 +1,20 @@
-ivdo review case 1 dfd long evaluation
 * ==========================================================================
 *  case1_dfd_long_eval.spice -- dfd true high X over 1 ms
 * ==========================================================================
-* tt_025C_1v80, VREF 1.10 V, 5 fF. A0 rises once and stays high with CLK.
-* MN is swept. The hold_pct figures give X with MP fully on and MN gated
-* by VREF, the state that MN must hold in a noisy evaluation.
-
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
+* VREF 1.10 V, 5 fF. A0 rises once and stays high with CLK. MN is swept.
+* The hold_pct figures give X with MP fully on and MN gated by VREF, the
+* state that MN must hold in a noisy evaluation.
 
 .include dfd_or8_sketch.spice
+.csparam vdd = {vdd}
 
 * supplies
-VPWR  vpwr  0  1.80
+VPWR  vpwr  0  {vdd}
 VREF  vref  0  1.10
 
 * clock, then A0; 50 ps from 20 % to 80 %
-VCLK  clk   0  pwl(0 0  1n    0  1.0833n 1.80)
-VA0   a0    0  pwl(0 0  1.5n  0  1.5833n 1.80)
+VCLK  clk   0  pwl(0 0  1n    0  1.0833n {vdd})
+VA0   a0    0  pwl(0 0  1.5n  0  1.5833n {vdd})
 
 * M3/M4 inverter
 XPLAN0p42  a0 0 0 0 0 0 0 0 clk vref 0 0 vpwr vpwr xplan0p42  dfd_or8_sketch  mn=0.42
@@ -63,16 +60,17 @@ let t2n  = ta + 2e-9
 let t1u  = ta + 1e-6
 let t10u = ta + 10e-6
 let t1m  = ta + 1e-3
+let half = vdd/2
 
 foreach w 0p42 1p00 2p00 4p00
-  let hold = 100*v(h{$w})[0]/1.8
+  let hold = 100*v(h{$w})[0]/vdd
   echo "hold_pct_mn{$w} = $&hold"
 end
 
 foreach tag plan nor
   foreach w 0p42 1p00 2p00 4p00
     let tp = -1
-    meas tran tp trig v(a0) val=0.9 rise=1 targ v(x{$tag}{$w}) val=0.9 rise=1
+    meas tran tp trig v(a0) val=$&half rise=1 targ v(x{$tag}{$w}) val=$&half rise=1
     let tp_ps = 1e12*tp
     echo "{$tag}_mn{$w}_tp_ps = $&tp_ps"
     meas tran xa find v(x{$tag}{$w}) at=$&t2n
@@ -86,10 +84,10 @@ foreach tag plan nor
     meas tran kd find v(x{$tag}{$w}.kg) at=$&t1m
     meas tran da find v(x{$tag}{$w}.dyn) at=$&t2n
     meas tran dd find v(x{$tag}{$w}.dyn) at=$&t1m
-    let xa_pct = 100*xa/1.8
-    let xb_pct = 100*xb/1.8
-    let xc_pct = 100*xc/1.8
-    let xd_pct = 100*xd/1.8
+    let xa_pct = 100*xa/vdd
+    let xb_pct = 100*xb/vdd
+    let xc_pct = 100*xc/vdd
+    let xd_pct = 100*xd/vdd
     let fa_mv = 1000*fa
     let fb_mv = 1000*fb
     let fc_mv = 1000*fc
@@ -111,5 +109,3 @@ foreach tag plan nor
   end
 end
 .endc
-
-.end

@@ -1,32 +1,29 @@
-ivdo review case 3 dfd precharge with inputs high
 * ==========================================================================
 *  case3_dfd_prehigh.spice -- dfd precharge, one input against all high
 * ==========================================================================
-* ss_100C_1v60, VREF 1.10 V, CLK held low, MN at minimum width.
-* M5 0.84 um is the narrowest multiple of 0.42 um that keeps X under
-* 10 % with A0 alone high, and 1.26 um the narrowest with all eight high.
-
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp 100
+* VREF 1.10 V, CLK held low, MN at minimum width. At ss_100C_1v60, M5
+* 0.84 um is the narrowest multiple of 0.42 um that keeps X under 10 %
+* with A0 alone high, and 1.26 um the narrowest with all eight high.
 
 .include dfd_or8_sketch.spice
+.csparam vdd = {vdd}
 
 * clock low, inputs high
 VCLK  clk  0  0
-VHI   hi   0  1.60
+VHI   hi   0  {vdd}
 
 * one supply pair a cell, so each cell's current is read alone
-VPONE0p42  vpone0p42  0  1.60
+VPONE0p42  vpone0p42  0  {vdd}
 VRONE0p42  vrone0p42  0  1.10
-VPALL0p42  vpall0p42  0  1.60
+VPALL0p42  vpall0p42  0  {vdd}
 VRALL0p42  vrall0p42  0  1.10
-VPONE0p84  vpone0p84  0  1.60
+VPONE0p84  vpone0p84  0  {vdd}
 VRONE0p84  vrone0p84  0  1.10
-VPALL0p84  vpall0p84  0  1.60
+VPALL0p84  vpall0p84  0  {vdd}
 VRALL0p84  vrall0p84  0  1.10
-VPONE1p26  vpone1p26  0  1.60
+VPONE1p26  vpone1p26  0  {vdd}
 VRONE1p26  vrone1p26  0  1.10
-VPALL1p26  vpall1p26  0  1.60
+VPALL1p26  vpall1p26  0  {vdd}
 VRALL1p26  vrall1p26  0  1.10
 
 * A0 high
@@ -44,12 +41,12 @@ op
 
 foreach state one all
   foreach w 0p42 0p84 1p26
-    let x_pct   = 100*v(x{$state}{$w})/1.6
+    let x_pct   = 100*v(x{$state}{$w})/vdd
     let dyn_mv  = 1000*v(x{$state}{$w}.dyn)
     let foot_mv = 1000*v(x{$state}{$w}.foot)
     let kg_mv   = 1000*v(x{$state}{$w}.kg)
     let i_ua    = -1e6*i(vp{$state}{$w})
-    let leak_nw = -1e9*(1.6*i(vp{$state}{$w}) + 1.1*i(vr{$state}{$w}))
+    let leak_nw = -1e9*(vdd*i(vp{$state}{$w}) + 1.1*i(vr{$state}{$w}))
     echo "{$state}_m5_{$w}_x_prehigh_pct = $&x_pct"
     echo "{$state}_m5_{$w}_dyn_mv = $&dyn_mv"
     echo "{$state}_m5_{$w}_foot_mv = $&foot_mv"
@@ -59,5 +56,3 @@ foreach state one all
   end
 end
 .endc
-
-.end

@@ -1,66 +1,20 @@
-ivdo review case 4 ccd mirror margin
 * ==========================================================================
-*  case4_ccd_mirror.spice -- ccd mirror current against keeper, tt
+*  case4_ccd_mirror.spice -- ccd mirror current against keeper
 * ==========================================================================
-* tt_025C_1v80, 5 fF. Widths in um, every L 0.15 unless stated.
-*
-*   device          w      set by
-*   legs            0.42   minimum
-*   MEval           0.42   minimum
-*   M1              0.42   minimum
-*   MPd             0.42   minimum
-*   precharge       0.42   minimum
-*   M2              0.42 times the mirror ratio
-*   keeper          0.42   L 0.30, as the fd_or8 keeper
-*   inverter        0.42 N, 0.84 P, as the fd_or8 inverter
-*   clock inverter  0.42 N, 0.84 P
-*
-* The margin is M2's current over the keeper's with one leg on and DYN
-* forced to the inverter's switching threshold. The keeper's gate is
-* held at VGND, its state before X moves. The margin with the gate at the
-* threshold as well is printed beside it.
+* 5 fF load. The margin is M2's current over the keeper's with one leg on
+* and DYN forced to the inverter's switching threshold. The keeper's gate
+* is held at VGND, its state before X moves. The margin with the gate at
+* the threshold as well is printed beside it.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
-
-* ------------------------------------------------------------------------
-*  sketch
-* ------------------------------------------------------------------------
-.subckt ccd_sense A0 A1 A2 A3 A4 A5 A6 A7 CLKB SA VGND VNB VPB VPWR
-XMEVAL  TOP  CLKB  VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.15
-XML0    TOP  A0    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XML1    TOP  A1    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XML2    TOP  A2    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XML3    TOP  A3    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XML4    TOP  A4    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XML5    TOP  A5    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XML6    TOP  A6    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XML7    TOP  A7    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XM1     SA   SA    VGND  VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XMPD    SA   CLKB  VGND  VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-.ends ccd_sense
-
-.subckt ccd_or8_sketch A0 A1 A2 A3 A4 A5 A6 A7 CLK VGND VNB VPB VPWR X
-+ params: m2=1.68
-* clock inverter
-XMCKP   CLKB  CLK   VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15
-XMCKN   CLKB  CLK   VGND  VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-* first stage
-XSENSE  A0 A1 A2 A3 A4 A5 A6 A7 CLKB SA VGND VNB VPB VPWR ccd_sense
-* second stage
-XMPRE   DYN   CLK   VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.15
-XM2     DYN   SA    VGND  VNB  sky130_fd_pr__nfet_01v8      w={m2}  l=0.15
-XMKEEP  DYN   X     VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.30
-XMINVN  X     DYN   VGND  VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XMINVP  X     DYN   VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15
-.ends ccd_or8_sketch
+.include ccd_or8_sketch.spice
+.csparam vdd = {vdd}
 
 * ------------------------------------------------------------------------
 *  margin at DC
 * ------------------------------------------------------------------------
-VPWR   vpwr   0  1.80
+VPWR   vpwr   0  {vdd}
 VCLKB  clkb   0  0
-VHI    hi     0  1.80
+VHI    hi     0  {vdd}
 
 * sense node with A0 on, evaluation
 XSADC  hi 0 0 0 0 0 0 0 clkb sa 0 0 vpwr vpwr ccd_sense
@@ -95,8 +49,8 @@ XM2p0  d2p0  sa  0  0  sky130_fd_pr__nfet_01v8  w=0.840  l=0.15
 *  evaluation at each ratio
 * ------------------------------------------------------------------------
 * clock, then A0; 50 ps from 20 % to 80 %, CLK high for 40 ns
-VCLK  clk  0  pwl(0 0  1n    0  1.0833n 1.80)
-VA0   a0   0  pwl(0 0  1.5n  0  1.5833n 1.80)
+VCLK  clk  0  pwl(0 0  1n    0  1.0833n {vdd})
+VA0   a0   0  pwl(0 0  1.5n  0  1.5833n {vdd})
 
 XC4p0  a0 0 0 0 0 0 0 0 clk 0 0 vpwr vpwr x4p0  ccd_or8_sketch  m2=1.680
 XC3p5  a0 0 0 0 0 0 0 0 clk 0 0 vpwr vpwr x3p5  ccd_or8_sketch  m2=1.470
@@ -133,20 +87,23 @@ foreach r 4p0 3p5 3p2 3p15 3p1 3p0 2p0
   echo "ratio{$r}_mirror_margin_gate_at_trip = $&margin_vm"
 end
 
+* A .meas whose target never crosses prints an error line, so the highest
+* X is read first and tp only where X passed half of VDD.
 tran 1p 41.5n 0 10p
+let half = vdd/2
 foreach r 4p0 3p5 3p2 3p15 3p1 3p0 2p0
-  let tp = -1
-  meas tran tp trig v(a0) val=0.9 rise=1 targ v(x{$r}) val=0.9 rise=1
+  meas tran x_top max v(x{$r})
   meas tran dyn_last find v(xc{$r}.dyn) at=41n
+  let x_max_mv = 1000*x_top
   let dyn_last_mv = 1000*dyn_last
-  if tp < 0
-    echo "ratio{$r}_tp_ps = none"
-  else
+  if x_top > half
+    meas tran tp trig v(a0) val=$&half rise=1 targ v(x{$r}) val=$&half rise=1
     let tp_ps = 1e12*tp
     echo "ratio{$r}_tp_ps = $&tp_ps"
+  else
+    echo "ratio{$r}_tp_ps = none"
   end
+  echo "ratio{$r}_x_max_mv = $&x_max_mv"
   echo "ratio{$r}_dyn_40ns_mv = $&dyn_last_mv"
 end
 .endc
-
-.end

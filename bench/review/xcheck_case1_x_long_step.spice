@@ -1,22 +1,19 @@
-ivdo review cross-check case 1 long evaluation at a finer step
 * ==========================================================================
 *  xcheck_case1_x_long_step.spice -- dfd MN 2 um over 1 ms, finer steps
 * ==========================================================================
 * The MN 2.00 um cell of case1_dfd_long_eval.spice with the same
 * stimulus, run alone at maximum steps of 1 us, 0.1 us and 0.02 us.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
-
 .include dfd_or8_sketch.spice
+.csparam vdd = {vdd}
 
 * supplies
-VPWR  vpwr  0  1.80
+VPWR  vpwr  0  {vdd}
 VREF  vref  0  1.10
 
 * clock, then A0; 50 ps from 20 % to 80 %
-VCLK  clk   0  pwl(0 0  1n    0  1.0833n 1.80)
-VA0   a0    0  pwl(0 0  1.5n  0  1.5833n 1.80)
+VCLK  clk   0  pwl(0 0  1n    0  1.0833n {vdd})
+VA0   a0    0  pwl(0 0  1.5n  0  1.5833n {vdd})
 
 XPLAN2p00  a0 0 0 0 0 0 0 0 clk vref 0 0 vpwr vpwr xplan2p00  dfd_or8_sketch  mn=2.00
 CPLAN2p00  xplan2p00  0  5f
@@ -37,10 +34,10 @@ foreach step 1u 100n 20n
   meas tran xd find v(xplan2p00) at=$&t1m
   meas tran fd find v(xplan2p00.foot) at=$&t1m
   meas tran dd find v(xplan2p00.dyn) at=$&t1m
-  let xa_pct = 100*xa/1.8
-  let xb_pct = 100*xb/1.8
-  let xc_pct = 100*xc/1.8
-  let xd_pct = 100*xd/1.8
+  let xa_pct = 100*xa/vdd
+  let xb_pct = 100*xb/vdd
+  let xc_pct = 100*xc/vdd
+  let xd_pct = 100*xd/vdd
   let fd_mv = 1000*fd
   let dd_mv = 1000*dd
   let points = length(time)
@@ -53,5 +50,3 @@ foreach step 1u 100n 20n
   echo "step_{$step}_points = $&points"
 end
 .endc
-
-.end

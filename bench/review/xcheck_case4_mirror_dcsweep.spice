@@ -1,55 +1,21 @@
-ivdo review cross-check case 4 mirror margin from DC sweeps
 * ==========================================================================
 *  xcheck_case4_mirror_dcsweep.spice -- ccd ratio-4 margin swept inside the cell
 * ==========================================================================
-* tt_025C_1v80. The sketch is copied line for line from
-* case4_ccd_mirror.spice. Here the currents are read from M2 and the
-* keeper inside the evaluating cell, with DYN swept by a source and X
-* held at VGND, at the threshold where the cell's inverter gives
-* X = DYN in a second sweep. A transient reading at the moment DYN
-* falls through that threshold is printed beside it.
+* The sketch of case4_ccd_mirror.spice. Here the currents are read from M2
+* and the keeper inside the evaluating cell, with DYN swept by a source and
+* X held at VGND, at the threshold where the cell's inverter gives X = DYN
+* in a second sweep. A transient reading at the moment DYN falls through
+* that threshold is printed beside it.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
-
-* ------------------------------------------------------------------------
-*  sketch
-* ------------------------------------------------------------------------
-.subckt ccd_sense A0 A1 A2 A3 A4 A5 A6 A7 CLKB SA VGND VNB VPB VPWR
-XMEVAL  TOP  CLKB  VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.15
-XML0    TOP  A0    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XML1    TOP  A1    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XML2    TOP  A2    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XML3    TOP  A3    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XML4    TOP  A4    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XML5    TOP  A5    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XML6    TOP  A6    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XML7    TOP  A7    SA    VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XM1     SA   SA    VGND  VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XMPD    SA   CLKB  VGND  VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-.ends ccd_sense
-
-.subckt ccd_or8_sketch A0 A1 A2 A3 A4 A5 A6 A7 CLK VGND VNB VPB VPWR X
-+ params: m2=1.68
-* clock inverter
-XMCKP   CLKB  CLK   VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15
-XMCKN   CLKB  CLK   VGND  VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-* first stage
-XSENSE  A0 A1 A2 A3 A4 A5 A6 A7 CLKB SA VGND VNB VPB VPWR ccd_sense
-* second stage
-XMPRE   DYN   CLK   VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.15
-XM2     DYN   SA    VGND  VNB  sky130_fd_pr__nfet_01v8      w={m2}  l=0.15
-XMKEEP  DYN   X     VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.30
-XMINVN  X     DYN   VGND  VNB  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15
-XMINVP  X     DYN   VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt  w=0.84  l=0.15
-.ends ccd_or8_sketch
+.include ccd_or8_sketch.spice
+.csparam vdd = {vdd}
 
 * ------------------------------------------------------------------------
 *  DC sweeps in evaluation, A0 high, ratio 4
 * ------------------------------------------------------------------------
-VPWR   vpwr  0  1.80
-VHI    hi    0  1.80
-VCLKH  clkh  0  1.80
+VPWR   vpwr  0  {vdd}
+VHI    hi    0  {vdd}
+VCLKH  clkh  0  {vdd}
 
 * DYN swept, X held at VGND so the keeper's gate is low
 XCM   hi 0 0 0 0 0 0 0 clkh 0 0 vpwr vpwr xcm  ccd_or8_sketch  m2=1.680
@@ -67,8 +33,8 @@ VDT   xct.dyn  0  0.9
 * ------------------------------------------------------------------------
 *  evaluation transient, as in case4_ccd_mirror.spice
 * ------------------------------------------------------------------------
-VCLK  clk  0  pwl(0 0  1n    0  1.0833n 1.80)
-VA0   a0   0  pwl(0 0  1.5n  0  1.5833n 1.80)
+VCLK  clk  0  pwl(0 0  1n    0  1.0833n {vdd})
+VA0   a0   0  pwl(0 0  1.5n  0  1.5833n {vdd})
 XC4p0  a0 0 0 0 0 0 0 0 clk 0 0 vpwr vpwr x4p0  ccd_or8_sketch  m2=1.680
 CL4p0  x4p0  0  5f
 .save v(a0) v(x4p0) v(xc4p0.dyn) v(xc4p0.sa)
@@ -76,7 +42,7 @@ CL4p0  x4p0  0  5f
 
 .control
 * threshold, X = DYN on the loaded cell's transfer curve
-dc vdt 0 1.8 0.1m
+dc vdt 0 $&vdd 0.1m
 let diff = v(xct) - v(xct.dyn)
 meas dc v_trip when diff=0
 let inv_trip_mv = 1000*v_trip
@@ -84,7 +50,7 @@ set trip_s = "$&v_trip"
 echo "inv_trip_mv = $&inv_trip_mv"
 
 * currents at that DYN, keeper's gate at VGND
-dc vdm 0 1.8 0.1m
+dc vdm 0 $&vdd 0.1m
 let i2 = @m.xcm.xm2.msky130_fd_pr__nfet_01v8[id]
 let ik = @m.xcm.xmkeep.msky130_fd_pr__pfet_01v8_hvt[id]
 meas dc i2t find i2 at=$trip_s
@@ -119,5 +85,3 @@ echo "tran_x_mv = $&tran_x_mv"
 echo "tran_sa_mv = $&tran_sa_mv"
 echo "tran_current_ratio = $&tran_margin"
 .endc
-
-.end

@@ -1,28 +1,11 @@
 * ==========================================================================
-*  xcheck_case5_leak_bench.spice -- fd_or8 leakage and DYN charge at DC
+*  xcheck_case5_leak.spice -- fd_or8 leakage and DYN charge at DC
 * ==========================================================================
-* Included by the xcheck_case5_leak corner decks, which set .lib, .temp
-* and vdd. State as in case5_fd_hold_bench.spice after the input edge.
-* DYN is held by a source on the flattened node xcell.dyn.
+* State as in case5_fd_hold.spice after the input edge. DYN is held by a
+* source on the flattened node xcell.dyn.
 
-.include ../../cells/ivdo__fd_or8_1.spice
-
-* The keeper-cut copy of case5_fd_hold_bench.spice, line for line.
-.subckt xc5_fd_or8_keeper_off A0 A1 A2 A3 A4 A5 A6 A7 CLK VGND VNB VPB VPWR X
-XMPRE    DYN   CLK   VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMKEEP   DYN   VPWR  VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.30
-XMLEG0   DYN   A0    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMLEG1   DYN   A1    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMLEG2   DYN   A2    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMLEG3   DYN   A3    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMLEG4   DYN   A4    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMLEG5   DYN   A5    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMLEG6   DYN   A6    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMLEG7   DYN   A7    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMFOOT   FOOT  CLK   VGND  VNB  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XMINVN   X     DYN   VGND  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMINVP   X     DYN   VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-.ends xc5_fd_or8_keeper_off
+* The committed cell and its keeper-off copy, as in case5_fd_hold.spice
+.include ../fd_or8_keeper_off.spice
 
 * supply, clock high, every input at 20 % of VDD
 VPWR  vpwr  0  {vdd}
@@ -35,7 +18,7 @@ CKEPT   xkept  0  5f
 VDYNK   xkept.dyn  0  {vdd}
 
 * keeper-cut cell, DYN driven for the switch point and the capacitance
-XUNK    in in in in in in in in clk 0 0 vpwr vpwr xunk xc5_fd_or8_keeper_off
+XUNK    in in in in in in in in clk 0 0 vpwr vpwr xunk fd_or8_keeper_off
 CUNK    xunk   0  5f
 VDYNU   xunk.dyn   0  dc {vdd} ac 1
 

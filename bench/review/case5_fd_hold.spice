@@ -1,28 +1,12 @@
 * ==========================================================================
-*  case5_fd_hold_bench.spice -- fd_or8 hold bench shared by the corner decks
+*  case5_fd_hold.spice -- fd_or8 hold with and without keeper
 * ==========================================================================
-* Included by the case5 corner decks, which set .lib, .temp and vdd.
 
-.include ../../cells/ivdo__fd_or8_1.spice
-
-* The committed cell with the keeper's gate tied to VPWR, as in the
-* design form of the keeper-cut fault. Every other line matches the
-* committed schematic.
-.subckt fd_or8_keeper_off A0 A1 A2 A3 A4 A5 A6 A7 CLK VGND VNB VPB VPWR X
-XMPRE    DYN   CLK   VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMKEEP   DYN   VPWR  VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.30
-XMLEG0   DYN   A0    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMLEG1   DYN   A1    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMLEG2   DYN   A2    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMLEG3   DYN   A3    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMLEG4   DYN   A4    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMLEG5   DYN   A5    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMLEG6   DYN   A6    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMLEG7   DYN   A7    FOOT  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMFOOT   FOOT  CLK   VGND  VNB  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XMINVN   X     DYN   VGND  VNB  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMINVP   X     DYN   VPWR  VPB  sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
-.ends fd_or8_keeper_off
+* run.tcl writes this netlist into the run root. It includes the committed
+* ivdo__fd_or8_1 and adds fd_or8_keeper_off, the same cell with the
+* keeper's gate on VPWR. ngspice looks up a relative .include from the
+* working directory first, and each run works in a folder of the run root.
+.include ../fd_or8_keeper_off.spice
 
 * supply
 VPWR  vpwr  0  {vdd}
@@ -58,8 +42,13 @@ meas tran x_kept_settled max v(xkept) from=10n to=1.0016m
 let hold_x_pct = 100*x_kept_max/vdd
 let hold_x_settled_pct = 100*x_kept_settled/vdd
 
-let t_flip = -1
-meas tran t_flip trig v(in) val=$&tenth rise=1 targ v(xunkept) val=$&half rise=1
+* A .meas whose target never crosses prints an error line, so the highest
+* unkept X is read first and the flip time only where X passed half of VDD.
+meas tran x_unkept_max max v(xunkept)
+let flipped = x_unkept_max > half
+if flipped
+  meas tran t_flip trig v(in) val=$&tenth rise=1 targ v(xunkept) val=$&half rise=1
+end
 let x_unkept_end_pct = 100*v(xunkept)[length(time)-1]/vdd
 
 let last = length(time)-1
@@ -75,11 +64,11 @@ echo "hold_x_pct = $&hold_x_pct"
 echo "hold_x_settled_pct = $&hold_x_settled_pct"
 echo "dyn_kept_end_mv = $&dyn_kept_end_mv"
 echo "leg_leak_na = $&leg_leak_na"
-if t_flip < 0
-  echo "t_flip_us = none"
-else
+if flipped
   let t_flip_us = 1e6*t_flip
   echo "t_flip_us = $&t_flip_us"
+else
+  echo "t_flip_us = none"
 end
 echo "x_unkept_end_pct = $&x_unkept_end_pct"
 echo "points = $&last"
