@@ -4,19 +4,20 @@ Ivdo CI stage costs
 
 CI runs ``.ci/run``, which checks the tools and then runs ``make test``.
 Each stage prints its wall time as ``stage NAME: T``. The figures below were
-measured on 2026-12-19 on the 8-core development machine, from a fresh clone
-with an empty HOME. The 2-core figures come from the same runs under
+measured on the 8-core development machine, from a fresh clone with an
+empty HOME. The 2-core figures come from the same runs under
 ``taskset -c 0,1``, which limits the whole run, ngspice and signoff
 included, to two cores. The plan's bound is 60 minutes on 2 cores for six
-cells and the block.
+cells and the block, and its stage budgets (section 11 of the plan) were
+recounted to 99 core-minutes in all.
 
 
 1. Measured stages
 ==================
 
 The stages of ``make test`` with one cell, ivdo__fd_or8_1, took the times
-below. Core-minutes are the CPU time of the 2-core run where it was read
-with ``time``, and wall time times two otherwise.
+below on 2026-12-20. Core-minutes are the CPU time of a 2-core run where it
+was read with ``time``, and wall time times two otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -33,54 +34,55 @@ with ``time``, and wall time times two otherwise.
      - 0
      - 0
      -
-     - .ci/run, run A and run B
+     - runs G and H
    * - unit tests
-     - 17.9
-     - 38.2
-     - 1.1
-     - 1
-     - ``tclsh tests/run.tcl`` after the past-limit case was cut to two
-       corners, runs C and D
+     - 31.2
+     - 60.4
+     - 1.5
+     - 2
+     - runs G and H for the wall times, run I for the CPU time
    * - schematic
-     - 0.02
-     - 0.02
+     - 0.03
+     - 0.03
      - 0
      -
-     - run A and run B
+     - runs G and H
    * - layout, LEF and GDS
-     - 0.6
      - 0.9
-     - 0.03
+     - 1.1
+     - 0.04
      - 2
-     - run A and run B
+     - runs G and H
    * - signoff extract
      -
      - 2.3
      - 0.08
      - 2
-     - ``signoff extract``, run E
+     - ``signoff extract``, run E of 2026-12-19
    * - signoff run, whole
-     - 14.1
-     - 17.1
-     - 0.6
+     - 16.3
+     - 20.0
+     - 0.7
      -
-     - run A and run B
+     - runs G and H
    * - total of .ci/run
-     - 34
+     - 49
      - 81
+     - 2.3
      -
-     -
-     - run A and run B, before the past-limit case was cut
+     - runs G and H
 
-The runs are as follows. Run A is ``.ci/run`` on 8 cores and run B the same
-under ``taskset -c 0,1``. Both ran the past-limit case of the model-bin test
-at all seven corners, which gave 62.7 s of unit tests on 2 cores (2.1
-core-minutes, twice the budget). The case now runs at tt_025C_1v80 and
-ss_100C_1v60 only, which still tells a rejected size from an accepted one,
-and runs C (8 cores) and D (2 cores) timed the unit tests alone after that
-change. Run E timed ``signoff extract`` alone on 2 cores.
+The runs are as follows. Run G is ``.ci/run`` on 8 cores and run H the same
+under ``taskset -c 0,1``, whose whole CPU time was 135.5 s. Run I timed
+``tclsh tests/run.tcl`` alone under ``taskset -c 0,1``: 52.9 s of wall time
+and 90.3 s of CPU time. The unit tests now hold 85 cases, among them the
+length steps of the model-bin test and its new case that must fail, which
+add two model loads, and the review-run tests, which load no models. One
+model load cost 9 s to 11 s of CPU time in these runs, against the 4 s that
+the plan assumes for its characterisation budget. Run E of 2026-12-19
+timed ``signoff extract`` alone on 2 cores.
 
-Inside the whole signoff run of run B, the checks reported the times
+Inside the whole signoff run of run H, the checks reported the times
 below. They run side by side, so the times overlap.
 
 .. list-table::
@@ -94,13 +96,13 @@ below. They run side by side, so the times overlap.
      - 10
      - the kit's KLayout deck and Magic's full rules on one cell
    * - abutment
-     - 13
-     - 15 junctions in 7 rows with three kit cells
+     - 15
+     - junctions in 7 rows with three kit cells
    * - lvs
      - 2
      - Magic extraction and netgen, 13 devices
    * - pex, lef, original
-     - 2 to 3 each
+     - 2 to 4 each
      -
    * - faults
      - 3
@@ -109,7 +111,7 @@ below. They run side by side, so the times overlap.
      - 0
      - not run, because no Liberty exists yet
    * - spec
-     - 3
+     - 7
      - not run, because the study bench does not exist yet
 
 
@@ -118,7 +120,7 @@ below. They run side by side, so the times overlap.
 
 A throwaway copy of the project listed six cells (ivdo__fd_or8_1 under
 three names and the same generator at fan-in 16 under three names) and ran
-``signoff run --only drawn`` under ``taskset -c 0,1`` (run F). Every drawn
+``signoff run --only drawn`` under ``taskset -c 0,1`` on 2026-12-19 (run F). Every drawn
 check passed. The drawn group took 26 s of wall time, with abutment the
 longest at 25 s for 150 junctions in 16 rows, against 13 s for one cell. The
 dfd and ccd cells have more devices than fd, so their drc and lvs will take
@@ -128,53 +130,64 @@ somewhat longer than these copies did.
 3. Projection
 =============
 
-The projection below is for six cells and the block on 2 cores. Only the
-rows marked measured come from a run. The others take the plan's own
-budgets, because their stages do not exist yet.
+The projection below is for six cells and the block on 2 cores, against
+the recounted budgets of the plan. Only the rows marked measured come from
+a run. The others take the plan's own budgets, because their stages do not
+exist yet.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 45
+   :widths: 40 15 15 40
 
    * - Stage
      - Core-minutes
+     - Plan budget
      - Basis
    * - unit tests
-     - 1.5
-     - measured 1.1 for one cell; seven model loads whatever the cell count,
-       plus the characteriser and bench tests still to come
+     - 1.8
+     - 2
+     - measured 1.5 for one cell (run I); the model loads do not grow with
+       the cell count, but the characteriser and bench tests are still to
+       come
    * - layout, LEF and GDS
-     - 0.2
-     - measured 0.03 a cell
+     - 0.3
+     - 2
+     - measured 0.04 a cell
    * - signoff extract
      - 0.5
+     - 2
      - measured 0.08 for one cell
-   * - characterisation at tt and ss
-     - 16
-     - plan budget, not measured
+   * - characterisation at tt, ss and ff_n40C_1v95
+     - 22
+     - 22
+     - plan budget, not measured; 18 model loads at the 9 s to 11 s of CPU
+       time measured here would add about 2 core-minutes to the plan's
+       basis of 4 s a load
    * - block flow
      - 8
-     - plan budget, not measured
-   * - signoff run, drawn group
-     - 1
-     - measured 26 s of wall time for six cells (run F)
-   * - signoff run, models group
-     - 30
-     - plan budget, not measured
-   * - signoff run, benches at two corners
      - 8
      - plan budget, not measured
-   * - signoff run, 18 fault replays
-     - 15
-     - one layout-form replay measured at 3 s; the twelve design-form
-       replays each run a bench session, not measured
+   * - signoff run, drawn and models groups
+     - 30
+     - 30
+     - drawn group measured at 26 s of wall time for six cells (run F);
+       models group not measured
+   * - signoff run, benches at two corners
+     - 13
+     - 13
+     - plan budget, not measured
+   * - signoff run, fault replays
+     - 20
+     - 20
+     - one layout-form replay measured at 3 s; the 14 design-form replays
+       each run a bench session, not measured
    * - total
-     - 80
-     - about 40 minutes of wall time on 2 cores if the stages keep both
+     - 96
+     - 99
+     - about 48 minutes of wall time on 2 cores if the stages keep both
        cores busy
 
-The measured stages are all far inside their budgets, except the unit tests,
-which sit at 1.1 core-minutes against 1. The total still rests on the
-unmeasured characterisation, models group and fault replays, which make up
-nearly all of it. The stage times are measured again when each of those
-stages lands.
+The measured stages are all inside their budgets. The total still rests on
+the unmeasured characterisation, models group, benches and fault replays,
+which make up nearly all of it. The stage times are measured again when
+each of those stages lands.

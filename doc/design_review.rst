@@ -35,7 +35,8 @@ that row's key.
      - State
    * - ivdo__fd_or8_1 schematic, layout, LVS and DRC
      - built
-   * - model-bin unit test, at every corner of the corner table
+   * - model-bin unit test, at every corner of the corner table, with the
+       length steps of every device longer than its minimum
      - built
    * - study benches, characteriser, Verilog models, and Liberty at
        tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95
