@@ -59,3 +59,13 @@ proc ivdo::corners::library {} {
     }
     return $path
 }
+
+# model, temperature and supply lines of a deck at one corner; the supply
+# is the parameter vdd
+proc ivdo::corners::deck_lines {name} {
+    set corner [get $name]
+    return [list \
+        ".lib [library] [dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]"]
+}

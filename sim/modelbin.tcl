@@ -53,14 +53,9 @@ proc ivdo::modelbin::points {sizes} {
 
 # operating point deck: one saturated instance per point
 proc ivdo::modelbin::deck {points corner} {
-    set process [ivdo::corners::field $corner process]
-    set vdd     [ivdo::corners::field $corner vdd]
-    set temp    [ivdo::corners::field $corner temp]
-
-    set lines [list "* modelbin $corner" \
-        ".lib [ivdo::corners::library] $process" \
-        ".temp $temp" \
-        "Vsupply supply 0 $vdd"]
+    set lines [concat [list "* modelbin $corner"] \
+        [ivdo::corners::deck_lines $corner] \
+        [list "Vsupply supply 0 {vdd}"]]
     set prints {}
     set index 0
     foreach point $points {
@@ -73,7 +68,7 @@ proc ivdo::modelbin::deck {points corner} {
             lappend lines "Vdrain$index drain$index 0 0" \
                 "X$index drain$index 0 supply supply $model w=$w l=$l"
         } else {
-            lappend lines "Vdrain$index drain$index 0 $vdd" \
+            lappend lines "Vdrain$index drain$index 0 {vdd}" \
                 "X$index drain$index supply 0 0 $model w=$w l=$l"
         }
         lappend prints "let current_$index = -i(Vdrain$index)" \

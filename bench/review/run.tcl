@@ -123,16 +123,11 @@ proc ivdo::review::deck {name body corner} {
     if {![file isfile $path] || ![file readable $path]} {
         error "review: run $name: body $path not found"
     }
-    set process [ivdo::corners::field $corner process]
-    set vdd     [ivdo::corners::field $corner vdd]
-    set temp    [ivdo::corners::field $corner temp]
+    library
 
-    set lines [list "ivdo review $name at $corner" \
-        ".lib [library] $process" \
-        ".temp $temp" \
-        ".param vdd=$vdd" \
-        ".include $path" \
-        ".end"]
+    set lines [concat [list "ivdo review $name at $corner"] \
+        [ivdo::corners::deck_lines $corner] \
+        [list ".include $path" ".end"]]
     return "[join $lines \n]\n"
 }
 
