@@ -38,12 +38,12 @@ proc ivdo::fd::fd_or {cell fanin} {
     foreach device {MLEG MINVN MINVP} {
         set need [expr {$l($device) / 2.0 + $gate_to_contact + $cut_half}]
         if {$gate_pitch < $need - 1e-9} {
-            error "fd_or: gate_pitch $gate_pitch is under the $need that $device needs (licon.11)"
+            error "fd_or: gate_pitch $gate_pitch is under the [format %g $need] that $device needs ([ivdo::rules::origin gate_to_contact])"
         }
     }
     set need [expr {($pad_side + $poly_spacing + $l(MLEG) / 2.0) / 2.0}]
     if {$gate_pitch < $need - 1e-9} {
-        error "fd_or: gate_pitch $gate_pitch is under the $need that the leg pads need (poly.2)"
+        error "fd_or: gate_pitch $gate_pitch is under the [format %g $need] that the leg pads need ([ivdo::rules::origin poly_spacing])"
     }
     if {$w(MKEEP) >= $w(MINVP)} {
         error "fd_or: the keeper pad needs MKEEP narrower than MINVP"
@@ -72,7 +72,8 @@ proc ivdo::fd::fd_or {cell fanin} {
     set bridge_low [expr {$pad_inv + $pad_li + $li_spacing}]
     set bridge_high [expr {$bridge_low + $li_width}]
     if {$bridge_low < $pad_keeper - $pad_li - 1e-9 || $bridge_high > $pad_keeper + $pad_li + 1e-9} {
-        error "fd_or: the X bridge at $bridge_low to $bridge_high misses the keeper pad at $pad_keeper"
+        error [format "fd_or: the X bridge at %g to %g misses the keeper pad at %g" \
+            $bridge_low $bridge_high $pad_keeper]
     }
 
     # columns; the keeper's pad keeps licon.9 from the inverter's p diffusion

@@ -45,7 +45,10 @@ proc session {} {
     file mkdir $build
     set env(IVDO_BUILD) $build
     set env(IVDO_CELLS) ivdo__fd_or8_1
-    set env(IVDO_RULES_COPY) [rules_copy m1_spacing 0.16]
+    set env(IVDO_RULES_COPIES) [list \
+        rule_copy         [rules_copy m1_spacing 0.16] \
+        gate_pitch_short  [rules_copy gate_pitch 0.21] \
+        poly_spacing_wide [rules_copy poly_spacing 0.26]]
     set status 0
     if {[catch {exec timeout 120 magic -dnull -noconsole -rcfile $rc \
             [file join $cases layout_driver.tcl] << "" 2>@1} output]} {
@@ -64,7 +67,7 @@ proc rules_copy {name value} {
     if {[regsub -line "^(\\s+$name\\s+)\\S+(\\s+\\S+)\$" $text "\\1$value\\2" text] != 1} {
         error "rules.tcl has no single line for $name"
     }
-    set path [file join $::build rules_copy.tcl]
+    set path [file join $::build rules_$name.tcl]
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
@@ -342,6 +345,14 @@ test layout-or16-ports {fan-in 16 ports A0..A15 CLK and supplies} -body {
 
 # failures
 
+test layout-keeper-wide {a keeper as wide as the inverter pfet fails} -body {
+    outcome keeper_wide
+} -result {error {fd_or: the keeper pad needs MKEEP narrower than MINVP}}
+
+test layout-bridge-misses {an inverter pfet of 1.00 takes the X bridge off the keeper pad} -body {
+    outcome bridge_misses
+} -result {error {fd_or: the X bridge at 1.445 to 1.615 misses the keeper pad at 1.69}}
+
 test layout-dfd-not-built {a topology with no generator fails} -body {
     outcome dfd_not_built
 } -result {error {layout: topology dfd is not built yet (ivdo__dfd_or8_1)}}
@@ -388,6 +399,16 @@ test layout-rule-copy-moves {m1.2 raised 0.02 moves FOOT, DYN and CLK} -body {
     }
     list $code $width $moves
 } -result {ok 6.44 {FOOT 0.000 0.020 DYN 0.000 0.040 CLK 0.000 0.040 A1 0.000 0.040}}
+
+# gate_pitch against licon.11 (0.215 at L 0.15) and against the leg pads,
+# (0.135 + poly.2 + 0.075) / 2, which poly.2 of 0.26 puts at 0.235
+test layout-rule-gate-pitch-short {gate_pitch 0.21, under licon.11, fails} -body {
+    outcome gate_pitch_short
+} -result {error {fd_or: gate_pitch 0.21 is under the 0.215 that MLEG needs (licon.11)}}
+
+test layout-rule-poly-spacing-wide {poly.2 of 0.26 leaves gate_pitch 0.23 short} -body {
+    outcome poly_spacing_wide
+} -result {error {fd_or: gate_pitch 0.23 is under the 0.235 that the leg pads need (poly.2)}}
 
 test layout-rule-copy-one-line {a rule name with no line in rules.tcl fails} -body {
     rules_copy no_such_rule 0.16

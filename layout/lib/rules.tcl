@@ -75,16 +75,23 @@ namespace eval ivdo::rules {
         body_label_height 0.09     ivdo
     }
 
-    foreach table [list $kit $cells $plan] {
-        foreach {name number from} $table {
-            if {[dict exists $value $name]} {
-                error "rules: $name is given twice"
+    # a procedure body, so that the loop names never reach a global
+    apply {{} {
+        variable kit
+        variable cells
+        variable plan
+        variable value
+        variable origin
+        foreach table [list $kit $cells $plan] {
+            foreach {name number from} $table {
+                if {[dict exists $value $name]} {
+                    error "rules: $name is given twice"
+                }
+                dict set value $name $number
+                dict set origin $name $from
             }
-            dict set value $name $number
-            dict set origin $name $from
         }
-    }
-    unset table name number from
+    } ::ivdo::rules}
 }
 
 proc ivdo::rules::get {name} {

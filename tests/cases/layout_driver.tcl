@@ -2,8 +2,9 @@
 #  layout_driver.tcl -- Magic batch cases for the layout test
 # ==========================================================================
 # Run by Magic in batch mode from the repository root, with IVDO_BUILD the
-# run folder, IVDO_CELLS ivdo__fd_or8_1 and IVDO_RULES_COPY a copy of
-# layout/lib/rules.tcl with one value changed. Every case prints one line
+# run folder, IVDO_CELLS ivdo__fd_or8_1 and IVDO_RULES_COPIES a list of
+# case names and copies of layout/lib/rules.tcl, each with one value
+# changed. Every case prints one line
 #   ivdo-case NAME ok|error RESULT
 # as a Tcl list; layout/build.tcl then builds the OR8 from cells/sizes.tcl
 # and ends the session.
@@ -37,6 +38,8 @@ ivdo::sizes::load [file join $cases generator_sizes.tcl]
 case or16 {ivdo::layout::build ivdo__fd_or16_1 $build}
 case or7 {ivdo::layout::build ivdo__fd_or7_1 $build}
 case or4_fingers {ivdo::layout::build ivdo__fd_or4_1 $build}
+case keeper_wide {ivdo::layout::build ivdo__fd_or6_1 $build}
+case bridge_misses {ivdo::layout::build ivdo__fd_or10_1 $build}
 case dfd_not_built {ivdo::layout::build ivdo__dfd_or8_1 $build}
 case not_a_cell {ivdo::layout::build ivdo__inv_1 $build}
 
@@ -49,11 +52,13 @@ case strip_room {dict keys [dict get [ivdo::draw::strip n 0.30 [steps 0.34]] gat
 case gate_column_misaligned {ivdo::draw::gate_column {3.00 0.17 3.15 0.85} {3.05 1.60 3.20 2.56}}
 case gate_column_aligned {ivdo::draw::gate_column {3.00 0.17 3.15 0.85} {3.00 1.60 3.15 2.56}}
 
-# the OR8 under the changed rule copy, then the rules restored
+# the OR8 under each changed rule copy, then the rules restored
 ivdo::sizes::load [file join $root cells sizes.tcl]
-source $env(IVDO_RULES_COPY)
-case rule_copy {ivdo::layout::build ivdo__fd_or8_1 [file join $build rule_copy]}
-source [file join $root layout lib rules.tcl]
+foreach {name copy} $env(IVDO_RULES_COPIES) {
+    source $copy
+    case $name [list ivdo::layout::build ivdo__fd_or8_1 [file join $build $name]]
+    source [file join $root layout lib rules.tcl]
+}
 
 # the shipped entry builds the OR8 and quits
 puts "ivdo-cases done"
