@@ -31,7 +31,7 @@ proc ivdo::views::write {cell build} {
 
     gds write [file join $build gds $cell.gds]
     # -toplayer: rail pins keep met1 alone and their li1 goes to OBS, as in
-    # the kit's LEF; every signal net of a cell must then top out on li1
+    # the kit's LEF; a pin's net must then top out on the pin's own layer
     set lef [file join $build lef $cell.lef]
     lef write $lef -toplayer
     stamp_lef $lef
