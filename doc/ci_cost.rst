@@ -75,7 +75,7 @@ was read with ``time``, and wall time times two otherwise.
 The runs are as follows. Run G is ``.ci/run`` on 8 cores and run H the same
 under ``taskset -c 0,1``, whose whole CPU time was 135.5 s. Run I timed
 ``tclsh tests/run.tcl`` alone under ``taskset -c 0,1``: 52.9 s of wall time
-and 90.3 s of CPU time. The unit tests now hold 85 cases, among them the
+and 90.3 s of CPU time, with 85 unit test cases, among them the
 length steps of the model-bin test and its new case that must fail, which
 add two model loads, and the review-run tests, which load no models. One
 model load cost 9 s to 11 s of CPU time in these runs, against the 4 s that
