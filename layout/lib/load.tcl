@@ -7,8 +7,9 @@ namespace eval ivdo::layout {
 }
 
 apply {{root} {
+    # the size reader sources the rule table
     uplevel #0 [list source [file join $root cells sizes_reader.tcl]]
-    foreach part {rules draw row views} {
+    foreach part {draw row views} {
         uplevel #0 [list source [file join $root layout lib $part.tcl]]
     }
     foreach generator [lsort [glob -directory [file join $root layout] *_or.tcl]] {
