@@ -2,10 +2,25 @@
 #  Makefile -- builds, tests and signs off the Ivdo cells
 # ==========================================================================
 
+# the kit's start-up file and the layout build read PDK_ROOT too
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS    := $(shell tclsh cells/list_cells.tcl)
+
+# cell list of the size file; a size reader error or an empty list stops
+# every goal that builds
+LISTED   := $(shell tclsh cells/list_cells.tcl 2>&1)
+LISTING  := $(.SHELLSTATUS)
+CELLS    := $(if $(filter 0,$(LISTING)),$(LISTED))
+ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(LISTING),0)
+$(error $(LISTED))
+endif
+ifeq ($(strip $(CELLS)),)
+$(error cells/list_cells.tcl lists no cell)
+endif
+endif
 SOURCES  := cells/sizes.tcl cells/sizes_reader.tcl layout/lib/rules.tcl
 LAYOUT   := $(wildcard layout/*.tcl layout/lib/*.tcl)
 
@@ -14,6 +29,7 @@ timed = start=$$(date +%s%N); $(2); status=$$?; \
 	echo "stage $(1): $$(( ($$(date +%s%N) - start) / 1000000 )) ms"; exit $$status
 
 .PHONY: all schematic layout views unit signoff test pending clean
+.DELETE_ON_ERROR:
 
 all: schematic layout
 

@@ -410,6 +410,19 @@ test layout-rule-poly-spacing-wide {poly.2 of 0.26 leaves gate_pitch 0.23 short}
     outcome poly_spacing_wide
 } -result {error {fd_or: gate_pitch 0.23 is under the 0.235 that the leg pads need (poly.2)}}
 
+# unknown layer names stop the build
+test layout-layer-unknown-paint {paint on a layer the kit lacks fails} -body {
+    outcome layer_unknown_paint
+} -result {error {draw: technology sky130A has no layer 'nolayer'}}
+
+test layout-layer-unknown-label {a label on a layer the kit lacks fails} -body {
+    outcome layer_unknown_label
+} -result {error {draw: technology sky130A has no layer 'nolayer'}}
+
+test layout-layer-alias {a kit alias such as polycont is a layer} -body {
+    outcome layer_alias
+} -result {ok polycont}
+
 test layout-rule-copy-one-line {a rule name with no line in rules.tcl fails} -body {
     rules_copy no_such_rule 0.16
 } -returnCodes error -result {rules.tcl has no single line for no_such_rule}

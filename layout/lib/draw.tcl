@@ -3,7 +3,23 @@
 # ==========================================================================
 # Coordinates in um; the generators run Magic with 'units microns'.
 
-namespace eval ivdo::draw {}
+namespace eval ivdo::draw {
+    variable known {}
+}
+
+# a layer of the loaded technology, or an error: Magic's own paint and label
+# only print a warning for an unknown name
+proc ivdo::draw::layer {name} {
+    variable known
+    if {$name in $known} {
+        return $name
+    }
+    if {[tech layers $name] eq ""} {
+        error "draw: technology [tech name] has no layer '$name'"
+    }
+    lappend known $name
+    return $name
+}
 
 proc ivdo::draw::fmt {x} {
     return [format %.3f [ivdo::rules::snap $x]]
@@ -13,6 +29,7 @@ proc ivdo::draw::rect {layer x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "draw: empty $layer box $x1 $y1 $x2 $y2"
     }
+    layer $layer
     box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
     paint $layer
 }

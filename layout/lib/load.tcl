@@ -4,6 +4,7 @@
 
 namespace eval ivdo::layout {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable kit  sky130A
 }
 
 apply {{root} {
@@ -17,8 +18,29 @@ apply {{root} {
     }
 }} $ivdo::layout::root
 
-# Magic settings every generator assumes
+# The kit's technology from PDK_ROOT (default /opt/pdk), or an error naming
+# the path tried; PDK, where set, must name the same kit
+proc ivdo::layout::kit_check {} {
+    variable kit
+    global env
+    if {[info exists env(PDK)] && $env(PDK) ne "" && $env(PDK) ne $kit} {
+        error "layout: PDK names kit '$env(PDK)', but the cells are drawn for $kit"
+    }
+    set pdk_root /opt/pdk
+    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+        set pdk_root $env(PDK_ROOT)
+    }
+    set wanted [file normalize [file join $pdk_root $kit libs.tech magic $kit.tech]]
+    set name   [tech name]
+    set loaded [tech filename]
+    if {$name ne $kit || [file normalize $loaded] ne $wanted} {
+        error "layout: Magic loaded technology '$name' from $loaded, not $kit from $wanted; is PDK_ROOT right?"
+    }
+}
+
+# Magic settings every generator assumes, after the kit check
 proc ivdo::layout::session {} {
+    kit_check
     units microns
     drc off
     snap internal

@@ -48,6 +48,11 @@ load layout_scratch -silent
 case strip_no_room {ivdo::draw::strip n 0.30 [steps 0.23]}
 case strip_room {dict keys [dict get [ivdo::draw::strip n 0.30 [steps 0.34]] gate]}
 
+# layer names: Magic itself only warns on an unknown one
+case layer_unknown_paint {ivdo::draw::rect nolayer 0 0 1 1}
+case layer_unknown_label {ivdo::row::net_label PROBE nolayer 0 0 1 1}
+case layer_alias {ivdo::draw::layer polycont}
+
 # gate columns
 case gate_column_misaligned {ivdo::draw::gate_column {3.00 0.17 3.15 0.85} {3.05 1.60 3.20 2.56}}
 case gate_column_aligned {ivdo::draw::gate_column {3.00 0.17 3.15 0.85} {3.00 1.60 3.15 2.56}}

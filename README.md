@@ -30,7 +30,17 @@ after a size or layout change.
 ## 2. Tools
 
 The project needs the tools below, with the SKY130 kit (sky130A) under
-PDK_ROOT (default /opt/pdk).
+PDK_ROOT. The build takes PDK_ROOT from the environment, or /opt/pdk where
+it is unset, and passes it on to Magic, whose start-up file is
+$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc.
+
+The layout build stops with a non-zero exit, before it paints, when Magic
+has not loaded the technology sky130A from
+$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech; the message names the path
+it tried. It stops the same way when PDK names any kit but sky130A, and on
+any paint or label on a layer the technology does not have. `make` stops
+with the size reader's message when cells/sizes.tcl cannot be read or
+lists no cell; only `make clean` and `make pending` still run.
 
 | Tool                    | Use                                                        |
 |-------------------------|------------------------------------------------------------|
