@@ -2,6 +2,8 @@
 #  corners.tcl -- process, supply and temperature corners
 # ==========================================================================
 
+source [file join [file dirname [file normalize [info script]]] .. cells kit.tcl]
+
 namespace eval ivdo::corners {
     # ff_100C_1v95 is the added corner: the plan review found no fast-hot one.
 
@@ -49,11 +51,7 @@ proc ivdo::corners::field {name field} {
 
 # combined model library of the kit; the process name is its section
 proc ivdo::corners::library {} {
-    set root /opt/pdk
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        set root $::env(PDK_ROOT)
-    }
-    set path [file join $root sky130A libs.tech combined sky130.lib.spice]
+    set path [ivdo::kit::path libs.tech combined sky130.lib.spice]
     if {![file readable $path]} {
         error "corners: model library $path not found"
     }

@@ -12,12 +12,13 @@ set here  [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 set root  [file dirname $here]
 set run   [file join $root build test build]
+source [file join $root cells kit.tcl]
 
 # make of the calling make is not passed on
 foreach name {MAKEFLAGS MFLAGS MAKELEVEL PDK} {
     unset -nocomplain env($name)
 }
-set kit_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set kit_root [ivdo::kit::root]
 
 proc slurp {path} {
     set handle [open $path r]
@@ -42,38 +43,23 @@ proc tree {name {sizes ""}} {
     return $tree
 }
 
-# make in TREE with extra environment; returns exit status and output
+# make in TREE with extra NAME VALUE pairs in its environment; returns
+# exit status and output
 proc make_in {tree environment args} {
     if {[auto_execok make] eq ""} {
         error "make not found on PATH"
     }
-    # each name put back one by one: unsetting the whole env array cuts
-    # its link to the process environment
-    set saved {}
+    set assignments {}
     foreach {name value} $environment {
-        if {[info exists ::env($name)]} {
-            lappend saved [list $name $::env($name)]
-        } else {
-            lappend saved [list $name]
-        }
-        set ::env($name) $value
+        lappend assignments $name=$value
     }
-    try {
-        set status 0
-        if {[catch {exec make -C $tree --no-print-directory {*}$args << "" 2>@1} output]} {
-            if {[lindex $::errorCode 0] ne "CHILDSTATUS"} {
-                error "make: $output"
-            }
-            set status [lindex $::errorCode 2]
+    set status 0
+    if {[catch {exec env {*}$assignments make -C $tree --no-print-directory {*}$args \
+            << "" 2>@1} output]} {
+        if {[lindex $::errorCode 0] ne "CHILDSTATUS"} {
+            error "make: $output"
         }
-    } finally {
-        foreach entry $saved {
-            if {[llength $entry] == 2} {
-                set ::env([lindex $entry 0]) [lindex $entry 1]
-            } else {
-                unset ::env([lindex $entry 0])
-            }
-        }
+        set status [lindex $::errorCode 2]
     }
     return [list $status $output]
 }
@@ -117,7 +103,7 @@ test build-kit-nokit {PDK naming a kit that is not here stops the layout} -body 
     set tree [tree kit_nokit]
     lassign [make_in $tree [list PDK_ROOT $kit_root PDK nokit] layout] status output
     list [expr {$status != 0}] \
-        [string match "*PDK names kit 'nokit', but the cells are drawn for sky130A*" $output] \
+        [string match "*kit: PDK names kit 'nokit', but the cells are made for sky130A*" $output] \
         [gds_files $tree]
 } -result {1 1 {}}
 

@@ -12,6 +12,7 @@ set root  [file dirname $here]
 set build [file join $root build test layout run]
 source [file join $root cells schematic.tcl]
 source [file join $root layout lib rules.tcl]
+source [file join $root cells kit.tcl]
 cd $root
 
 set grid [ivdo::rules::get grid]
@@ -36,8 +37,7 @@ proc session {} {
     if {[auto_execok magic] eq ""} {
         error "magic not found on PATH"
     }
-    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set rc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
+    set rc [ivdo::kit::path libs.tech magic sky130A.magicrc]
     if {![file readable $rc]} {
         error "cannot read $rc"
     }

@@ -133,7 +133,7 @@ test review-deck-wrong-kit {kit other than the corner table's fails} -setup {
 } -body {
     ivdo::review::deck case3_dfd_prehigh case3_dfd_prehigh.spice ss_100C_1v60
 } -cleanup restore -returnCodes error \
-    -result {review: PDK names kit 'nokit', but the corner table's library is in sky130A}
+    -result {kit: PDK names kit 'nokit', but the cells are made for sky130A}
 
 test review-deck-missing-body {body file missing fails} -setup {
     set env(PDK_ROOT) $kit

@@ -10,9 +10,6 @@ namespace eval ivdo::review {
     variable here [file dirname [file normalize [info script]]]
     variable top  [file dirname [file dirname $here]]
 
-    # kit of the corner table's combined library
-    variable kit sky130A
-
     # committed cell and its keeper-off copy
     variable cell   ivdo__fd_or8_1
     variable unkept fd_or8_keeper_off
@@ -107,15 +104,6 @@ proc ivdo::review::expand {patterns} {
 #  decks
 # ==========================================================================
 
-# combined model library, refused for a kit other than the table's
-proc ivdo::review::library {} {
-    variable kit
-    if {[info exists ::env(PDK)] && $::env(PDK) ne "" && $::env(PDK) ne $kit} {
-        error "review: PDK names kit '$::env(PDK)', but the corner table's library is in $kit"
-    }
-    return [ivdo::corners::library]
-}
-
 # deck text of one run: corner, then the body
 proc ivdo::review::deck {name body corner} {
     variable here
@@ -123,8 +111,6 @@ proc ivdo::review::deck {name body corner} {
     if {![file isfile $path] || ![file readable $path]} {
         error "review: run $name: body $path not found"
     }
-    library
-
     set lines [concat [list "ivdo review $name at $corner"] \
         [ivdo::corners::deck_lines $corner] \
         [list ".include $path" ".end"]]

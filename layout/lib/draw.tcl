@@ -3,21 +3,14 @@
 # ==========================================================================
 # Coordinates in um; the generators run Magic with 'units microns'.
 
-namespace eval ivdo::draw {
-    variable known {}
-}
+namespace eval ivdo::draw {}
 
 # a layer of the loaded technology, or an error: Magic's own paint and label
 # only print a warning for an unknown name
 proc ivdo::draw::layer {name} {
-    variable known
-    if {$name in $known} {
-        return $name
-    }
     if {[tech layers $name] eq ""} {
         error "draw: technology [tech name] has no layer '$name'"
     }
-    lappend known $name
     return $name
 }
 

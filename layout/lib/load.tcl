@@ -4,10 +4,10 @@
 
 namespace eval ivdo::layout {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable kit  sky130A
 }
 
 apply {{root} {
+    uplevel #0 [list source [file join $root cells kit.tcl]]
     # the size reader sources the rule table
     uplevel #0 [list source [file join $root cells sizes_reader.tcl]]
     foreach part {draw row views} {
@@ -18,19 +18,10 @@ apply {{root} {
     }
 }} $ivdo::layout::root
 
-# The kit's technology from PDK_ROOT (default /opt/pdk), or an error naming
-# the path tried; PDK, where set, must name the same kit
+# the kit's technology file under PDK_ROOT, or an error naming the path tried
 proc ivdo::layout::kit_check {} {
-    variable kit
-    global env
-    if {[info exists env(PDK)] && $env(PDK) ne "" && $env(PDK) ne $kit} {
-        error "layout: PDK names kit '$env(PDK)', but the cells are drawn for $kit"
-    }
-    set pdk_root /opt/pdk
-    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
-        set pdk_root $env(PDK_ROOT)
-    }
-    set wanted [file normalize [file join $pdk_root $kit libs.tech magic $kit.tech]]
+    set kit    [ivdo::kit::name]
+    set wanted [file normalize [ivdo::kit::path libs.tech magic $kit.tech]]
     set name   [tech name]
     set loaded [tech filename]
     if {$name ne $kit || [file normalize $loaded] ne $wanted} {

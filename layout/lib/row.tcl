@@ -81,7 +81,7 @@ proc ivdo::row::mend_hints {path width} {
 proc ivdo::row::pin {name index layer x1 y1 x2 y2 class use {shape ""}} {
     ivdo::draw::rect $layer $x1 $y1 $x2 $y2
     box values [ivdo::draw::fmt $x1] [ivdo::draw::fmt $y1] [ivdo::draw::fmt $x2] [ivdo::draw::fmt $y2]
-    label $name c [ivdo::draw::layer $layer]
+    label $name c $layer
 
     # port make wants exactly one label under the box: use the label's centre
     set cx [expr {($x1 + $x2) / 2.0}]
