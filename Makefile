@@ -23,15 +23,18 @@ endif
 endif
 SOURCES  := cells/sizes.tcl cells/sizes_reader.tcl layout/lib/rules.tcl
 LAYOUT   := $(wildcard layout/*.tcl layout/lib/*.tcl)
+CHAR     := $(wildcard char/*.tcl) sim/ngspice.tcl sim/corners.tcl cells/kit.tcl
+CORNERS  := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+LIBS     := $(CORNERS:%=build/lib/ivdo__%.lib)
 
 # stage timer: prints the wall time of one recipe line
 timed = start=$$(date +%s%N); $(2); status=$$?; \
 	echo "stage $(1): $$(( ($$(date +%s%N) - start) / 1000000 )) ms"; exit $$status
 
-.PHONY: all schematic layout views unit signoff test pending clean
+.PHONY: all schematic layout extract lib verilog views unit signoff test pending clean
 .DELETE_ON_ERROR:
 
-all: schematic layout
+all: schematic layout lib verilog
 
 schematic: $(CELLS:%=build/cells/%.spice)
 
@@ -43,10 +46,29 @@ layout: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: $(LAYOUT) $(SOURCES)
 	IVDO_CELLS=$* $(MAGIC) layout/build.tcl
 
+extract: $(CELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	signoff extract signoff/ivdo.toml $*
+
+# one characterisation run writes the Liberty of every corner
+lib: $(LIBS)
+
+$(LIBS) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/gds/%.gds) $(CHAR)
+	tclsh char/run.tcl -cells "$(CELLS)" -corners "$(CORNERS)"
+
+verilog: $(CELLS:%=build/cells/%.v)
+
+build/cells/%.v: build/lib/ivdo__tt_025C_1v80.lib char/verilog.tcl char/liberty_reader.tcl
+	tclsh char/verilog.tcl $< build/cells
+
 # copies the rebuilt views over the committed ones
-views: layout schematic
+views: all
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp $(CELLS:%=build/cells/%.spice) cells/
+	mkdir -p lib
+	cp $(LIBS) lib/
+	cp $(CELLS:%=build/cells/%.v) cells/
 
 unit:
 	@$(call timed,unit tests,tclsh tests/run.tcl)
@@ -54,10 +76,15 @@ unit:
 signoff: all
 	@$(call timed,signoff run,signoff run signoff/ivdo.toml)
 
+# The unit tests come after characterisation, because two of them check
+# the built Liberty against ngspice.
 test: pending
-	@$(MAKE) --no-print-directory unit
 	@$(call timed,schematic,$(MAKE) --no-print-directory schematic)
 	@$(call timed,layout,$(MAKE) --no-print-directory layout)
+	@$(call timed,extract,$(MAKE) --no-print-directory extract)
+	@$(call timed,characterisation,$(MAKE) --no-print-directory lib)
+	@$(call timed,verilog,$(MAKE) --no-print-directory verilog)
+	@$(MAKE) --no-print-directory unit
 	@$(MAKE) --no-print-directory signoff
 
 pending:

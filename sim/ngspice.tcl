@@ -54,12 +54,13 @@ proc ivdo::ngspice::prepare {root name deck} {
     return $folder
 }
 
-# name = value lines of a log, numbers only
+# name = value lines of a log, finite numbers only; nan and inf, which
+# Tcl takes for doubles, are left out like any other garbled value
 proc ivdo::ngspice::measures {log} {
     set found [dict create]
     foreach line [split $log \n] {
         if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)} $line - name value]
-                && [string is double -strict $value]} {
+                && [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             dict set found $name $value
         }
     }

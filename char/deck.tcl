@@ -1,0 +1,272 @@
+# ==========================================================================
+#  deck.tcl -- ngspice decks of the characterisation runs
+# ==========================================================================
+# One deck holds many points, each a transient of its own in the control
+# block. Inputs are straight ramps from rail to rail; a grid transition
+# is the 20 % to 80 % time of that ramp.
+
+source [file join [file dirname [file normalize [info script]]] grid.tcl]
+source [file join [file dirname [file normalize [info script]]] cells.tcl]
+source [file join [file dirname [file normalize [info script]]] .. sim corners.tcl]
+
+namespace eval ivdo::char::deck {
+    # times in s
+    variable start      0.2e-9
+    variable clock_ramp [expr {0.035e-9 / 0.6}]
+    variable settle     1.0e-9
+    variable step_max   5e-12
+
+    # settling time per farad of load (40 ps a femtofarad), about five
+    # output time constants at the slowest corner
+    variable per_farad  4e4
+    variable guard      10e-12
+}
+
+# ports of the first .subckt line of a netlist
+proc ivdo::char::deck::ports {netlist cell} {
+    if {![file readable $netlist]} {
+        error "deck: netlist $netlist not found; run signoff extract signoff/ivdo.toml $cell"
+    }
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[string match -nocase ".subckt *" $line]} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[lindex $fields 1] ne $cell} {
+                error "deck: $netlist holds subcircuit '[lindex $fields 1]', not $cell"
+            }
+            return [lrange $fields 2 end]
+        }
+    }
+    error "deck: $netlist has no .subckt line"
+}
+
+# pwl vector of a pin that is low, then moves at the given times
+proc ivdo::char::deck::wave {vdd level edges} {
+    # edges: list of {time ramp level}
+    set points [list 0 $level]
+    foreach edge $edges {
+        lassign $edge time ramp next
+        lappend points [format %.6g $time] $level [format %.6g [expr {$time + $ramp}]] $next
+        set level $next
+    }
+    lappend points 1 $level
+    return $points
+}
+
+# header: models, netlist, sources and load
+proc ivdo::char::deck::header {cell corner netlist title} {
+    set description [ivdo::char::cells::get $cell]
+    set vdd   [ivdo::corners::field $corner vdd]
+    set ports [ports $netlist $cell]
+    set bias  [ivdo::char::cells::bias $cell $vdd]
+    set output [dict get $description output]
+    set inputs [concat [list [dict get $description clock]] [dict get $description data]]
+
+    foreach pin [concat $inputs [list $output] [dict keys $bias]] {
+        if {$pin ni $ports} {
+            error "deck: $netlist has no port $pin of $cell (ports: $ports)"
+        }
+    }
+    foreach port $ports {
+        if {$port ni $inputs && $port ne $output && ![dict exists $bias $port]} {
+            error "deck: port $port of $cell is neither input, output nor bias"
+        }
+    }
+
+    set lines [list "* $cell at $corner: $title"]
+    lappend lines {*}[ivdo::corners::deck_lines $corner]
+    lappend lines ".include [file normalize $netlist]" ""
+    lappend lines "xdut $ports $cell"
+    dict for {pin volts} $bias {
+        lappend lines "v_$pin $pin 0 [format %.6g $volts]"
+    }
+    foreach pin $inputs {
+        lappend lines "v_$pin $pin 0 pwl(0 0 1 0)"
+    }
+    lappend lines "c_load $output 0 1f"
+    dict for {node value} [dict get $description start] {
+        set volts [expr [string map [list vdd ($vdd)] $value]]
+        lappend lines ".nodeset v(xdut.$node)=[format %.6g $volts]"
+    }
+    lappend lines ".option method=gear reltol=1e-4 noinit" "" ".control"
+    return $lines
+}
+
+# supply power from the bias pins that are not at ground
+proc ivdo::char::deck::supply_power {cell vdd} {
+    set terms {}
+    dict for {pin volts} [ivdo::char::cells::bias $cell $vdd] {
+        if {$volts != 0} {
+            lappend terms "[format %.6g $volts]*i(v_$pin)"
+        }
+    }
+    return "-([join $terms { + }])"
+}
+
+# settling time of the output for a load in pF
+proc ivdo::char::deck::tail {load ramp} {
+    variable settle
+    variable per_farad
+    return [expr {$settle + $per_farad * $load * 1e-12 + 2 * $ramp}]
+}
+
+# Control lines of one timing arc point. The point is a dict with keys
+# id pin edge transition load high. The edge is the input's; the output
+# moves the same way (positive unate, or the clock's own edge).
+proc ivdo::char::deck::arc {cell corner point} {
+    variable start
+    variable clock_ramp
+    variable settle
+    variable step_max
+    variable guard
+    set description [ivdo::char::cells::get $cell]
+    set vdd    [ivdo::corners::field $corner vdd]
+    set clock  [dict get $description clock]
+    set output [dict get $description output]
+    dict with point {}
+    ivdo::char::grid::transition $transition
+    ivdo::char::grid::load $load
+    set ramp [ivdo::char::grid::ramp [expr {$transition * 1e-9}]]
+
+    # input waves
+    set waves [dict create]
+    foreach name [concat [list $clock] [dict get $description data]] {
+        dict set waves $name [wave $vdd [expr {$name in $high ? $vdd : 0}] {}]
+    }
+    if {$pin eq $clock && $edge eq "rise"} {
+        set edge_at $start
+        dict set waves $clock [wave $vdd 0 [list [list $edge_at $ramp $vdd]]]
+    } elseif {$pin eq $clock} {
+        set edge_at [expr {$start + $clock_ramp + [tail $load 0]}]
+        dict set waves $clock [wave $vdd 0 [list \
+            [list $start $clock_ramp $vdd] [list $edge_at $ramp 0]]]
+    } elseif {$edge eq "rise"} {
+        set edge_at [expr {$start + $clock_ramp + $settle}]
+        dict set waves $clock [wave $vdd 0 [list [list $start $clock_ramp $vdd]]]
+        dict set waves $pin [wave $vdd 0 [list [list $edge_at $ramp $vdd]]]
+    } else {
+        error "deck: no $edge arc from data pin $pin"
+    }
+    set stop [expr {$edge_at + $ramp + [tail $load $ramp]}]
+
+    # thresholds
+    set half [format %.6g [expr {$vdd / 2}]]
+    set low  [format %.6g [expr {0.2 * $vdd}]]
+    set high_level [format %.6g [expr {0.8 * $vdd}]]
+    set from [format %.6g [expr {$edge_at - $guard}]]
+    set quiet_from [format %.6g [expr {$edge_at - 10 * $guard}]]
+    set td [format %.6g $edge_at]
+    if {$edge eq "rise"} {
+        set slew "trig v($output) val=$low rise=1 td=$td targ v($output) val=$high_level rise=1 td=$td"
+    } else {
+        set slew "trig v($output) val=$high_level fall=1 td=$td targ v($output) val=$low fall=1 td=$td"
+    }
+
+    set lines {}
+    dict for {name points} $waves {
+        lappend lines "alter @v_$name\[pwl\] = \[ $points \]"
+    }
+    lappend lines \
+        "alter c_load = [format %.6g [expr {$load * 1e-12}]]" \
+        "tran 1e-12 [format %.6g $stop] 0 $step_max" \
+        "let supply = [supply_power $cell $vdd]" \
+        "meas tran ${id}_d trig v($pin) val=$half $edge=1 td=$td targ v($output) val=$half $edge=1 td=$td" \
+        "meas tran ${id}_s $slew" \
+        "meas tran ${id}_e integ supply from=$from to=[format %.6g $stop]" \
+        "meas tran ${id}_w avg supply from=$quiet_from to=$from" \
+        "destroy all"
+    return [dict create lines $lines \
+        expected [list ${id}_d ${id}_s ${id}_e ${id}_w] \
+        window [expr {$stop - $edge_at + $guard}]]
+}
+
+# Control lines of one input pin point: a rise and a fall with the output
+# held, for the pin's charge and the supply energy of each edge.
+proc ivdo::char::deck::pin {cell corner point} {
+    variable start
+    variable settle
+    variable step_max
+    variable guard
+    set description [ivdo::char::cells::get $cell]
+    set vdd   [ivdo::corners::field $corner vdd]
+    set clock [dict get $description clock]
+    dict with point {}
+    ivdo::char::grid::transition $transition
+    set ramp [ivdo::char::grid::ramp [expr {$transition * 1e-9}]]
+
+    set rise_at $start
+    set fall_at [expr {$rise_at + $ramp + $settle}]
+    set stop    [expr {$fall_at + $ramp + $settle}]
+
+    set lines {}
+    foreach name [concat [list $clock] [dict get $description data]] {
+        if {$name eq $pin} {
+            set points [wave $vdd 0 [list [list $rise_at $ramp $vdd] [list $fall_at $ramp 0]]]
+        } else {
+            set points [wave $vdd [expr {$name in $high ? $vdd : 0}] {}]
+        }
+        lappend lines "alter @v_$name\[pwl\] = \[ $points \]"
+    }
+    set edges [list \
+        [format %.6g [expr {$rise_at - $guard}]] \
+        [format %.6g [expr {$fall_at - $guard}]] \
+        [format %.6g $stop]]
+    lassign $edges first second third
+    lappend lines \
+        "tran 1e-12 [format %.6g $stop] 0 $step_max" \
+        "let supply = [supply_power $cell $vdd]" \
+        "meas tran ${id}_qr integ i(v_$pin) from=$first to=$second" \
+        "meas tran ${id}_qf integ i(v_$pin) from=$second to=$third" \
+        "meas tran ${id}_er integ supply from=$first to=$second" \
+        "meas tran ${id}_ef integ supply from=$second to=$third" \
+        "meas tran ${id}_w avg supply from=[format %.6g [expr {$rise_at - 10 * $guard}]] to=$first" \
+        "destroy all"
+    return [dict create lines $lines \
+        expected [list ${id}_qr ${id}_qf ${id}_er ${id}_ef ${id}_w] \
+        rise_window [expr {$second - $first}] fall_window [expr {$third - $second}]]
+}
+
+# Control lines of the leakage states: operating points at a gmin of
+# 1e-15 S, power from every source. They come last in a deck, because
+# the gmin stays set.
+proc ivdo::char::deck::leakage {cell corner} {
+    set description [ivdo::char::cells::get $cell]
+    set vdd  [ivdo::corners::field $corner vdd]
+    set bias [ivdo::char::cells::bias $cell $vdd]
+    set inputs [concat [list [dict get $description clock]] [dict get $description data]]
+
+    set lines [list "option gmin=1e-15"]
+    set expected {}
+    set index 0
+    foreach state [dict get $description leakage] {
+        set terms {}
+        foreach pin $inputs {
+            set level [expr {$pin in $state ? $vdd : 0}]
+            lappend lines "alter @v_$pin\[pwl\] = \[ 0 $level 1 $level \]"
+            if {$level != 0} {
+                lappend terms "$level*i(v_$pin)"
+            }
+        }
+        dict for {pin volts} $bias {
+            if {$volts != 0} {
+                lappend terms "[format %.6g $volts]*i(v_$pin)"
+            }
+        }
+        lappend lines "op" "let leak_$index = -([join $terms { + }])" "print leak_$index" "destroy all"
+        lappend expected leak_$index
+        incr index
+    }
+    return [dict create lines $lines expected $expected]
+}
+
+# whole deck from control blocks
+proc ivdo::char::deck::assemble {header blocks} {
+    set lines $header
+    foreach block $blocks {
+        lappend lines {*}[dict get $block lines]
+    }
+    lappend lines "quit" ".endc" ".end" ""
+    return [join $lines \n]
+}

@@ -1,0 +1,11 @@
+/* ==========================================================================
+ *  verilog_unterminated.lib -- deliberate test case, string never closed
+ * ========================================================================== */
+
+library (ivdo_test) {
+  time_unit : "1ns";
+  cell (ivdo__test_buf_1) {
+    pin (A) { direction : input; }
+    pin (X) { direction : output; function : "A; }
+  }
+}

@@ -1,0 +1,249 @@
+# ==========================================================================
+#  char.test -- characteriser: picks, grid, runs and two cross-checks
+# ==========================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here  [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+set root  [file dirname $here]
+set build [file join $root build test char]
+source [file join $root char run.tcl]
+source [file join $root char liberty_reader.tcl]
+source [file join $root cells sizes_reader.tcl]
+
+set cell    ivdo__fd_or8_1
+set typical tt_025C_1v80
+
+proc slurp {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# exit status and output of the characteriser's command line
+proc char_command {environment args} {
+    set assignments {}
+    foreach {name value} $environment {
+        lappend assignments $name=$value
+    }
+    set status 0
+    if {[catch {exec env {*}$assignments [info nameofexecutable] \
+            [file join $::root char run.tcl] {*}$args 2>@1} output]} {
+        if {[lindex $::errorCode 0] ne "CHILDSTATUS"} {
+            error "char: $output"
+        }
+        set status [lindex $::errorCode 2]
+    }
+    return [list $status $output]
+}
+
+# a built view that a test needs; missing, the test fails
+proc built {path} {
+    if {![file readable $path]} {
+        error "$path not found; run make lib first"
+    }
+    return $path
+}
+
+# slowest side state
+
+test char-slowest-first {the first of two unequal delays is slower} -body {
+    ivdo::char::points::slowest {{A0} {A1}} {0.30e-9 0.20e-9}
+} -result A0
+
+test char-slowest-second {the second of two unequal delays is slower} -body {
+    ivdo::char::points::slowest {{A0} {A1}} {0.20e-9 0.30e-9}
+} -result A1
+
+test char-slowest-all {the all-inputs state wins where it is slowest} -body {
+    ivdo::char::points::slowest {{A0} {A1} {A0 A1}} {0.27e-9 0.27e-9 0.31e-9}
+} -result {A0 A1}
+
+test char-slowest-tie {of equal delays the first state is taken} -body {
+    ivdo::char::points::slowest {{A0} {A1}} {0.25e-9 0.25e-9}
+} -result A0
+
+test char-slowest-count {a delay missing for a state is an error} -body {
+    ivdo::char::points::slowest {{A0} {A1}} {0.25e-9}
+} -returnCodes error -match glob -result {*2 side states against 1 delays*}
+
+test char-slowest-garbled {a delay that is no number is an error} -body {
+    ivdo::char::points::slowest {{A0} {A1}} {0.25e-9 0.2x5e-9}
+} -returnCodes error -match glob -result {*is not a number*}
+
+test char-picked-garbled {a garbled measure of the pick run is an error} -body {
+    set measures [dict create]
+    for {set index 0} {$index < 18} {incr index} {
+        dict set measures p${index}_d 2.7e-10
+    }
+    dict set measures p4_d nan
+    ivdo::char::points::picked $cell $measures
+} -returnCodes error -match glob -result {*p4_d is 'nan', not a number*}
+
+test char-log-nan {a measure printed as nan counts as missing} -body {
+    ivdo::ngspice::check nan [file join $cases] "p0_d = nan\nother = 1.0\n" 0 {p0_d}
+} -returnCodes error -match glob -result {*missing measure p0_d*}
+
+# grid ends
+
+proc arc_at {transition load} {
+    ivdo::char::deck::arc $::cell $::typical \
+        [dict create id t pin A0 edge rise transition $transition load $load high {}]
+}
+
+test char-grid-transition-low {a transition just under the grid is refused} -body {
+    arc_at 0.0099 0.00915
+} -returnCodes error -match glob -result {*transition 0.0099 lies outside the grid*}
+
+test char-grid-transition-high {a transition just over the grid is refused} -body {
+    arc_at 1.501 0.00915
+} -returnCodes error -match glob -result {*transition 1.501 lies outside the grid*}
+
+test char-grid-load-low {a load just under the grid is refused} -body {
+    arc_at 0.1225 0.000499
+} -returnCodes error -match glob -result {*load 0.000499 lies outside the grid*}
+
+test char-grid-load-high {a load just over the grid is refused} -body {
+    arc_at 0.1225 0.1677
+} -returnCodes error -match glob -result {*load 0.1677 lies outside the grid*}
+
+test char-grid-ends {the grid's own ends are accepted} -body {
+    list [llength [dict get [arc_at 0.01 0.0005] expected]] \
+        [llength [dict get [arc_at 1.5 0.1676] expected]]
+} -result {4 4}
+
+test char-grid-interpolate {interpolation is exact on a plane} -body {
+    set table {}
+    foreach transition $ivdo::char::grid::transitions {
+        set row {}
+        foreach load $ivdo::char::grid::loads {
+            lappend row [expr {2.0 * $transition + 30.0 * $load}]
+        }
+        lappend table $row
+    }
+    format %.6f [ivdo::char::grid::interpolate $table 0.07 0.02]
+} -result 0.740000
+
+# inputs
+
+test char-netlist-missing {a missing extracted netlist stops the run} -body {
+    file delete -force [file join $build empty]
+    file mkdir [file join $build empty]
+    char_command {} -cells $cell -corners $typical -build [file join $build empty]
+} -match glob -result {1 {*extracted*ivdo__fd_or8_1.spice not found; run signoff extract*}}
+
+test char-kit-wrong {a PDK naming another kit stops the run} -body {
+    char_command {PDK nokit} -cells $cell -corners $typical -build [file join $build empty]
+} -match glob -result {1 {*PDK names kit 'nokit'*}}
+
+test char-cell-unknown {a cell with no description stops the run} -body {
+    char_command {} -cells ivdo__or9_1 -corners $typical -build [file join $build empty]
+} -match glob -result {1 {*no description of cell 'ivdo__or9_1'*}}
+
+test char-corner-unknown {an unknown corner stops the run} -body {
+    char_command {} -cells $cell -corners tt_000C_0v00 -build [file join $build empty]
+} -match glob -result {1 {*unknown corner 'tt_000C_0v00'*}}
+
+# ngspice output
+
+# names a pick run must print
+proc pick_names {} {
+    lassign [ivdo::char::points::pick_deck $::cell $::typical \
+        [file join $::cases char_stuck_cell.spice]] deck names
+    return $names
+}
+
+test char-log-complete {the stored pick log gives every measure} -body {
+    set log [slurp [file join $cases char_pick_log.txt]]
+    dict size [ivdo::ngspice::check pick [file join $cases] $log 0 [pick_names]]
+} -result 72
+
+test char-log-truncated {a pick log cut short is an error} -body {
+    set log [slurp [file join $cases char_pick_log.txt]]
+    set cut [string range $log 0 [expr {[string length $log] / 2}]]
+    ivdo::ngspice::check pick [file join $cases] $cut 0 [pick_names]
+} -returnCodes error -match glob -result {*missing measure p*}
+
+test char-log-garbled {a garbled value in the pick log is an error} -body {
+    set log [slurp [file join $cases char_pick_log.txt]]
+    regsub -line {^(p5_d\s*=\s*)\S+} $log {\1 2.6x7e-10} garbled
+    ivdo::ngspice::check pick [file join $cases] $garbled 0 [pick_names]
+} -returnCodes error -match glob -result {*missing measure p5_d*}
+
+test char-meas-failed {a .meas that fails in ngspice stops the run} -body {
+    lassign [ivdo::char::points::pick_deck $cell $typical \
+        [file join $cases char_stuck_cell.spice]] deck names
+    ivdo::ngspice::run [file join $build stuck] pick $deck $names
+} -returnCodes error -match glob -result {*measure*p0_d*}
+
+test char-figures-slew {a slew that is not positive is an error} -body {
+    set plan [dict create arcs [list [dict create pin A0 edge rise type combinational side {} \
+        points [list [list [list a0 1e-9]]]]] pins {}]
+    ivdo::char::points::figures $cell $typical $plan \
+        [dict create a0_d 1e-10 a0_s 0 a0_e 1e-14 a0_w 0]
+} -returnCodes error -match glob -result {*slew of ivdo__fd_or8_1 A0 point a0 is 0*}
+
+# cross-checks
+
+# A0 to X rise delay at a point between grid lines, from the Liberty and
+# from a second ngspice run on the same netlist
+test char-offgrid-delay {Liberty delay off the grid is within 5 % of ngspice} -body {
+    set transition 0.07
+    set load       0.02
+    set library [ivdo::liberty::read [built [file join $root build lib ivdo__$typical.lib]]]
+    set table {}
+    foreach arc [ivdo::liberty::timings [ivdo::liberty::pin [ivdo::liberty::cell $library $cell] X]] {
+        if {[dict get $arc related_pin] eq "A0"} {
+            set table [dict get $arc tables cell_rise values]
+        }
+    }
+    if {$table eq ""} {
+        error "no A0 arc in the Liberty"
+    }
+    set liberty [ivdo::char::grid::interpolate $table $transition $load]
+
+    set point [dict create id x pin A0 edge rise transition $transition load $load high {}]
+    set block [ivdo::char::deck::arc $cell $typical $point]
+    set deck [ivdo::char::deck::assemble [ivdo::char::deck::header $cell $typical \
+        [built [file join $root build extracted $cell.spice]] "off-grid delay"] [list $block]]
+    set measures [ivdo::ngspice::run [file join $build offgrid] x $deck [dict get $block expected]]
+    set ngspice [expr {[dict get $measures x_d] * 1e9}]
+    set error [expr {abs($liberty - $ngspice) / $ngspice}]
+    expr {$error <= 0.05 ? "within" : "off by [format %.1f [expr {100 * $error}]] %"}
+} -result within
+
+# CLK capacitance against the gate area on CLK: channel area times the
+# oxide capacitance, plus both overlaps. toxe and cgso are those of the
+# first bin of each model in the kit's combined library.
+test char-clk-capacitance {CLK capacitance is within 25 % of the gate area} -body {
+    set oxide [expr {3.9 * 8.854e-12}]
+    set models {
+        sky130_fd_pr__nfet_01v8     {toxe 4.148e-9 overlap 2.449068e-10}
+        sky130_fd_pr__pfet_01v8_hvt {toxe 4.23e-9  overlap 5.93202e-11}
+    }
+    set hand 0.0
+    foreach line [split [slurp [file join $root cells $cell.spice]] \n] {
+        if {![regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)} $line \
+                - drain gate source body model width length]} continue
+        if {$gate ne "CLK"} continue
+        set area [expr {$width * $length * 1e-12}]
+        set toxe [dict get $models $model toxe]
+        set overlap [dict get $models $model overlap]
+        set hand [expr {$hand + $oxide / $toxe * $area + 2 * $overlap * $width * 1e-6}]
+    }
+    if {$hand == 0} {
+        error "no device of $cell has its gate on CLK"
+    }
+
+    set library [ivdo::liberty::read [built [file join $root build lib ivdo__$typical.lib]]]
+    set pin [ivdo::liberty::pin [ivdo::liberty::cell $library $cell] CLK]
+    set liberty [expr {[ivdo::liberty::attribute $pin capacitance] * 1e-12}]
+    set error [expr {abs($liberty - $hand) / $hand}]
+    expr {$error <= 0.25 ? "within" : "off by [format %.1f [expr {100 * $error}]] %"}
+} -result within
+
+cleanupTests

@@ -19,13 +19,18 @@ name. The cells are extracted and judged by `signoff`.
 
 The two commands below build everything and run the tests.
 
-| Command     | Effect                                                                |
-|-------------|-----------------------------------------------------------------------|
-| `make`      | writes the schematics and paints every cell (build/cells, build/mag, build/gds, build/lef) |
-| `make test` | prints signoff/pending, runs the unit tests, builds, then runs `signoff run signoff/ivdo.toml` whole |
+| Command        | Effect                                                                |
+|----------------|-----------------------------------------------------------------------|
+| `make`         | writes the schematics, paints every cell, extracts it and characterises it (build/cells, build/mag, build/gds, build/lef, build/extracted, build/lib) |
+| `make extract` | `signoff extract` of every cell into build/extracted |
+| `make lib`     | Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 from the extracted netlists (char/run.tcl) |
+| `make verilog` | Verilog models build/cells/CELL.v from the tt Liberty (char/verilog.tcl) |
+| `make test`    | prints signoff/pending, builds, runs the unit tests, then runs `signoff run signoff/ivdo.toml` whole |
 
-`make views` copies the rebuilt LEF and schematics over the committed ones
-after a size or layout change.
+`make views` copies the rebuilt LEF, schematics, Liberty and Verilog models
+over the committed ones (lef/, cells/, lib/) after a size, layout or
+characteriser change. The unit tests run after characterisation, because
+two of them compare the built Liberty with fresh ngspice runs.
 
 ## 2. Tools
 
@@ -49,6 +54,8 @@ lists no cell; only `make clean` and `make pending` still run.
 | Netgen                  | LVS inside signoff                                         |
 | KLayout                 | DRC inside signoff                                         |
 | ngspice                 | model-bin test, characterisation and study benches         |
+| OpenSTA (sta) and Yosys | read the Liberty files in the unit tests                   |
+| Icarus Verilog          | compiles and simulates the generated Verilog models        |
 | OpenROAD-flow-scripts   | the tag-compare block                                      |
 | tclsh with tcltest      | generators, schematic writer and unit tests                |
 
