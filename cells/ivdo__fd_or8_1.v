@@ -2,9 +2,9 @@
 //  ivdo__fd_or8_1.v -- functional model with delays from its Liberty
 // ==========================================================================
 // Generated from build/lib/ivdo__tt_025C_1v80.lib by char/verilog.tcl; do
-// not edit by hand. Each specify delay is the cell_rise or cell_fall entry
-// at the middle input transition and middle load (index_1 entry 2 of 0..4
-// and index_2 entry 2 of 0..4), converted from time_unit "1ns" to ns.
+// not edit. Each specify delay is the cell_rise or cell_fall entry at the
+// middle input transition and middle load (index_1 entry 2 of 0..4 and
+// index_2 entry 2 of 0..4), converted from time_unit "1ns" to ns.
 
 `timescale 1ns/1ps
 

@@ -418,7 +418,7 @@ proc ivdo::verilog::module {library cell_name source} {
         "// $rule" \
         "//  $cell_name.v -- functional model with delays from its Liberty" \
         "// $rule"]
-    set note "Generated from $source by char/verilog.tcl; do not edit by hand.\
+    set note "Generated from $source by char/verilog.tcl; do not edit.\
         Each specify delay is the cell_rise or cell_fall entry at the middle\
         input transition and middle load ([positions_text $positions]),\
         converted from time_unit \"$unit\" to ns."

@@ -223,7 +223,7 @@ test verilog-header {banner, source, generator and table entry} -body {
     }
     set note [join $note " "]
     list [lindex $lines 1] \
-        [string match "Generated from verilog_good.lib by char/verilog.tcl; do not edit by hand.*" $note] \
+        [string match "Generated from verilog_good.lib by char/verilog.tcl; do not edit.*" $note] \
         [string match "*(index_1 entry 2 of 0..4 and index_2 entry 2 of 0..4)*" $note] \
         [string match "*time_unit \"1ns\" to ns.*" $note] \
         [regexp {[0-9]{4}-[0-9]{2}-[0-9]{2}} $note]
