@@ -153,7 +153,8 @@ compared at 0.1225 ns and 9.15 fF, and the slowest is swept. One input
 alone is slowest for the rise, because fewer legs discharge the dynamic
 node. All inputs high are slowest for the fall, because the precharge
 device then charges the foot node through every leg as well. The delays
-of the comparison are listed below, from the side-state runs of run C1.
+of the comparison are listed below, from the side-state runs of run C1
+(Ivdo CI stage costs, section 1).
 
 .. list-table::
    :header-rows: 1
@@ -194,8 +195,8 @@ clock's whole energy from its own buffer.
 3. Figures
 ==========
 
-The figures below come from run C1, the ``make lib`` run whose Liberty is
-committed in lib/. Delays and slews are read at 0.1225 ns and 9.15 fF.
+The figures below come from run C1 of the Ivdo CI stage costs (section 1),
+the ``make lib`` run whose Liberty files equal those committed in lib/. Delays and slews are read at 0.1225 ns and 9.15 fF.
 
 .. list-table::
    :header-rows: 1
