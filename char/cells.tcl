@@ -57,15 +57,20 @@ proc ivdo::char::cells::get {cell} {
     return $description
 }
 
+# a voltage given as an expression of vdd
+proc ivdo::char::cells::volts {cell what value vdd} {
+    set text [string map [list vdd ($vdd)] $value]
+    if {[regexp {[^-+*/(). 0-9eE]} $text] || [catch {expr "double($text)"} volts]} {
+        error "cells: $what of $cell, '$value', is no expression of vdd"
+    }
+    return $volts
+}
+
 # bias pin voltages at a supply vdd
 proc ivdo::char::cells::bias {cell vdd} {
     set voltages [dict create]
     dict for {pin value} [dict get [get $cell] bias] {
-        set text [string map [list vdd ($vdd)] $value]
-        if {[regexp {[^-+*/(). 0-9eE]} $text] || [catch {expr "double($text)"} volts]} {
-            error "cells: bias of $cell pin $pin, '$value', is no expression of vdd"
-        }
-        dict set voltages $pin $volts
+        dict set voltages $pin [volts $cell "bias of pin $pin" $value $vdd]
     }
     return $voltages
 }

@@ -92,7 +92,7 @@ proc ivdo::char::deck::header {cell corner netlist title} {
     }
     lappend lines "c_load $output 0 1f"
     dict for {node value} [dict get $description start] {
-        set volts [expr [string map [list vdd ($vdd)] $value]]
+        set volts [ivdo::char::cells::volts $cell "start of node $node" $value $vdd]
         lappend lines ".nodeset v(xdut.$node)=[format %.6g $volts]"
     }
     lappend lines ".option method=gear reltol=1e-4 noinit" "" ".control"

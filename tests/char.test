@@ -148,6 +148,23 @@ test char-corner-unknown {an unknown corner stops the run} -body {
     char_command {} -cells $cell -corners tt_000C_0v00 -build [file join $build empty]
 } -match glob -result {1 {*unknown corner 'tt_000C_0v00'*}}
 
+test char-volts-expression {a bias given as an expression of vdd} -body {
+    format %.3f [ivdo::char::cells::volts $cell "bias of pin VREF" "0.6*vdd" 1.8]
+} -result 1.080
+
+test char-volts-garbled {a bias that is no expression of vdd is refused} -body {
+    ivdo::char::cells::volts $cell "bias of pin VREF" {vdd*[exit]} 1.8
+} -returnCodes error -match glob -result {*bias of pin VREF of ivdo__fd_or8_1*is no expression of vdd*}
+
+test char-description-incomplete {a description without a key is refused} -setup {
+    set kept [dict get $ivdo::char::cells::table $cell]
+    dict unset ivdo::char::cells::table $cell leakage
+} -body {
+    ivdo::char::cells::get $cell
+} -cleanup {
+    dict set ivdo::char::cells::table $cell $kept
+} -returnCodes error -match glob -result {*description of ivdo__fd_or8_1 has no 'leakage'*}
+
 # ngspice output
 
 # names a pick run must print
