@@ -59,7 +59,8 @@ $(LIBS) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/gds/%.gds) $(CHAR)
 
 verilog: $(CELLS:%=build/cells/%.v)
 
-build/cells/%.v: build/lib/ivdo__tt_025C_1v80.lib char/verilog.tcl char/liberty_reader.tcl
+# one run writes the model of every cell in the Liberty
+$(CELLS:%=build/cells/%.v) &: build/lib/ivdo__tt_025C_1v80.lib char/verilog.tcl char/liberty_reader.tcl
 	tclsh char/verilog.tcl $< build/cells
 
 # copies the rebuilt views over the committed ones

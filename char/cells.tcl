@@ -57,6 +57,12 @@ proc ivdo::char::cells::get {cell} {
     return $description
 }
 
+# inputs, the clock first
+proc ivdo::char::cells::inputs {cell} {
+    set description [get $cell]
+    return [concat [list [dict get $description clock]] [dict get $description data]]
+}
+
 # a voltage given as an expression of vdd
 proc ivdo::char::cells::volts {cell what value vdd} {
     set text [string map [list vdd ($vdd)] $value]
@@ -77,9 +83,8 @@ proc ivdo::char::cells::bias {cell vdd} {
 
 # Liberty condition of a state: every input named but the excluded one
 proc ivdo::char::cells::when {cell high {excluded {}}} {
-    set description [get $cell]
     set terms {}
-    foreach pin [concat [list [dict get $description clock]] [dict get $description data]] {
+    foreach pin [inputs $cell] {
         if {$pin eq $excluded} continue
         lappend terms [expr {$pin in $high ? $pin : "!$pin"}]
     }

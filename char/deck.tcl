@@ -47,9 +47,9 @@ proc ivdo::char::deck::ports {netlist cell} {
     error "deck: $netlist has no .subckt line"
 }
 
-# pwl vector of a pin that is low, then moves at the given times
-proc ivdo::char::deck::wave {vdd level edges} {
-    # edges: list of {time ramp level}
+# pwl vector of a pin that starts at a level, then ramps at each edge,
+# given as {time ramp level}
+proc ivdo::char::deck::wave {level edges} {
     set points [list 0 $level]
     foreach edge $edges {
         lassign $edge time ramp next
@@ -67,7 +67,7 @@ proc ivdo::char::deck::header {cell corner netlist title} {
     set ports [ports $netlist $cell]
     set bias  [ivdo::char::cells::bias $cell $vdd]
     set output [dict get $description output]
-    set inputs [concat [list [dict get $description clock]] [dict get $description data]]
+    set inputs [ivdo::char::cells::inputs $cell]
 
     foreach pin [concat $inputs [list $output] [dict keys $bias]] {
         if {$pin ni $ports} {
@@ -99,15 +99,20 @@ proc ivdo::char::deck::header {cell corner netlist title} {
     return $lines
 }
 
-# supply power from the bias pins that are not at ground
-proc ivdo::char::deck::supply_power {cell vdd} {
+# power terms of the bias pins that are not at ground
+proc ivdo::char::deck::supply_terms {cell vdd} {
     set terms {}
     dict for {pin volts} [ivdo::char::cells::bias $cell $vdd] {
         if {$volts != 0} {
             lappend terms "[format %.6g $volts]*i(v_$pin)"
         }
     }
-    return "-([join $terms { + }])"
+    return $terms
+}
+
+# supply power drawn by the cell
+proc ivdo::char::deck::supply_power {cell vdd} {
+    return "-([join [supply_terms $cell $vdd] { + }])"
 }
 
 # Largest time step of a point: a fortieth of the faster of the input
@@ -152,20 +157,20 @@ proc ivdo::char::deck::arc {cell corner point} {
 
     # input waves
     set waves [dict create]
-    foreach name [concat [list $clock] [dict get $description data]] {
-        dict set waves $name [wave $vdd [expr {$name in $high ? $vdd : 0}] {}]
+    foreach name [ivdo::char::cells::inputs $cell] {
+        dict set waves $name [wave [expr {$name in $high ? $vdd : 0}] {}]
     }
     if {$pin eq $clock && $edge eq "rise"} {
         set edge_at $start
-        dict set waves $clock [wave $vdd 0 [list [list $edge_at $ramp $vdd]]]
+        dict set waves $clock [wave 0 [list [list $edge_at $ramp $vdd]]]
     } elseif {$pin eq $clock} {
         set edge_at [expr {$start + $clock_ramp + [tail $load 0]}]
-        dict set waves $clock [wave $vdd 0 [list \
+        dict set waves $clock [wave 0 [list \
             [list $start $clock_ramp $vdd] [list $edge_at $ramp 0]]]
     } elseif {$edge eq "rise"} {
         set edge_at [expr {$start + $clock_ramp + $settle}]
-        dict set waves $clock [wave $vdd 0 [list [list $start $clock_ramp $vdd]]]
-        dict set waves $pin [wave $vdd 0 [list [list $edge_at $ramp $vdd]]]
+        dict set waves $clock [wave 0 [list [list $start $clock_ramp $vdd]]]
+        dict set waves $pin [wave 0 [list [list $edge_at $ramp $vdd]]]
     } else {
         error "deck: no $edge arc from data pin $pin"
     }
@@ -208,9 +213,7 @@ proc ivdo::char::deck::pin {cell corner point} {
     variable start
     variable settle
     variable guard
-    set description [ivdo::char::cells::get $cell]
-    set vdd   [ivdo::corners::field $corner vdd]
-    set clock [dict get $description clock]
+    set vdd [ivdo::corners::field $corner vdd]
     dict with point {}
     ivdo::char::grid::transition $transition
     set ramp [ivdo::char::grid::ramp [expr {$transition * 1e-9}]]
@@ -220,11 +223,11 @@ proc ivdo::char::deck::pin {cell corner point} {
     set stop    [expr {$fall_at + $ramp + $settle}]
 
     set lines {}
-    foreach name [concat [list $clock] [dict get $description data]] {
+    foreach name [ivdo::char::cells::inputs $cell] {
         if {$name eq $pin} {
-            set points [wave $vdd 0 [list [list $rise_at $ramp $vdd] [list $fall_at $ramp 0]]]
+            set points [wave 0 [list [list $rise_at $ramp $vdd] [list $fall_at $ramp 0]]]
         } else {
-            set points [wave $vdd [expr {$name in $high ? $vdd : 0}] {}]
+            set points [wave [expr {$name in $high ? $vdd : 0}] {}]
         }
         lappend lines "alter @v_$name\[pwl\] = \[ $points \]"
     }
@@ -251,26 +254,18 @@ proc ivdo::char::deck::pin {cell corner point} {
 # 1e-15 S, power from every source. They come last in a deck, because
 # the gmin stays set.
 proc ivdo::char::deck::leakage {cell corner} {
-    set description [ivdo::char::cells::get $cell]
-    set vdd  [ivdo::corners::field $corner vdd]
-    set bias [ivdo::char::cells::bias $cell $vdd]
-    set inputs [concat [list [dict get $description clock]] [dict get $description data]]
+    set vdd [ivdo::corners::field $corner vdd]
 
     set lines [list "option gmin=1e-15"]
     set expected {}
     set index 0
-    foreach state [dict get $description leakage] {
-        set terms {}
-        foreach pin $inputs {
+    foreach state [dict get [ivdo::char::cells::get $cell] leakage] {
+        set terms [supply_terms $cell $vdd]
+        foreach pin [ivdo::char::cells::inputs $cell] {
             set level [expr {$pin in $state ? $vdd : 0}]
             lappend lines "alter @v_$pin\[pwl\] = \[ 0 $level 1 $level \]"
             if {$level != 0} {
                 lappend terms "$level*i(v_$pin)"
-            }
-        }
-        dict for {pin volts} $bias {
-            if {$volts != 0} {
-                lappend terms "[format %.6g $volts]*i(v_$pin)"
             }
         }
         lappend lines "op" "let leak_$index = -([join $terms { + }])" "print leak_$index" "destroy all"

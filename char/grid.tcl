@@ -5,6 +5,8 @@
 # machine. Its ends are those of the kit's _1 cells in sky130_fd_sc_hd
 # (10 ps to 1.5 ns, 0.5 fF to 167.6 fF), with geometric steps between.
 
+source [file join [file dirname [file normalize [info script]]] .. sim ngspice.tcl]
+
 namespace eval ivdo::char::grid {
     # 20 % to 80 % transition, ns
     variable transitions {0.01 0.035 0.1225 0.4286 1.5}
@@ -16,14 +18,9 @@ namespace eval ivdo::char::grid {
     variable middle      2
 }
 
-# a finite decimal number; Tcl's own test also takes nan and inf
-proc ivdo::char::finite {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
-
 # one value within an index, or an error
 proc ivdo::char::grid::within {what value index} {
-    if {![ivdo::char::finite $value]} {
+    if {![ivdo::ngspice::finite $value]} {
         error "grid: $what '$value' is not a number"
     }
     set low  [lindex $index 0]

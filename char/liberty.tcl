@@ -165,7 +165,7 @@ proc ivdo::char::liberty::cell {figure} {
     }
 
     # inputs
-    foreach pin [concat [list $clock] [dict get $description data]] {
+    foreach pin [ivdo::char::cells::inputs $cell] {
         set figures [dict get $figure pins $pin]
         set rise [dict get $figures rise_capacitance]
         set fall [dict get $figures fall_capacitance]

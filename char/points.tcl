@@ -26,7 +26,7 @@ proc ivdo::char::points::slowest {states delays} {
     }
     set best -1
     foreach state $states delay $delays {
-        if {![ivdo::char::finite $delay]} {
+        if {![ivdo::ngspice::finite $delay]} {
             error "points: delay '$delay' of side state {$state} is not a number"
         }
         if {$best < 0 || $delay > $worst} {
@@ -119,7 +119,7 @@ proc ivdo::char::points::sweep_deck {cell corner netlist picked} {
     # input pins with the output held: data inputs in precharge, the
     # clock with every input low
     set index 0
-    foreach pin [concat [list $clock] $data] {
+    foreach pin [ivdo::char::cells::inputs $cell] {
         set ids {}
         foreach transition $ivdo::char::grid::transitions {
             set point [dict create id i$index pin $pin transition $transition high {}]
@@ -146,7 +146,7 @@ proc ivdo::char::points::value {measures name} {
         error "points: measure $name missing from the run"
     }
     set value [dict get $measures $name]
-    if {![ivdo::char::finite $value]} {
+    if {![ivdo::ngspice::finite $value]} {
         error "points: measure $name is '$value', not a number"
     }
     return $value

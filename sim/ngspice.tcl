@@ -54,13 +54,17 @@ proc ivdo::ngspice::prepare {root name deck} {
     return $folder
 }
 
-# name = value lines of a log, finite numbers only; nan and inf, which
-# Tcl takes for doubles, are left out like any other garbled value
+# a finite decimal number; Tcl's own test also takes nan and inf
+proc ivdo::ngspice::finite {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
+# name = value lines of a log, finite numbers only
 proc ivdo::ngspice::measures {log} {
     set found [dict create]
     foreach line [split $log \n] {
         if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)} $line - name value]
-                && [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                && [finite $value]} {
             dict set found $name $value
         }
     }
