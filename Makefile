@@ -2,10 +2,14 @@
 #  Makefile -- builds, tests and signs off the Ivdo cells
 # ==========================================================================
 
-# the kit's start-up file and the layout build read PDK_ROOT too
-PDK_ROOT ?= /opt/pdk
+# The one default kit location, taken when PDK_ROOT is unset or empty.
+# Every tool make starts reads PDK_ROOT from the environment it exports.
+ifeq ($(strip $(PDK_ROOT)),)
+PDK_ROOT := /opt/pdk
+endif
 export PDK_ROOT
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KIT_TECH := $(PDK_ROOT)/sky130A/libs.tech
+MAGICRC  := $(KIT_TECH)/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # cell list of the size file; a size reader error or an empty list stops
@@ -13,7 +17,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 LISTED   := $(shell tclsh cells/list_cells.tcl 2>&1)
 LISTING  := $(.SHELLSTATUS)
 CELLS    := $(if $(filter 0,$(LISTING)),$(LISTED))
-ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter-out clean pending kit,$(or $(MAKECMDGOALS),all)),)
 ifneq ($(LISTING),0)
 $(error $(LISTED))
 endif
@@ -23,7 +27,7 @@ endif
 endif
 SOURCES  := cells/sizes.tcl cells/sizes_reader.tcl layout/lib/rules.tcl
 LAYOUT   := $(wildcard layout/*.tcl layout/lib/*.tcl)
-CHAR     := $(wildcard char/*.tcl) sim/ngspice.tcl sim/corners.tcl cells/kit.tcl
+CHAR     := $(wildcard char/*.tcl) sim/ngspice.tcl sim/session.tcl sim/corners.tcl cells/kit.tcl
 CORNERS  := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIBS     := $(CORNERS:%=build/lib/ivdo__%.lib)
 
@@ -34,10 +38,15 @@ KIT_CELLS := sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__or4_1 sky130_fd_sc_hd__o
 timed = start=$$(date +%s%N); $(2); status=$$?; \
 	echo "stage $(1): $$(( ($$(date +%s%N) - start) / 1000000 )) ms"; exit $$status
 
-.PHONY: all schematic layout extract lib verilog views unit signoff test pending clean
+.PHONY: all kit schematic layout extract lib verilog views unit signoff test pending clean
 .DELETE_ON_ERROR:
 
 all: schematic layout lib verilog
+
+# kit check
+kit:
+	@test -d "$(KIT_TECH)" || { echo "kit: $(KIT_TECH) not found; is PDK_ROOT right?"; exit 1; }
+	@echo "kit: sky130A under $(PDK_ROOT)"
 
 schematic: $(CELLS:%=build/cells/%.spice)
 

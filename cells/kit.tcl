@@ -6,12 +6,13 @@ namespace eval ivdo::kit {
     variable name sky130A
 }
 
-# PDK_ROOT, or /opt/pdk where it is unset
+# PDK_ROOT from the environment. The Makefile alone holds its default, so
+# an unset or empty PDK_ROOT is an error here.
 proc ivdo::kit::root {} {
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        return $::env(PDK_ROOT)
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "kit: PDK_ROOT is not set; make sets it"
     }
-    return /opt/pdk
+    return $::env(PDK_ROOT)
 }
 
 # the kit's name; PDK, where set, must name the same kit

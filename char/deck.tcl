@@ -95,7 +95,7 @@ proc ivdo::char::deck::header {cell corner netlist title} {
         set volts [ivdo::char::cells::volts $cell "start of node $node" $value $vdd]
         lappend lines ".nodeset v(xdut.$node)=[format %.6g $volts]"
     }
-    lappend lines ".option method=gear reltol=1e-4 noinit" "" ".control"
+    lappend lines ".option method=gear reltol=1e-4 noinit"
     return $lines
 }
 
@@ -275,12 +275,27 @@ proc ivdo::char::deck::leakage {cell corner} {
     return [dict create lines $lines expected $expected]
 }
 
-# whole deck from control blocks
+# whole batch deck from control blocks
 proc ivdo::char::deck::assemble {header blocks} {
-    set lines $header
+    set lines [concat $header [list "" ".control"]]
     foreach block $blocks {
         lappend lines {*}[dict get $block lines]
     }
     lappend lines "quit" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# circuit of a session, without control lines
+proc ivdo::char::deck::circuit {header} {
+    return [join [concat $header [list ".end" ""]] \n]
+}
+
+# command script that a session sources
+proc ivdo::char::deck::script {blocks} {
+    set lines [list "*ng_script" ".control"]
+    foreach block $blocks {
+        lappend lines {*}[dict get $block lines]
+    }
+    lappend lines ".endc" ""
     return [join $lines \n]
 }

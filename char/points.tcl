@@ -37,8 +37,8 @@ proc ivdo::char::points::slowest {states delays} {
     return [lindex $states $best]
 }
 
-# deck of the side-state comparison at the middle grid point
-proc ivdo::char::points::pick_deck {cell corner netlist} {
+# script of the side-state comparison at the middle grid point
+proc ivdo::char::points::pick_script {cell corner} {
     set middle     $ivdo::char::grid::middle
     set transition [lindex $ivdo::char::grid::transitions $middle]
     set load       [lindex $ivdo::char::grid::loads $middle]
@@ -57,8 +57,7 @@ proc ivdo::char::points::pick_deck {cell corner netlist} {
             incr index
         }
     }
-    set header [ivdo::char::deck::header $cell $corner $netlist "side states of the clock arcs"]
-    return [list [ivdo::char::deck::assemble $header $blocks] $expected]
+    return [list [ivdo::char::deck::script $blocks] $expected]
 }
 
 # slowest side state of each clock edge from the comparison's measures
@@ -77,10 +76,10 @@ proc ivdo::char::points::picked {cell measures} {
     return $picked
 }
 
-# Every point of the sweep: the arcs over the grid, the input pins over
-# the transitions, and the leakage states. Returns {deck expected plan},
-# where the plan says which measures make which figure.
-proc ivdo::char::points::sweep_deck {cell corner netlist picked} {
+# Every point of the sweep: the arcs over the grid and the input pins over
+# the transitions. Returns {script expected plan}, where the plan says
+# which measures make which figure.
+proc ivdo::char::points::sweep_script {cell corner picked} {
     set description [ivdo::char::cells::get $cell]
     set clock [dict get $description clock]
     set data  [dict get $description data]
@@ -132,12 +131,7 @@ proc ivdo::char::points::sweep_deck {cell corner netlist picked} {
         dict set plan pins $pin $ids
     }
 
-    set block [ivdo::char::deck::leakage $cell $corner]
-    lappend blocks $block
-    lappend expected {*}[dict get $block expected]
-
-    set header [ivdo::char::deck::header $cell $corner $netlist "sweep of every arc, pin and leakage state"]
-    return [list [ivdo::char::deck::assemble $header $blocks] $expected $plan]
+    return [list [ivdo::char::deck::script $blocks] $expected $plan]
 }
 
 # one measure, which must be a number

@@ -6,25 +6,13 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here points.tcl]
 source [file join $here liberty.tcl]
-source [file join $here .. sim ngspice.tcl]
+source [file join $here .. sim session.tcl]
 
 namespace eval ivdo::char {
     variable corners {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
-}
 
-# run a set of decks; an error lists every failed run
-proc ivdo::char::batch {root runs} {
-    set outcomes [ivdo::ngspice::parallel $root $runs]
-    set failed {}
-    dict for {name outcome} $outcomes {
-        if {![dict get $outcome ok]} {
-            lappend failed [dict get $outcome error]
-        }
-    }
-    if {[llength $failed] > 0} {
-        error "char: [llength $failed] of [dict size $outcomes] runs failed\n[join $failed \n]"
-    }
-    return $outcomes
+    # per session: cell corner folder expected plan measures
+    variable jobs [dict create]
 }
 
 # text to a file, through a temporary name
@@ -34,6 +22,73 @@ proc ivdo::char::store {path text} {
     puts -nonewline $handle $text
     close $handle
     file rename -force $path.new $path
+}
+
+# Next command of one session: the side-state script once the deck has
+# loaded, then the sweep with the slowest side states, then the end.
+proc ivdo::char::step {key index output} {
+    variable jobs
+    set job [dict get $jobs $key]
+    dict with job {}
+    switch -- $index {
+        0 {
+            lassign [ivdo::char::points::pick_script $cell $corner] script names
+            store [file join $folder pick.cir] $script
+            dict set jobs $key expected $names
+            return "source pick.cir"
+        }
+        1 {
+            set found [ivdo::ngspice::check "$key side states" $folder $output 0 $expected]
+            set picked [ivdo::char::points::picked $cell $found]
+            lassign [ivdo::char::points::sweep_script $cell $corner $picked] script names plan
+            store [file join $folder sweep.cir] $script
+
+            # The leakage lines go to the prompt, not into the script:
+            # ngspice 45 ignores 'option gmin' in a sourced script without
+            # a word, and the states then read ten times too high.
+            set leakage [ivdo::char::deck::leakage $cell $corner]
+            dict set jobs $key expected [concat $names [dict get $leakage expected]]
+            dict set jobs $key plan $plan
+            return [join [concat [list "source sweep.cir"] [dict get $leakage lines]] \n]
+        }
+        2 {
+            dict set jobs $key measures \
+                [ivdo::ngspice::check "$key sweep" $folder $output 0 $expected]
+            return ""
+        }
+    }
+    error "char: session $key has no step $index"
+}
+
+# One ngspice session for each cell and corner, so the models load once
+# for the side-state runs and the sweep. An error lists every failed one.
+proc ivdo::char::sessions {root netlists corners} {
+    variable jobs
+    set jobs [dict create]
+    set list {}
+    dict for {cell netlist} $netlists {
+        foreach corner $corners {
+            set key $cell/$corner
+            set folder [file normalize [file join $root $cell $corner]]
+            set header [ivdo::char::deck::header $cell $corner $netlist \
+                "side states, then every arc, pin and leakage state"]
+            dict set jobs $key [dict create cell $cell corner $corner folder $folder \
+                expected {} plan {} measures {}]
+            lappend list [list $key $folder [ivdo::char::deck::circuit $header]]
+        }
+    }
+
+    set outcomes [ivdo::session::parallel $list [ivdo::ngspice::jobs] ivdo::char::step]
+    set failed {}
+    dict for {key outcome} $outcomes {
+        if {$outcome ne ""} {
+            lappend failed $outcome
+        }
+    }
+    if {[llength $failed] > 0} {
+        error "char: [llength $failed] of [dict size $outcomes] sessions failed\n[join $failed \n]"
+    }
+    return $jobs
 }
 
 # Characterise every cell at every corner. Returns the Liberty paths.
@@ -55,40 +110,16 @@ proc ivdo::char::characterise {build cells corners} {
         dict set areas $cell [ivdo::char::liberty::area [file join $build lef $cell.lef]]
     }
 
-    # side states of the clock arcs
-    set runs {}
-    set expected [dict create]
-    foreach cell $cells {
-        foreach corner $corners {
-            lassign [ivdo::char::points::pick_deck $cell $corner [dict get $netlists $cell]] deck names
-            lappend runs [list $cell/$corner/pick $deck $names]
-        }
-    }
-    set outcomes [batch $root $runs]
-
-    # sweep with the slowest side states
-    set runs {}
-    set plans [dict create]
-    foreach cell $cells {
-        foreach corner $corners {
-            set picked [ivdo::char::points::picked $cell \
-                [dict get $outcomes $cell/$corner/pick measures]]
-            lassign [ivdo::char::points::sweep_deck $cell $corner \
-                [dict get $netlists $cell] $picked] deck names plan
-            dict set plans $cell/$corner $plan
-            lappend runs [list $cell/$corner/sweep $deck $names]
-        }
-    }
-    set outcomes [batch $root $runs]
+    set jobs [sessions $root $netlists $corners]
 
     # figures and Liberty
     set written {}
     foreach corner $corners {
         set figures {}
         foreach cell $cells {
+            set job [dict get $jobs $cell/$corner]
             set figure [ivdo::char::points::figures $cell $corner \
-                [dict get $plans $cell/$corner] \
-                [dict get $outcomes $cell/$corner/sweep measures]]
+                [dict get $job plan] [dict get $job measures]]
             dict set figure area [dict get $areas $cell]
             store [file join $root $cell $corner figures.tcl] "$figure\n"
             lappend figures $figure

@@ -648,10 +648,13 @@ no warning or error.
 The Liberty files in lib/ are written by char/run.tcl from the netlist
 that ``signoff extract`` gives for each cell (build/extracted), with the
 kit's combined device models at the corner's process, supply and
-temperature. For each cell and corner one short ngspice run first compares
-the side states of the CLK arcs, and one further run then sweeps every arc,
-input pin and leakage state of the cell. The runs of all cells and corners
-go in parallel, one thread each.
+temperature. Each cell and corner has one ngspice session, so the models
+load once. The session first compares the side states of the CLK arcs, and
+then sweeps every arc and input pin of the cell from a script it sources.
+The leakage states follow at the prompt, because ngspice 45 ignores
+``option gmin`` in a sourced script and the states then read ten times too
+high. The sessions of all cells and corners run side by side, one thread
+each.
 
 Every table has the grid below. Its ends are those of the kit's _1 cells
 in sky130_fd_sc_hd, with geometric steps between.

@@ -619,8 +619,8 @@ below, with the same stimulus.
 
 The case held. The sag depends on MN. At the minimum MN, X dips to 90.9 %.
 With MN 2 um it falls to 10.1 % within 1 us. With the 4 um that meets the
-hold rule, X never rises far (tp 19 ns) and stays under 7 %. The NOR was
-not run for hold or UNA.
+hold rule, X peaks at 8.3 % at 2 ns, falls to 3.7 % by 1 us and stays
+under 10 %, and tp is 19 ns. The NOR was not run for hold or UNA.
 
 6.2 Case 3, dfd precharge with inputs high
 ------------------------------------------

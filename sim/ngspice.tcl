@@ -6,14 +6,18 @@ namespace eval ivdo::ngspice {
     # most runs at once, whatever nproc says
     variable cap 16
 
-    # Log lines that mark a failed run, matched without regard to case.
+    # Log lines that mark a failed run, matched without regard to case. The
+    # BSIM4 line is the wording of ngspice-45 when the model check rejects
+    # a size (tests/fixtures/bsim4_check). The check is skipped where its
+    # log file cannot be opened, and a rejected size would then run.
     variable failures {
         {\merror\M}
         {\mfatal\M}
         {could not find}
         {singular}
         {timestep too small}
-        {bsim4.*parameter}
+        {detected during bsim4\S* parameter checking}
+        {parameter checking skipped}
         {simulation\(s\) aborted}
         {no simulations run}
     }
@@ -26,6 +30,9 @@ namespace eval ivdo::ngspice {
     variable logs     [dict create]
     variable running  0
     variable finished 0
+
+    # most runs in flight at once in the last call of parallel
+    variable peak     0
 }
 
 # job count: nproc, capped
@@ -35,6 +42,12 @@ proc ivdo::ngspice::jobs {} {
         set count 1
     }
     return [expr {min($count, $cap)}]
+}
+
+# most runs in flight at once in the last call of parallel
+proc ivdo::ngspice::peak {} {
+    variable peak
+    return $peak
 }
 
 # fresh run folder holding the deck and a local .spiceinit
@@ -111,6 +124,7 @@ proc ivdo::ngspice::start {key} {
     variable runs
     variable logs
     variable running
+    variable peak
     set folder [dict get $runs $key folder]
     dict set logs $key ""
     dict set runs $key started [clock milliseconds]
@@ -131,7 +145,9 @@ proc ivdo::ngspice::start {key} {
         return
     }
 
+    # A run that failed to start never ran, so only an open pipe counts.
     incr running
+    set peak [expr {max($peak, $running)}]
     fconfigure $channel -blocking 0 -translation auto
     fileevent $channel readable [list [namespace current]::collect $key $channel]
 }
@@ -199,20 +215,27 @@ proc ivdo::ngspice::finish {key status} {
     set finished 1
 }
 
-# Run decks in parallel, at most jobs at a time. Each run is a list
-# {name deck expected}. Returns a dict name -> outcome, where an outcome is
-# {ok 1 measures DICT folder PATH seconds S} or {ok 0 error TEXT folder PATH
-# seconds S}, S being the run's own wall time from start to finish.
+# Run decks in parallel, at most jobs at a time, and jobs no more than the
+# cap. Each run is a list {name deck expected}. Returns a dict name ->
+# outcome, where an outcome is {ok 1 measures DICT folder PATH seconds S} or
+# {ok 0 error TEXT folder PATH seconds S}, S being the run's own wall time
+# from start to finish.
 proc ivdo::ngspice::parallel {root list {jobs {}}} {
     variable runs
     variable logs
     variable running
     variable finished
+    variable peak
+    variable cap
+    set peak 0
     if {$jobs eq ""} {
         set jobs [jobs]
     }
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "ngspice: job count '$jobs' is not a positive integer"
+    }
+    if {$jobs > $cap} {
+        error "ngspice: job count $jobs is over the cap of $cap runs at once"
     }
     if {[auto_execok ngspice] eq ""} {
         error "ngspice: ngspice not found on PATH"

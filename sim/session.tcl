@@ -25,8 +25,8 @@ namespace eval ivdo::session {
     variable marker "ivdo-session-done"
 }
 
-# start ngspice on a deck in a fresh folder; returns the session
-proc ivdo::session::start {folder deck} {
+# start ngspice on a deck in a fresh folder, without waiting for it
+proc ivdo::session::launch {folder deck} {
     if {[auto_execok ngspice] eq ""} {
         error "session: ngspice not found on PATH"
     }
@@ -53,21 +53,25 @@ proc ivdo::session::start {folder deck} {
 
     set log [::open [file join $folder session.log] w]
     fconfigure $log -buffering line
-    set session [dict create channel $channel log $log folder $folder \
+    return [dict create channel $channel log $log folder $folder \
         errors [::open $errors r]]
-    command $session "echo deck loaded"
+}
+
+# start ngspice on a deck in a fresh folder and wait for the deck to load
+proc ivdo::session::start {folder deck} {
+    set session [launch $folder $deck]
+    if {[catch {command $session "echo deck loaded"} message]} {
+        stop $session
+        error $message
+    }
     return $session
 }
 
-# Send one or more command lines and wait for their output. Any line that
-# marks a failure, or the end of ngspice, is an error naming the command.
-proc ivdo::session::command {session text} {
+# send command lines, then the marker that ends their output
+proc ivdo::session::send {session text} {
     variable marker
-    variable failures
     set channel [dict get $session channel]
-    set log     [dict get $session log]
-
-    puts $log "> $text"
+    puts [dict get $session log] "> $text"
     if {[catch {
         puts $channel $text
         puts $channel "echo $marker"
@@ -75,22 +79,35 @@ proc ivdo::session::command {session text} {
     } message]} {
         error "session: ngspice in [dict get $session folder] stopped: $message"
     }
+}
 
+# Send one or more command lines and wait for their output. Any line that
+# marks a failure, or the end of ngspice, is an error naming the command.
+proc ivdo::session::command {session text} {
+    variable marker
+    send $session $text
     set output {}
     set done 0
-    while {[gets $channel line] >= 0} {
+    while {[gets [dict get $session channel] line] >= 0} {
         if {[string trim $line] eq $marker} {
             set done 1
             break
         }
-        puts $log $line
+        puts [dict get $session log] $line
         lappend output $line
     }
+    return [judge $session $text $output $done]
+}
+
+# a command's output lines, checked with its stderr; the output as text
+proc ivdo::session::judge {session text output done} {
+    variable failures
+
     # stderr is unbuffered, so all of this command's is written by now
     set errors {}
     foreach line [split [read [dict get $session errors]] \n] {
         if {$line eq ""} continue
-        puts $log "stderr: $line"
+        puts [dict get $session log] "stderr: $line"
         lappend errors $line
     }
     if {!$done} {
@@ -145,4 +162,118 @@ proc ivdo::session::stop {session} {
     catch {::close $channel}
     ::close [dict get $session errors]
     ::close [dict get $session log]
+}
+
+# --------------------------------------------------------------------------
+#  sessions side by side
+# --------------------------------------------------------------------------
+
+# Run jobs {key folder deck}, at most `jobs` sessions at once. After the
+# deck loads, and after each command, `step` is called as
+# {*}$step KEY INDEX OUTPUT (INDEX 0 for the load) and returns the next
+# command, or "" when the job is done. Output is read from every session
+# as it comes, so no session stalls on a full pipe while another is
+# awaited. Returns a dict key -> "" for a finished job or its error.
+proc ivdo::session::parallel {list jobs step} {
+    variable tasks
+    variable outcomes
+    variable running
+    variable turn
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "session: job count '$jobs' is not a positive integer"
+    }
+    if {$jobs > $ivdo::ngspice::cap} {
+        error "session: job count $jobs is over the cap of $ivdo::ngspice::cap"
+    }
+
+    set outcomes [dict create]
+    foreach job $list {
+        set key [lindex $job 0]
+        if {[dict exists $outcomes $key]} {
+            error "session: job $key given twice"
+        }
+        dict set outcomes $key waiting
+    }
+
+    set tasks    [dict create]
+    set running  0
+    set queue    $list
+    while {[llength $queue] > 0 || $running > 0} {
+        while {[llength $queue] > 0 && $running < $jobs} {
+            set queue [lassign $queue job]
+            lassign $job key folder deck
+            dict set outcomes $key running
+            if {[catch {launch $folder $deck} session]} {
+                dict set outcomes $key $session
+                continue
+            }
+            incr running
+            post $key $session 0 "echo deck loaded" $step
+        }
+        if {$running > 0} {
+            set turn 0
+            vwait [namespace current]::turn
+        }
+    }
+    return $outcomes
+}
+
+# send a command of a job and read its output as it comes
+proc ivdo::session::post {key session index text step} {
+    variable tasks
+    set channel [dict get $session channel]
+    if {[catch {send $session $text} message]} {
+        close_job $key $session $message
+        return
+    }
+    dict set tasks $channel [dict create key $key session $session index $index \
+        text $text step $step output {}]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list [namespace current]::gather $channel]
+}
+
+# lines of one session; at the marker, the job's next step
+proc ivdo::session::gather {channel} {
+    variable tasks
+    variable marker
+    set task [dict get $tasks $channel]
+    dict with task {}
+
+    set done 0
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] eq $marker} {
+            set done 1
+            break
+        }
+        puts [dict get $session log] $line
+        lappend output $line
+    }
+    dict set tasks $channel output $output
+    if {!$done && ![eof $channel]} return
+
+    fileevent $channel readable {}
+    fconfigure $channel -blocking 1
+    set output [dict get $tasks $channel output]
+    dict unset tasks $channel
+    if {[catch {
+        set result [judge $session $text $output $done]
+        set next [{*}$step $key $index $result]
+    } message]} {
+        close_job $key $session $message
+    } elseif {$next eq ""} {
+        close_job $key $session ""
+    } else {
+        post $key $session [incr index] $next $step
+    }
+}
+
+# end a job's session with its outcome
+proc ivdo::session::close_job {key session outcome} {
+    variable outcomes
+    variable running
+    variable turn
+    stop $session
+    dict set outcomes $key $outcome
+    incr running -1
+    incr turn
 }

@@ -99,6 +99,21 @@ test build-kit-empty-folder {PDK_ROOT at an empty folder stops the layout} -body
         [gds_files $tree]
 } -result {1 1 {}}
 
+test build-kit-goal {make kit finds the kit under PDK_ROOT} -body {
+    set tree [tree kit_goal]
+    make_in $tree [list PDK_ROOT $kit_root] kit
+} -result [list 0 "kit: sky130A under $kit_root"]
+
+test build-kit-goal-empty-folder {make kit at an empty folder stops, naming the path tried} -body {
+    set tree  [tree kit_goal_empty]
+    set empty [file join $run kit_goal_empty_root]
+    file delete -force $empty
+    file mkdir $empty
+    lassign [make_in $tree [list PDK_ROOT $empty] kit] status output
+    list [expr {$status != 0}] \
+        [string match "*kit: [file join $empty sky130A libs.tech] not found; is PDK_ROOT right?*" $output]
+} -result {1 1}
+
 test build-kit-nokit {PDK naming a kit that is not here stops the layout} -body {
     set tree [tree kit_nokit]
     lassign [make_in $tree [list PDK_ROOT $kit_root PDK nokit] layout] status output

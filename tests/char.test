@@ -170,8 +170,7 @@ test char-description-incomplete {a description without a key is refused} -setup
 
 # names a pick run must print
 proc pick_names {} {
-    lassign [ivdo::char::points::pick_deck $::cell $::typical \
-        [file join $::cases char_stuck_cell.spice]] deck names
+    lassign [ivdo::char::points::pick_script $::cell $::typical] script names
     return $names
 }
 
@@ -193,10 +192,96 @@ test char-log-garbled {a garbled value in the pick log is an error} -body {
 } -returnCodes error -match glob -result {*missing measure p5_d*}
 
 test char-meas-failed {a .meas that fails in ngspice stops the run} -body {
-    lassign [ivdo::char::points::pick_deck $cell $typical \
-        [file join $cases char_stuck_cell.spice]] deck names
-    ivdo::ngspice::run [file join $build stuck] pick $deck $names
-} -returnCodes error -match glob -result {*measure*p0_d*}
+    ivdo::char::sessions [file join $build stuck] \
+        [dict create $cell [file join $cases char_stuck_cell.spice]] [list $typical]
+} -returnCodes error -match glob -result {*1 of 1 sessions failed*'source pick.cir' failed*}
+
+# sessions side by side, on a divider that needs no models
+
+namespace eval ::divider {
+    variable steps [dict create]
+    variable seen  [dict create]
+}
+
+# commands of each job in turn; the output of each is kept
+proc ::divider::step {key index output} {
+    variable steps
+    variable seen
+    dict lappend seen $key [ivdo::ngspice::measures $output]
+    return [lindex [dict get $steps $key] $index]
+}
+
+proc ::divider::run {jobs list} {
+    set ::divider::seen [dict create]
+    set deck "divider\nV1 a 0 pwl(0 0 1n 1)\nR1 a b 1k\nR2 b 0 1k\n.end\n"
+    set runs {}
+    foreach key $list {
+        lappend runs [list $key [file join $::build sessions $key] $deck]
+    }
+    ivdo::session::parallel $runs $jobs ::divider::step
+}
+
+test char-sessions-steps {each job runs its own commands in order} -setup {
+    set ::divider::steps [dict create \
+        short [list "tran 10p 2n\nmeas tran half find v(b) at=1.5n"] \
+        long  [list "tran 10p 2n" "meas tran quarter find v(b) at=0.5n" \
+                    "meas tran end find v(a) at=2n"]]
+} -body {
+    set outcomes [::divider::run 2 {short long}]
+    list $outcomes [dict get $::divider::seen long] [dict get $::divider::seen short]
+} -result {{short {} long {}} {{} {} {quarter 2.500000e-01} {end 1.000000e+00}} {{} {half 5.000000e-01}}}
+
+test char-sessions-one-fails {a failed job is named and the others finish} -setup {
+    set ::divider::steps [dict create \
+        first  [list "tran 10p 2n" "meas tran never when v(b)=3 rise=1"] \
+        second [list "tran 10p 2n\nmeas tran half find v(b) at=1.5n"]]
+} -body {
+    set outcomes [::divider::run 1 {first second}]
+    list [string match {*'meas tran never*' failed*} [dict get $outcomes first]] \
+        [dict get $outcomes second] [llength [dict get $::divider::seen second]]
+} -result {1 {} 2}
+
+test char-sessions-ended {ngspice ending inside a job is its error} -setup {
+    set ::divider::steps [dict create ended [list "quit"]]
+} -body {
+    dict get [::divider::run 1 {ended}] ended
+} -match glob -result {*ended during 'quit'*}
+
+test char-sessions-step-error {an error of the step ends its job} -setup {
+    set ::divider::steps [dict create broken [list "tran 10p 2n"]]
+    rename ::divider::step ::divider::kept
+    proc ::divider::step {key index output} {
+        if {$index == 1} {
+            error "no plan for step 1"
+        }
+        return "tran 10p 2n"
+    }
+} -body {
+    dict get [::divider::run 1 {broken}] broken
+} -cleanup {
+    rename ::divider::step {}
+    rename ::divider::kept ::divider::step
+} -result {no plan for step 1}
+
+test char-sessions-jobs-zero {a job count under one is refused} -body {
+    ::divider::run 0 {one}
+} -returnCodes error -match glob -result {*job count '0' is not a positive integer*}
+
+test char-sessions-jobs-cap {a job count one over the cap is refused} -body {
+    ::divider::run [expr {$ivdo::ngspice::cap + 1}] {one}
+} -returnCodes error -match glob -result "*job count [expr {$ivdo::ngspice::cap + 1}] is over the cap of $ivdo::ngspice::cap*"
+
+test char-sessions-jobs-at-cap {a job count at the cap is taken} -setup {
+    set ::divider::steps [dict create one [list "tran 10p 2n"]]
+} -body {
+    ::divider::run $ivdo::ngspice::cap {one}
+} -result {one {}}
+
+test char-sessions-twice {a job key given twice is refused} -setup {
+    set ::divider::steps [dict create same [list "tran 10p 2n"]]
+} -body {
+    ::divider::run 1 {same same}
+} -returnCodes error -match glob -result {*job same given twice*}
 
 test char-figures-slew {a slew that is not positive is an error} -body {
     set plan [dict create arcs [list [dict create pin A0 edge rise type combinational side {} \
@@ -233,6 +318,30 @@ test char-offgrid-delay {Liberty delay off the grid is within 5 % of ngspice} -b
     set error [expr {abs($liberty - $ngspice) / $ngspice}]
     expr {$error <= 0.05 ? "within" : "off by [format %.1f [expr {100 * $error}]] %"}
 } -result within
+
+# Leakage states against batch operating points at a gmin of 1e-15 S on
+# the same netlist, outside the characteriser's session
+test char-leakage-batch {Liberty leakage states are within 1 % of batch operating points} -body {
+    set library [ivdo::liberty::read [built [file join $root build lib ivdo__$typical.lib]]]
+    set liberty {}
+    foreach group [ivdo::liberty::groups [ivdo::liberty::cell $library $cell] leakage_power] {
+        lappend liberty [ivdo::liberty::attribute $group value]
+    }
+    if {[llength $liberty] != 4} {
+        error "[llength $liberty] leakage states in the Liberty, not 4"
+    }
+    set block [ivdo::char::deck::leakage $cell $typical]
+    set deck [ivdo::char::deck::assemble [ivdo::char::deck::header $cell $typical \
+        [built [file join $root build extracted $cell.spice]] "leakage states"] [list $block]]
+    set measures [ivdo::ngspice::run [file join $build leakage] leak $deck [dict get $block expected]]
+    set found {}
+    foreach value $liberty name [dict get $block expected] {
+        set batch [expr {[dict get $measures $name] * 1e9}]
+        set error [expr {abs($value - $batch) / $batch}]
+        lappend found [expr {$error <= 0.01 ? "within" : "off by [format %.0f [expr {100 * $error}]] %"}]
+    }
+    set found
+} -result {within within within within}
 
 # CLK capacitance against the gate area on CLK (tests/hand.tcl)
 test char-clk-capacitance {CLK capacitance is within 25 % of the gate area} -body {

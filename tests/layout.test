@@ -50,7 +50,7 @@ proc session {} {
         gate_pitch_short  [rules_copy gate_pitch 0.21] \
         poly_spacing_wide [rules_copy poly_spacing 0.26]]
     set status 0
-    if {[catch {exec timeout 120 magic -dnull -noconsole -rcfile $rc \
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc \
             [file join $cases layout_driver.tcl] << "" 2>@1} output]} {
         if {[lindex $::errorCode 0] ne "CHILDSTATUS"} {
             error "magic: $output"

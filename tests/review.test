@@ -135,6 +135,18 @@ test review-deck-wrong-kit {kit other than the corner table's fails} -setup {
 } -cleanup restore -returnCodes error \
     -result {kit: PDK names kit 'nokit', but the cells are made for sky130A}
 
+test review-kit-root-unset {PDK_ROOT unset fails; make alone holds the default} -setup {
+    unset -nocomplain env(PDK_ROOT)
+} -body {
+    ivdo::kit::root
+} -cleanup restore -returnCodes error -result {kit: PDK_ROOT is not set; make sets it}
+
+test review-kit-root-empty {PDK_ROOT empty fails as unset} -setup {
+    set env(PDK_ROOT) ""
+} -body {
+    ivdo::kit::path libs.tech
+} -cleanup restore -returnCodes error -result {kit: PDK_ROOT is not set; make sets it}
+
 test review-deck-missing-body {body file missing fails} -setup {
     set env(PDK_ROOT) $kit
     set env(PDK) sky130A
@@ -219,35 +231,85 @@ test review-keeper-off-file {run root file includes the committed cell and holds
         [expr {[join [lrange $lines 3 end] \n] eq [ivdo::review::keeper_off [slurp $committed]]}]
 } -result [list fd_or8_keeper_off.spice ".include $root/cells/ivdo__fd_or8_1.spice" 1]
 
-# driver wall time
+# ngspice driver
 
-# A stand-in ngspice sleeps for the seconds its deck names, so the time
-# of each run is known without a simulation.
-test review-driver-wall-time {outcome holds each run's own wall time} -setup {
-    set bin [file join $build bin]
+# stand-in ngspice named NAME in cases, put first on PATH, or alone on it
+proc stand_in {name {alone 0}} {
+    set bin [file join $::build bin_[file rootname $name]]
     file mkdir $bin
-    file copy -force [file join $cases ngspice_sleep.sh] [file join $bin ngspice]
+    file copy -force [file join $::cases $name] [file join $bin ngspice]
     file attributes [file join $bin ngspice] -permissions 0755
-    set path $env(PATH)
-    set env(PATH) $bin:$path
-    array unset ::auto_execs ngspice
-} -body {
-    set runs {{first 1 middle} {second 1 middle} {third 0 current}}
-    set found {}
-    dict for {name outcome} [ivdo::ngspice::parallel [file join $build wall] $runs 1] {
-        set seconds [dict get $outcome seconds]
-        if {$seconds >= 0.9 && $seconds < 1.8} {
-            set seconds {about 1}
-        } elseif {$seconds < 0.5} {
-            set seconds {under 0.5}
-        }
-        lappend found $name [dict get $outcome ok] $seconds
+    set ::kept_path $::env(PATH)
+    if {$alone} {
+        set ::env(PATH) $bin
+    } else {
+        set ::env(PATH) $bin:$::kept_path
     }
-    set found
-} -cleanup {
-    set env(PATH) $path
     array unset ::auto_execs ngspice
-} -result {first 1 {about 1} second 1 {about 1} third 0 {under 0.5}}
+}
+
+proc stand_in_off {} {
+    set ::env(PATH) $::kept_path
+    array unset ::auto_execs ngspice
+}
+
+# N runs of an empty deck, each expecting the stand-in's measure
+proc quick_runs {count} {
+    set runs {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend runs [list run$index {} middle]
+    }
+    return $runs
+}
+
+# passed runs among the outcomes
+proc passed {outcomes} {
+    set count 0
+    dict for {name outcome} $outcomes {
+        incr count [dict get $outcome ok]
+    }
+    return $count
+}
+
+# The stand-in prints its measure at once. The count of runs in flight
+# does not hang on their speed, because parallel starts jobs runs before
+# it waits for the first to end.
+test review-driver-peak-jobs {5 runs at job count 3 have 3 in flight at most} -setup {
+    stand_in ngspice_measure.sh
+} -body {
+    set outcomes [ivdo::ngspice::parallel [file join $build peak_jobs] [quick_runs 5] 3]
+    list [ivdo::ngspice::peak] $ivdo::ngspice::running [passed $outcomes]
+} -cleanup stand_in_off -result {3 0 5}
+
+test review-driver-peak-cap {cap + 1 runs at the cap have the cap in flight at most} -setup {
+    stand_in ngspice_measure.sh
+    set cap $ivdo::ngspice::cap
+} -body {
+    set outcomes [ivdo::ngspice::parallel [file join $build peak_cap] [quick_runs [expr {$cap + 1}]] $cap]
+    list [ivdo::ngspice::peak] $ivdo::ngspice::running [passed $outcomes]
+} -cleanup stand_in_off -result [list $ivdo::ngspice::cap 0 [expr {$ivdo::ngspice::cap + 1}]]
+
+test review-driver-past-cap {job count of cap + 1 fails, naming the cap} -setup {
+    stand_in ngspice_measure.sh
+    set cap $ivdo::ngspice::cap
+} -body {
+    ivdo::ngspice::parallel [file join $build past_cap] [quick_runs 2] [expr {$cap + 1}]
+} -cleanup stand_in_off -returnCodes error \
+    -result "ngspice: job count [expr {$ivdo::ngspice::cap + 1}] is over the cap of $ivdo::ngspice::cap runs at once"
+
+# With the stand-in alone on PATH, env is not found and no run starts.
+test review-driver-peak-no-start {runs that fail to start are never in flight} -setup {
+    stand_in ngspice_measure.sh 1
+} -body {
+    set outcomes [ivdo::ngspice::parallel [file join $build no_start] [quick_runs 3] 2]
+    set failures {}
+    dict for {name outcome} $outcomes {
+        set log [slurp [file join [dict get $outcome folder] ngspice.log]]
+        lappend failures [expr {[string match "*: exit status 127" [dict get $outcome error]]
+            && [string match "cannot start ngspice: *" $log]}]
+    }
+    list [ivdo::ngspice::peak] $ivdo::ngspice::running [passed $outcomes] $failures
+} -cleanup stand_in_off -result {0 0 0 {1 1 1}}
 
 test review-driver-stderr {a warning on stderr does not split a measure} -setup {
     set bin [file join $build bin_stderr]
@@ -265,5 +327,48 @@ test review-driver-stderr {a warning on stderr does not split a measure} -setup 
     set env(PATH) $path
     array unset ::auto_execs ngspice
 } -result {1 7.02929e-16}
+
+# BSIM4 model check
+
+# ngspice-45 output for a size its BSIM4 check rejects, written by
+# tests/cases/bsim4_check.sh. ngspice exited 0, the status given here.
+set bsim4 [file join $here fixtures bsim4_check]
+
+test review-driver-bsim4-check {the model check's real output fails the run} -body {
+    ivdo::ngspice::check bsim4 $bsim4 [slurp [file join $bsim4 stdout.txt]] 0 {} \
+        [slurp [file join $bsim4 stderr.txt]]
+} -returnCodes error \
+    -match glob -result {ngspice: run bsim4 (*): *Fatal error: detected during BSIM4v5.5.0 parameter checking for*}
+
+test review-driver-bsim4-pattern {the BSIM4 pattern alone matches the check's own line} -body {
+    set pattern [lsearch -inline -glob $ivdo::ngspice::failures *bsim4*]
+    set found {}
+    foreach line [split [slurp [file join $bsim4 stderr.txt]] \n] {
+        if {[regexp -nocase -- $pattern $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    set found
+} -result {{Fatal error: detected during BSIM4v5.5.0 parameter checking for}}
+
+# Without its BSIM4 and Fatal lines the output still holds no measure and
+# the aborted analysis.
+test review-driver-bsim4-cut {the output less its BSIM4 and Fatal lines still fails} -body {
+    set cut {}
+    foreach line [split [slurp [file join $bsim4 stderr.txt]] \n] {
+        if {![regexp -nocase {bsim4|fatal} $line]} {
+            lappend cut $line
+        }
+    }
+    ivdo::ngspice::check bsim4_cut $bsim4 [slurp [file join $bsim4 stdout.txt]] 0 {} \
+        [join $cut \n]
+} -returnCodes error -match glob -result {ngspice: run bsim4_cut (*): op simulation(s) aborted}
+
+# The line is ngspice-45's, read from its binary, for a run folder where
+# the model check cannot write its log.
+test review-driver-check-skipped {a skipped model check fails the run} -body {
+    ivdo::ngspice::check skipped $bsim4 "middle = 0.9\n" 0 {middle} \
+        "Can't open log file. Parameter checking skipped."
+} -returnCodes error -match glob -result {ngspice: run skipped (*): Can't open log file. Parameter checking skipped.}
 
 cleanupTests

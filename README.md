@@ -2,12 +2,14 @@
 
 Ivdo is a library of wide fan-in OR cells in domino logic for SKY130,
 drawn on the 2.72 um rows of sky130_fd_sc_hd and placed among its cells.
-Three topologies are built at 8 and 16 inputs: the footed domino with a
-PMOS keeper (fd), the diode-footed domino with an NMOS keeper and a
+The plan has three topologies at 8 and 16 inputs: the footed domino with
+a PMOS keeper (fd), the diode-footed domino with an NMOS keeper and a
 VREF-supplied inverter (dfd), and the current-comparison domino with a
 diode footer and a mirror (ccd). The library measures, after extraction,
 how the three compare in delay, clock cost, power, leakage and noise
-immunity.
+immunity. One cell is built today, the footed OR8 ivdo__fd_or8_1, with
+its study bench beside the kit's OR8 tree. signoff/pending lists every
+cell, bench and figure not yet built.
 
 Layout is painted by Magic Tcl generators in layout/ from the size file
 cells/sizes.tcl, which also writes the schematics. Every rule value the
@@ -40,9 +42,13 @@ from the command line, for example `tclsh bench/study.tcl ivdo__fd_or8_1
 ## 2. Tools
 
 The project needs the tools below, with the SKY130 kit (sky130A) under
-PDK_ROOT. The build takes PDK_ROOT from the environment, or /opt/pdk where
-it is unset, and passes it on to Magic, whose start-up file is
-$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc.
+PDK_ROOT. The Makefile sets the default PDK_ROOT, taken where the
+environment leaves it unset or empty, and exports it to every tool it
+starts. Magic's start-up file is
+$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc. A Tcl tool run outside
+make, such as `tclsh bench/study.tcl`, stops when PDK_ROOT is unset.
+`make kit` stops with the path it tried when $PDK_ROOT/sky130A/libs.tech
+is missing, and the CI entry .ci/run calls it before `make test`.
 
 The layout build stops with a non-zero exit, before it paints, when Magic
 has not loaded the technology sky130A from
@@ -50,7 +56,7 @@ $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech; the message names the path
 it tried. It stops the same way when PDK names any kit but sky130A, and on
 any paint or label on a layer the technology does not have. `make` stops
 with the size reader's message when cells/sizes.tcl cannot be read or
-lists no cell; only `make clean` and `make pending` still run.
+lists no cell; only `make clean`, `make pending` and `make kit` still run.
 
 | Tool                    | Use                                                        |
 |-------------------------|------------------------------------------------------------|
