@@ -292,11 +292,25 @@ test char-figures-slew {a slew that is not positive is an error} -body {
 
 # cross-checks
 
-# A0 to X rise delay at a point between grid lines, from the Liberty and
-# from a second ngspice run on the same netlist
+# One batch run at tt on the extracted netlist, outside the characteriser's
+# session, gives the second figures: A0 to X rise at a point between grid
+# lines, and the leakage states at a gmin of 1e-15 S.
+proc second_run {} {
+    if {[info exists ::second]} {
+        return $::second
+    }
+    set point [dict create id x pin A0 edge rise transition 0.07 load 0.02 high {}]
+    set arc [ivdo::char::deck::arc $::cell $::typical $point]
+    set leakage [ivdo::char::deck::leakage $::cell $::typical]
+    set deck [ivdo::char::deck::assemble [ivdo::char::deck::header $::cell $::typical \
+        [built [file join $::root build extracted $::cell.spice]] "second figures"] \
+        [list $arc $leakage]]
+    set ::second [ivdo::ngspice::run [file join $::build second] second $deck \
+        [concat [dict get $arc expected] [dict get $leakage expected]]]
+    return $::second
+}
+
 test char-offgrid-delay {Liberty delay off the grid is within 5 % of ngspice} -body {
-    set transition 0.07
-    set load       0.02
     set library [ivdo::liberty::read [built [file join $root build lib ivdo__$typical.lib]]]
     set table {}
     foreach arc [ivdo::liberty::timings [ivdo::liberty::pin [ivdo::liberty::cell $library $cell] X]] {
@@ -307,20 +321,13 @@ test char-offgrid-delay {Liberty delay off the grid is within 5 % of ngspice} -b
     if {$table eq ""} {
         error "no A0 arc in the Liberty"
     }
-    set liberty [ivdo::char::grid::interpolate $table $transition $load]
-
-    set point [dict create id x pin A0 edge rise transition $transition load $load high {}]
-    set block [ivdo::char::deck::arc $cell $typical $point]
-    set deck [ivdo::char::deck::assemble [ivdo::char::deck::header $cell $typical \
-        [built [file join $root build extracted $cell.spice]] "off-grid delay"] [list $block]]
-    set measures [ivdo::ngspice::run [file join $build offgrid] x $deck [dict get $block expected]]
-    set ngspice [expr {[dict get $measures x_d] * 1e9}]
+    set liberty [ivdo::char::grid::interpolate $table 0.07 0.02]
+    set ngspice [expr {[dict get [second_run] x_d] * 1e9}]
     set error [expr {abs($liberty - $ngspice) / $ngspice}]
     expr {$error <= 0.05 ? "within" : "off by [format %.1f [expr {100 * $error}]] %"}
 } -result within
 
-# Leakage states against batch operating points at a gmin of 1e-15 S on
-# the same netlist, outside the characteriser's session
+# leakage states of the Liberty against the batch run
 test char-leakage-batch {Liberty leakage states are within 1 % of batch operating points} -body {
     set library [ivdo::liberty::read [built [file join $root build lib ivdo__$typical.lib]]]
     set liberty {}
@@ -330,13 +337,9 @@ test char-leakage-batch {Liberty leakage states are within 1 % of batch operatin
     if {[llength $liberty] != 4} {
         error "[llength $liberty] leakage states in the Liberty, not 4"
     }
-    set block [ivdo::char::deck::leakage $cell $typical]
-    set deck [ivdo::char::deck::assemble [ivdo::char::deck::header $cell $typical \
-        [built [file join $root build extracted $cell.spice]] "leakage states"] [list $block]]
-    set measures [ivdo::ngspice::run [file join $build leakage] leak $deck [dict get $block expected]]
     set found {}
-    foreach value $liberty name [dict get $block expected] {
-        set batch [expr {[dict get $measures $name] * 1e9}]
+    foreach value $liberty name {leak_0 leak_1 leak_2 leak_3} {
+        set batch [expr {[dict get [second_run] $name] * 1e9}]
         set error [expr {abs($value - $batch) / $batch}]
         lappend found [expr {$error <= 0.01 ? "within" : "off by [format %.0f [expr {100 * $error}]] %"}]
     }
