@@ -16,7 +16,8 @@ recounted to 99 core-minutes in all.
 ==================
 
 The stages of ``make test`` with one cell, ivdo__fd_or8_1, and its study
-bench beside the kit's OR8 tree took the times below on 2026-12-20.
+bench beside the kit's OR8 tree took the times below on 2026-12-20, after
+the characteriser moved to one ngspice session for each cell and corner.
 Core-minutes are CPU time of a 2-core run read with ``time``.
 
 .. list-table::
@@ -34,49 +35,49 @@ Core-minutes are CPU time of a 2-core run read with ``time``.
      - 0
      - 0
      -
-     - runs J2 and K2
+     - runs J3 and K3
    * - schematic
-     - 0.03
+     - 0.02
      - 0.02
      - 0
      -
-     - runs J2 and K2
+     - runs J3 and K3
    * - layout, LEF and GDS
      - 0.6
-     - 0.6
+     - 0.5
      - 0.02
      - 2
-     - runs J2 and K2
+     - runs J3 and K3
    * - signoff extract, the cell and three kit cells
-     - 6.5
-     - 5.8
+     - 6.2
+     - 6.4
      - 0.1
      - 2
-     - runs J2 and K2
+     - runs J3 and K3
    * - characterisation at tt, ss and ff_n40C_1v95
-     - 50.6
-     - 93.6
-     - 3.2
+     - 45.1
+     - 72.8
+     - 2.04 to 2.08
      - 22
-     - runs J2 and K2 for the wall times, run C1 for the CPU time
+     - runs J3 and K3 for the wall times, run C3 for the CPU time
    * - Verilog models
      - 0.05
      - 0.04
      - 0
      -
-     - runs J2 and K2
+     - runs J3 and K3
    * - unit tests
-     - 106.8
-     - 150.4
-     - 2.21
+     - 134.2
+     - 135.7
+     - 2.37
      - 2
-     - runs J2 and K2 for the wall times, run L2 for the CPU time
+     - runs J3 and K3 for the wall times, run L3 for the CPU time
    * - signoff run, whole
-     - 38.0
-     - 79.2
+     - 42.8
+     - 96.7
      - 3.3
      -
-     - runs J2 and K2 for the wall times; runs C2, B2 and R2 for the
+     - runs J3 and K3 for the wall times; runs C2, B2 and R2 for the
        groups below
    * - of which the models group
      -
@@ -97,11 +98,11 @@ Core-minutes are CPU time of a 2-core run read with ``time``.
      - 20
      - run R2
    * - total of .ci/run
-     - 203
-     - 330
-     - 7.5
+     - 229
+     - 313
+     - 7.3
      -
-     - runs J2 and K2
+     - runs J3 and K3
 
 The runs are as follows.
 
@@ -111,36 +112,45 @@ The runs are as follows.
 
    * - Run
      - What was run
+   * - J3
+     - ``.ci/run`` on 8 cores from a fresh clone with an empty HOME, on the
+       commit that moved the characteriser to sessions
+   * - K3
+     - the same under ``taskset -c 0,1``: 436 s of CPU time in all
+   * - C3
+     - ``make lib`` alone under ``taskset -c 0,1`` in a fresh clone after
+       ``make extract``, twice: 82 s and 83 s of wall time, 122.6 s and
+       125.0 s of CPU time for one cell at three corners, three ngspice
+       sessions; its Liberty files equal those committed in lib/, byte for
+       byte
+   * - C1
+     - the same before the change, with two ngspice runs a cell and corner
+       (a side-state run and a sweep): 124 s of wall time and 192 s of CPU
+       time
    * - J2
      - ``.ci/run`` on 8 cores from a fresh clone with an empty HOME, after
-       the study bench landed
+       the study bench landed and before the characteriser moved to
+       sessions: 203 s
    * - K2
-     - the same under ``taskset -c 0,1``, on the bench's first commit,
-       whose later changes touch no stage's work: 7.5 core-minutes of CPU
+     - the same under ``taskset -c 0,1``: 330 s, 7.5 core-minutes of CPU
        time in all
-   * - C1
-     - ``make lib`` alone under ``taskset -c 0,1`` in a copy of the project:
-       124 s of wall time and 192 s of CPU time for one cell at three
-       corners, six ngspice runs (a side-state run and a sweep at each
-       corner); its Liberty files equal those committed in lib/
    * - C2
      - ``signoff run signoff/ivdo.toml --only models`` under
        ``taskset -c 0,1`` after run C1: 31.6 s of wall time and 59.3 s of
        CPU time; logic, liberty and arcs passed at three corners
-   * - L2
+   * - L3
      - ``tclsh tests/run.tcl`` alone under ``taskset -c 0,1`` in the
-       clone of run K2: 109 s of wall time and 132.5 s of CPU time for 248
-       cases. tests/bench.test alone took 58 s to 84 s of wall time and
-       83.5 s of CPU time in two runs, and tests/modelbin.test 53 s of CPU
-       time
+       clone of run K3: 115 s of wall time and 142.4 s of CPU time for 269
+       cases. tests/bench.test alone took 74.8 s to 87.4 s of CPU time in
+       two runs, tests/modelbin.test 64 s to 72 s and tests/char.test 12 s
    * - B2
      - ``signoff run signoff/ivdo.toml --only spec`` under
-       ``taskset -c 0,1`` in the same clone, twice: 22.0 s and 25.6 s of
+       ``taskset -c 0,1`` in the clone of an earlier run, twice: 22.0 s and 25.6 s of
        wall time, 41.2 s and 46.5 s of CPU time, for four bench sessions
        (fd_or8 and kit_or8 at tt and ss)
    * - R2
      - ``signoff run signoff/ivdo.toml --only faults`` under
-       ``taskset -c 0,1`` in the same clone: 88.4 s of wall time and
+       ``taskset -c 0,1`` in the same clone as run B2: 88.4 s of wall time and
        92.3 s of CPU time for the two keeper-cut replays, the design form
        with its layout build, extraction and two bench sessions
 
@@ -150,10 +160,12 @@ step follows the fastest edge of each point and never exceeds 5 ps where
 an edge is faster than 200 ps. Against a fixed 5 ps step this moved no
 table entry of fd_or8 at tt by more than 0.4 % and cut the sweep from 61 s
 to 54 s on one core. A coarser step of 20 ps moved slews by up to 14 %,
-and was not used. The side-state run loads the models once more for each
-cell and corner, about 9 s of CPU time.
+and was not used. The side-state comparison and the sweep share one
+session, so the models load once for each cell and corner. That took the
+stage from 192 s to 123 s of CPU time (runs C1 and C3) and moved no
+table entry.
 
-Inside the whole signoff run of run J2, the checks reported the times
+Inside the whole signoff run of run J3, the checks reported the times
 below. They run side by side, so the times overlap.
 
 .. list-table::
@@ -164,10 +176,10 @@ below. They run side by side, so the times overlap.
      - Time (s)
      - What it did
    * - drc
-     - 6
+     - 7
      - the kit's KLayout deck and Magic's full rules on one cell
    * - abutment
-     - 10
+     - 14
      - junctions in 7 rows with three kit cells
    * - lvs
      - 1
@@ -179,16 +191,16 @@ below. They run side by side, so the times overlap.
      - 15
      - every input state with the configured precharge, three corners
    * - liberty
-     - 2
+     - 3
      - OpenSTA and Yosys reads, views, senses and specify delays
    * - arcs
-     - 12
+     - 16
      - 127 items: delays, slews, capacitances, leakage states and energies at three corners
    * - spec
-     - 18
+     - 22
      - four bench sessions, fd_or8 and kit_or8 at tt and ss, for 7 rows with limits and 14 without
    * - faults
-     - 18
+     - 20
      - the keeper-cut replays: the design form fails fd_or8_hold_x_pct at two corners, the layout form fails lvs
 
 
@@ -209,9 +221,9 @@ somewhat longer than these copies did.
 
 The projection below is for six cells and the block on 2 cores, against
 the recounted budgets of the plan. The 16-input cells have 18 timed arcs
-against 10 and 17 input pins against 9, so their sweeps are taken as 1.8
-times as long as fd_or8's, and their side-state runs twice as long. Only
-the rows marked measured come from a run.
+against 10 and 17 input pins against 9, so their characterisation
+sessions are taken as 1.8 times as long as fd_or8's, model load included.
+Only the rows marked measured come from a run.
 
 .. list-table::
    :header-rows: 1
@@ -222,9 +234,9 @@ the rows marked measured come from a run.
      - Plan budget
      - Basis
    * - unit tests
-     - 3.6
+     - 3.7
      - 2
-     - measured 2.21 for one cell (run L2), 1.39 of it tests/bench.test;
+     - measured 2.37 for one cell (run L3), 1.25 to 1.45 of it tests/bench.test;
        the model loads do not grow with the cell count, and the dfd and
        ccd benches are taken to add half of fd_or8's bench tests each, for
        their own figure kinds
@@ -237,10 +249,10 @@ the rows marked measured come from a run.
      - 2
      - measured 0.06 a cell
    * - characterisation at tt, ss and ff_n40C_1v95
-     - 26
+     - 17.3
      - 22
-     - measured 3.2 for fd_or8 (run C1); three 8-input cells at 3.2 and
-       three 16-input cells at 5.5
+     - measured 2.04 to 2.08 for fd_or8 (run C3); three 8-input cells at
+       2.06 and three 16-input cells at 3.7
    * - block flow
      - 8
      - 8
@@ -263,18 +275,17 @@ the rows marked measured come from a run.
        R2); 14 design-form replays of about 0.75 and 7 layout-form
        replays of a few seconds
    * - total
-     - 63
+     - 54
      - 99
-     - about 32 minutes of wall time on 2 cores if the stages keep both
+     - about 27 minutes of wall time on 2 cores if the stages keep both
        cores busy
 
-Characterisation is projected at 26 core-minutes against its budget of 22,
-and the unit tests took 2.21 against theirs of 2. Both stay listed in
-signoff/pending until they are made cheaper. The first candidates for the
-characterisation are one model load a cell and corner instead of two, and
-shorter settling before and after each arc's edge, which cut a sweep to
-40 s but moved one energy of the CLK arcs by 20 %, so the settling has to
-be set arc by arc. The dfd and ccd cells have more devices than fd, so their
-points will cost more than fd_or8's. The models group is well inside its
-share, which leaves room in the 30 core-minutes that it shares with the
-drawn group.
+Characterisation is projected at 17.3 core-minutes against its budget of
+22, on the same basis as before, now that the models load once for each
+cell and corner. The dfd and ccd cells have more devices than fd, so their
+points will cost more than fd_or8's. If their sessions cost 40 % more than
+fd_or8's, the stage reaches 22, so each is measured against the budget
+when it lands. The unit tests took 2.37 core-minutes against their budget
+of 2 and stay listed in signoff/pending. The models group is well inside
+its share, which leaves room in the 30 core-minutes that it shares with
+the drawn group.

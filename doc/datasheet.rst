@@ -702,7 +702,7 @@ compared at 0.1225 ns and 9.15 fF, and the slowest is swept. One input
 alone is slowest for the rise, because fewer legs discharge the dynamic
 node. All inputs high are slowest for the fall, because the precharge
 device then charges the foot node through every leg as well. The delays
-of the comparison are listed below, from the side-state runs of run C1
+of the comparison are listed below, from the side-state comparisons of run C3
 (Ivdo CI stage costs, section 1).
 
 .. list-table::
@@ -744,7 +744,7 @@ clock's whole energy from its own buffer.
 5. Liberty figures
 ==================
 
-The figures below come from run C1 of the Ivdo CI stage costs (section 1),
+The figures below come from run C3 of the Ivdo CI stage costs (section 1),
 the ``make lib`` run whose Liberty files equal those committed in lib/. Delays and slews are read at 0.1225 ns and 9.15 fF.
 
 .. list-table::
