@@ -165,10 +165,11 @@ test review-expand {<a|b> alternatives written out} -body {
 # bodies
 
 test review-bodies-no-kit {no body holds a .lib line or a kit path} -body {
+    set kit_root [string map {. \\.} [ivdo::kit::root]]
     set found {}
     dict for {name text} [bodies] {
         foreach line [split $text \n] {
-            if {[regexp -nocase {^\s*\.lib\M|libs\.tech|/opt/pdk|sky130A} $line]} {
+            if {[regexp -nocase "^\\s*\\.lib\\M|libs\\.tech|$kit_root|sky130A" $line]} {
                 lappend found $name $line
             }
         }
