@@ -38,7 +38,7 @@ proc ivdo::char::step {key index output} {
             return "source pick.cir"
         }
         1 {
-            set found [ivdo::ngspice::check "$key side states" $folder $output 0 $expected]
+            set found [ivdo::ngspice::expect "char: $key side states ($folder)" $output $expected]
             set picked [ivdo::char::points::picked $cell $found]
             lassign [ivdo::char::points::sweep_script $cell $corner $picked] script names plan
             store [file join $folder sweep.cir] $script
@@ -53,7 +53,7 @@ proc ivdo::char::step {key index output} {
         }
         2 {
             dict set jobs $key measures \
-                [ivdo::ngspice::check "$key sweep" $folder $output 0 $expected]
+                [ivdo::ngspice::expect "char: $key sweep ($folder)" $output $expected]
             return ""
         }
     }

@@ -106,7 +106,12 @@ proc ivdo::ngspice::check {name folder log status expected {errors ""}} {
     if {$status != 0} {
         error "$where: exit status $status"
     }
+    return [expect $where $log $expected]
+}
 
+# measures of an output already checked for failures; each expected one
+# must be there
+proc ivdo::ngspice::expect {where log expected} {
     set found [measures $log]
     if {[dict size $found] == 0} {
         error "$where: no measure in the log"

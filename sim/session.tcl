@@ -84,19 +84,24 @@ proc ivdo::session::send {session text} {
 # Send one or more command lines and wait for their output. Any line that
 # marks a failure, or the end of ngspice, is an error naming the command.
 proc ivdo::session::command {session text} {
-    variable marker
     send $session $text
-    set output {}
-    set done 0
+    lassign [lines $session {}] done output
+    return [judge $session $text $output $done]
+}
+
+# Output lines up to the marker, added to those read so far. Returns
+# {done lines}; done is 0 where the lines ran out first, at the end of
+# ngspice or, on a non-blocking channel, of what has come so far.
+proc ivdo::session::lines {session output} {
+    variable marker
     while {[gets [dict get $session channel] line] >= 0} {
         if {[string trim $line] eq $marker} {
-            set done 1
-            break
+            return [list 1 $output]
         }
         puts [dict get $session log] $line
         lappend output $line
     }
-    return [judge $session $text $output $done]
+    return [list 0 $output]
 }
 
 # a command's output lines, checked with its stderr; the output as text
@@ -235,25 +240,17 @@ proc ivdo::session::post {key session index text step} {
 # lines of one session; at the marker, the job's next step
 proc ivdo::session::gather {channel} {
     variable tasks
-    variable marker
     set task [dict get $tasks $channel]
     dict with task {}
 
-    set done 0
-    while {[gets $channel line] >= 0} {
-        if {[string trim $line] eq $marker} {
-            set done 1
-            break
-        }
-        puts [dict get $session log] $line
-        lappend output $line
+    lassign [lines $session $output] done output
+    if {!$done && ![eof $channel]} {
+        dict set tasks $channel output $output
+        return
     }
-    dict set tasks $channel output $output
-    if {!$done && ![eof $channel]} return
 
     fileevent $channel readable {}
     fconfigure $channel -blocking 1
-    set output [dict get $tasks $channel output]
     dict unset tasks $channel
     if {[catch {
         set result [judge $session $text $output $done]

@@ -313,21 +313,12 @@ test review-driver-peak-no-start {runs that fail to start are never in flight} -
 } -cleanup stand_in_off -result {0 0 0 {1 1 1}}
 
 test review-driver-stderr {a warning on stderr does not split a measure} -setup {
-    set bin [file join $build bin_stderr]
-    file mkdir $bin
-    file copy -force [file join $cases ngspice_stderr.sh] [file join $bin ngspice]
-    file attributes [file join $bin ngspice] -permissions 0755
-    set path $env(PATH)
-    set env(PATH) $bin:$path
-    array unset ::auto_execs ngspice
+    stand_in ngspice_stderr.sh
 } -body {
     set outcome [dict get [ivdo::ngspice::parallel [file join $build stderr] \
         {{split {} i16_qf}} 1] split]
     list [dict get $outcome ok] [dict get $outcome measures i16_qf]
-} -cleanup {
-    set env(PATH) $path
-    array unset ::auto_execs ngspice
-} -result {1 7.02929e-16}
+} -cleanup stand_in_off -result {1 7.02929e-16}
 
 # BSIM4 model check
 
