@@ -25,6 +25,9 @@ ifeq ($(strip $(CELLS)),)
 $(error cells/list_cells.tcl lists no cell)
 endif
 endif
+# schematics that only the circuit studies measure; they are written and
+# compared with the committed ones, never drawn
+STUDY    := $(if $(filter 0,$(LISTING)),$(shell tclsh cells/list_cells.tcl -study))
 SOURCES  := cells/sizes.tcl cells/sizes_reader.tcl layout/lib/rules.tcl
 LAYOUT   := $(wildcard layout/*.tcl layout/lib/*.tcl)
 CHAR     := $(wildcard char/*.tcl) sim/ngspice.tcl sim/session.tcl sim/corners.tcl cells/kit.tcl
@@ -38,7 +41,7 @@ KIT_CELLS := sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__or4_1 sky130_fd_sc_hd__o
 timed = start=$$(date +%s%N); $(2); status=$$?; \
 	echo "stage $(1): $$(( ($$(date +%s%N) - start) / 1000000 )) ms"; exit $$status
 
-.PHONY: all kit schematic layout extract lib verilog views unit signoff test pending clean
+.PHONY: all kit schematic layout extract lib verilog views unit signoff test pending study clean
 .DELETE_ON_ERROR:
 
 all: schematic layout lib verilog
@@ -48,7 +51,7 @@ kit:
 	@test -d "$(KIT_TECH)" || { echo "kit: $(KIT_TECH) not found; is PDK_ROOT right?"; exit 1; }
 	@echo "kit: sky130A under $(PDK_ROOT)"
 
-schematic: $(CELLS:%=build/cells/%.spice)
+schematic: $(CELLS:%=build/cells/%.spice) $(STUDY:%=build/cells/%.spice)
 
 build/cells/%.spice: cells/schematic.tcl $(SOURCES)
 	tclsh cells/schematic.tcl build/cells $*
@@ -81,7 +84,7 @@ $(CELLS:%=build/cells/%.v) &: build/lib/ivdo__tt_025C_1v80.lib char/verilog.tcl 
 # copies the rebuilt views over the committed ones
 views: all
 	cp $(CELLS:%=build/lef/%.lef) lef/
-	cp $(CELLS:%=build/cells/%.spice) cells/
+	cp $(CELLS:%=build/cells/%.spice) $(STUDY:%=build/cells/%.spice) cells/
 	mkdir -p lib
 	cp $(LIBS) lib/
 	cp $(CELLS:%=build/cells/%.v) cells/
@@ -102,6 +105,13 @@ test: pending
 	@$(call timed,verilog,$(MAKE) --no-print-directory verilog)
 	@$(MAKE) --no-print-directory unit
 	@$(MAKE) --no-print-directory signoff
+
+# the dfd circuit study: every variant of bench/dfd_variants.tcl at tt,
+# ss and ff_100C_1v95 on its schematic, beside fd_or8 extracted; its
+# table is build/study/table.txt (not run by make test)
+STUDY_JOBS ?= 4
+study: schematic build/extracted/ivdo__fd_or8_1.spice build/extracted/sky130_fd_sc_hd__clkbuf_4.spice
+	tclsh bench/dfd_study.tcl -out build/study -jobs $(STUDY_JOBS)
 
 pending:
 	@echo "signoff/pending: open items"

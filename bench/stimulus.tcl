@@ -41,6 +41,11 @@ namespace eval ivdo::stimulus {
 
     # static run: length of each held state
     variable static_hold 1e-3
+
+    # kick run: a unit pulse of this length between the 50 % points of its
+    # edges, after the clock edge; X is read until the clock falls
+    variable kick_delay  0.25e-9
+    variable kick_length 0.1e-9
 }
 
 # clock source edges of cycle k (50 % points)
@@ -277,6 +282,43 @@ proc ivdo::stimulus::hold_plan {data} {
     }
     set from [expr {$input + $ramp / 2.0 + $hold_guard}]
     return [list [list [list $rise 1]] $edges $from [expr {$input + $hold_time}]]
+}
+
+# long run: the clock rises, then the first input rises and stays high
+# for the hold; returns {clock edges rise end}
+proc ivdo::stimulus::long_plan {data} {
+    variable hold_delay
+    variable hold_time
+    set rise  [clock_rise 0]
+    set input [expr {$rise + $hold_delay}]
+    set edges [dict create]
+    foreach pin $data {
+        dict set edges $pin {}
+    }
+    dict set edges [lindex $data 0] [list [list $input 1]]
+    return [list [list [list $rise 1]] $edges $input [expr {$input + $hold_time}]]
+}
+
+# Kick run: the first input evaluates in cycle 0, then in cycle 1 the
+# inputs stay low and a unit pulse drives the kick source, so the kick
+# meets KG as the precharge after an evaluation left it. Returns {clock
+# edges pulse begin end}, with begin and end the 50 % points of the pulse;
+# the clock's fall in cycle 1 closes the window.
+proc ivdo::stimulus::kick_plan {data} {
+    variable kick_delay
+    variable kick_length
+    variable after_clock
+    variable before_fall
+    set begin [expr {[clock_rise 1] + $kick_delay}]
+    set end   [expr {$begin + $kick_length}]
+    set edges [dict create]
+    foreach pin $data {
+        dict set edges $pin {}
+    }
+    dict set edges [lindex $data 0] [list \
+        [list [expr {[clock_rise 0] + $after_clock}] 1] \
+        [list [expr {[clock_fall 0] - $before_fall}] 0]]
+    return [list [clock_edges 2] $edges [list [list $begin 1] [list $end 0]] $begin $end]
 }
 
 # UNA run: one precharge, then a unit trapezoid on every input; the

@@ -2,7 +2,12 @@
 #  study.tcl -- study bench: one ngspice session a subject and corner
 # ==========================================================================
 # usage: tclsh bench/study.tcl SUBJECT [-corner C] [-netlist FILE]... [-dir D]
+#            [-from extracted|schematic] [-vref RULE] [-sweep STEP_V]
 #
+# Outside signoff the subject's netlist is build/extracted/SUBJECT.spice,
+# or cells/SUBJECT.spice with -from schematic; the kit cells are always
+# the extracted ones. -vref sets the VREF rule, a value or an expression
+# of vdd.
 # Under signoff the corner, netlist, header and folder come from its
 # SIGNOFF_ variables. Figures go to stdout as 'name = value'; the session
 # log and the per-input values go to the run folder.
@@ -27,6 +32,24 @@ namespace eval ivdo::study {
 
     # static power is the mean over the last part of each held state
     variable static_share 0.05
+
+    # kick run: charge put on X per volt of VDD, C/V
+    variable kick_charge 3e-15
+
+    # Study schematics of the diode-footed OR8: the published reference
+    # form and the library form, measured on their schematics until the
+    # library form is drawn. VREF is 1.0 V for the first and the rule the
+    # study chose, 1.2 V, for the second; -vref sets another.
+    variable forms [dict create]
+    foreach {form vref} {ivdo__dfd_or8_ref 1.0 ivdo__dfd_or8_1 1.2} {
+        dict set forms $form [dict create \
+            clock   CLK \
+            data    {A0 A1 A2 A3 A4 A5 A6 A7} \
+            output  X \
+            bias    [list VPWR vdd VPB vdd VGND 0 VNB 0 VREF $vref] \
+            probes  {dyn DYN kg KG} \
+            extras  {long kick}]
+    }
 
     # Kit trees: the subcircuit the bench writes around kit cells. The
     # kit's or4_1 and or2_1 netlists come from signoff extract.
@@ -54,26 +77,57 @@ XOUT  LOW HIGH VGND VNB VPB VPWR X sky130_fd_sc_hd__or2_1
 #  subjects
 # ==========================================================================
 
-# what the bench needs of a subject: cell, clock ({} if none), data pins,
-# output, bias, the subcircuits its netlists must hold, and any text of
-# its own
+# What the bench needs of a subject: cell, clock ({} if none), data pins,
+# output, bias, the subcircuits its netlists must hold, any text of its
+# own, internal nodes it probes (role -> node) and the runs it adds to
+# the four of every subject (long, kick).
 proc ivdo::study::subject {name} {
     variable trees
+    variable forms
     variable driver
     if {[dict exists $trees $name]} {
         set tree [dict get $trees $name]
         return [dict create cell [dict get $tree cell] clock {} \
             data [dict get $tree data] output [dict get $tree output] \
             bias [dict get $tree bias] needs [dict get $tree parts] \
-            text [dict get $tree text] ports [dict get $tree ports]]
+            text [dict get $tree text] ports [dict get $tree ports] \
+            probes {} extras {}]
+    }
+    if {[dict exists $forms $name]} {
+        set form [dict get $forms $name]
+        return [dict create cell $name clock [dict get $form clock] \
+            data [dict get $form data] output [dict get $form output] \
+            bias [dict get $form bias] needs [list $name $driver] text {} ports {} \
+            probes [dict get $form probes] extras [dict get $form extras]]
     }
     if {$name ni [ivdo::char::cells::names]} {
-        error "study: no subject '$name' (subjects: [concat [ivdo::char::cells::names] [dict keys $trees]])"
+        error "study: no subject '$name' (subjects: [concat [ivdo::char::cells::names] [dict keys $forms] [dict keys $trees]])"
     }
     set description [ivdo::char::cells::get $name]
     return [dict create cell $name clock [dict get $description clock] \
         data [dict get $description data] output [dict get $description output] \
-        bias [dict get $description bias] needs [list $name $driver] text {} ports {}]
+        bias [dict get $description bias] needs [list $name $driver] text {} ports {} \
+        probes {} extras {}]
+}
+
+# runs of a subject's deck: t (timing), s (static), h (hold), u (UNA),
+# then l (long evaluation) and k (kick on X) where it has them
+proc ivdo::study::runs {subject} {
+    set runs {t s h u}
+    foreach {extra run} {long l kick k} {
+        if {$extra in [dict get $subject extras]} {
+            lappend runs $run
+        }
+    }
+    return $runs
+}
+
+# ngspice name of an internal node of the cell by its role
+proc ivdo::study::probe {subject role} {
+    if {![dict exists $subject probes $role]} {
+        error "study: [dict get $subject cell] has no $role node to probe"
+    }
+    return "xdut.[string tolower [dict get $subject probes $role]]"
 }
 
 # .subckt ports of every subcircuit in some netlist files
@@ -196,7 +250,7 @@ proc ivdo::study::deck {subject header files vdd waves} {
     dict for {node volts} $sources {
         lappend lines "[source_name $node] $node 0 [expr {$node eq "vpwr" ? "{vdd}" : $volts}]"
     }
-    set runs {t s h u}
+    set runs [runs $subject]
     foreach run $runs {
         foreach group {clk in} {
             lappend lines "VSEL_${run}_$group sel_${run}_$group 0 0"
@@ -239,7 +293,16 @@ proc ivdo::study::deck {subject header files vdd waves} {
         }
     }
     lappend lines [instance XDUT $cell $ports $map]
-    lappend lines "CLOAD [string tolower $output] 0 $load_farads" ".end" ""
+    lappend lines "CLOAD [string tolower $output] 0 $load_farads"
+
+    # kick: a current into X, the unit pulse times the selector in A
+    if {"k" in $runs} {
+        lappend lines {*}[pwl_source VW_KICK w_kick [ivdo::stimulus::pwl [dict get $waves kick]]]
+        lappend lines "VSEL_K_KICK sel_k_kick 0 0"
+        lappend lines "BKICK 0 kick I = v(sel_k_kick)*v(w_kick)"
+        lappend lines "VKICK kick [string tolower $output] 0"
+    }
+    lappend lines ".end" ""
     return [join $lines \n]
 }
 
@@ -252,10 +315,15 @@ proc ivdo::study::fmt {value} {
     return [format %.12g $value]
 }
 
-# set the selectors of one run, every other one to 0
-proc ivdo::study::select {session run clock_volts input_volts} {
+# Set the selectors of one run, every other one to 0; a kick run also
+# sets the kick current, A.
+proc ivdo::study::select {session subject run clock_volts input_volts {kick_amps 0}} {
+    set runs [runs $subject]
+    if {$run ni $runs} {
+        error "study: [dict get $subject cell] has no run $run"
+    }
     set lines {}
-    foreach other {t s h u} {
+    foreach other $runs {
         foreach group {clk in} {
             set volts 0
             if {$other eq $run} {
@@ -263,6 +331,9 @@ proc ivdo::study::select {session run clock_volts input_volts} {
             }
             lappend lines "alter @vsel_${other}_$group\[dc\] = [fmt $volts]"
         }
+    }
+    if {"k" in $runs} {
+        lappend lines "alter @vsel_k_kick\[dc\] = [fmt [expr {$run eq "k" ? $kick_amps : 0}]]"
     }
     ivdo::session::command $session [join $lines \n]
 }
@@ -301,7 +372,7 @@ proc ivdo::study::timing {session subject vdd sources roles cycles} {
     set period $ivdo::stimulus::period
     set quiet  $ivdo::stimulus::quiet
 
-    select $session t $vdd $vdd
+    select $session $subject t $vdd $vdd
     set stop [expr {$cycles * $period + $quiet}]
     ivdo::session::command $session "tran 1p [fmt $stop] 0 [fmt $fine_step]"
     power_vector $session $subject $sources
@@ -322,6 +393,13 @@ proc ivdo::study::timing {session subject vdd sources roles cycles} {
         dict set found tp $pin [measure $session tp_$node \
             "trig v($node) val=$half rise=1 td=$from targ v($out) val=$half rise=1 td=$from"]
         dict set found x_high $pin [measure $session xh_$node "max v($out) from=$rise to=$fall"]
+        if {[dict exists $subject probes dyn]} {
+            # DYN just before the input starts to fall
+            set end [expr {[ivdo::stimulus::clock_fall $k] - $ivdo::stimulus::before_fall \
+                - $ivdo::stimulus::ramp / 2.0}]
+            dict set found dyn_low $pin [measure $session dl_$node \
+                "find v([probe $subject dyn]) at=[fmt $end]"]
+        }
         if {!$clocked} {
             dict set found tp_fall $pin [measure $session tpf_$node \
                 "trig v($node) val=$half fall=1 td=$rise targ v($out) val=$half fall=1 td=$rise"]
@@ -395,7 +473,7 @@ proc ivdo::study::static {session subject vdd sources stops} {
     set clocked [expr {[dict get $subject clock] ne ""}]
     set hold $ivdo::stimulus::static_hold
 
-    select $session s $vdd $vdd
+    select $session $subject s $vdd $vdd
     set stop [lindex $stops end 1]
     ivdo::session::command $session "tran 10p [fmt $stop] 0 [fmt $coarse_step]"
     power_vector $session $subject $sources 1
@@ -415,9 +493,93 @@ proc ivdo::study::hold {session subject vdd from to} {
     variable coarse_step
     variable hold_level
     set out [string tolower [dict get $subject output]]
-    select $session h $vdd [expr {$hold_level * $vdd}]
+    select $session $subject h $vdd [expr {$hold_level * $vdd}]
     ivdo::session::command $session "tran 10p [fmt $to] 0 [fmt $coarse_step]"
     return [measure $session hold_x "max v($out) from=[fmt $from] to=[fmt $to]"]
+}
+
+# Long run: the first input rises and stays high through the hold. X is
+# read from its own delay plus the guard after the input's edge. Returns
+# the least X and that delay.
+proc ivdo::study::long {session subject vdd input to} {
+    variable coarse_step
+    set out   [string tolower [dict get $subject output]]
+    set first [string tolower [lindex [dict get $subject data] 0]]
+    set half  [fmt [expr {$vdd / 2.0}]]
+    select $session $subject l $vdd $vdd
+    ivdo::session::command $session "tran 10p [fmt $to] 0 [fmt $coarse_step]"
+    set from [fmt [expr {$input - $ivdo::stimulus::ramp}]]
+    set delay [measure $session tp_long \
+        "trig v($first) val=$half rise=1 td=$from targ v($out) val=$half rise=1 td=$from"]
+    set begin [expr {$input + $delay + $ivdo::stimulus::hold_guard}]
+    set least [measure $session x_long "min v($out) from=[fmt $begin] to=[fmt $to]"]
+    return [list $least $delay]
+}
+
+# Kick run: inputs low in the evaluation after one with A0 high, a charge
+# of kick_charge times VDD put on X by a current pulse. Returns a dict:
+# charge (C that reached X), peak (highest X), kg_before (KG just before
+# the kick), kg_low (lowest KG from then on, to show that the NOR did not
+# trip), and above (s that X spends above 10 % of VDD).
+proc ivdo::study::kick {session subject vdd begin end window} {
+    variable fine_step
+    variable kick_charge
+    set out    [string tolower [dict get $subject output]]
+    set kg     [probe $subject kg]
+    set stated [expr {$kick_charge * $vdd}]
+    set level  [fmt [expr {0.1 * $vdd}]]
+    select $session $subject k $vdd $vdd [expr {$stated / ($end - $begin)}]
+    ivdo::session::command $session "tran 1p [fmt $window] 0 [fmt $fine_step]"
+    set found [dict create]
+    set before [fmt [expr {$begin - $ivdo::stimulus::ramp}]]
+    dict set found charge [kick_charge [measure $session q_kick \
+        "integ i(vkick) from=$before to=[fmt $window]"] $stated]
+    dict set found kg_before [measure $session kg_before "find v($kg) at=$before"]
+    dict set found kg_low [measure $session kg_low "min v($kg) from=$before to=[fmt $window]"]
+    dict set found peak [measure $session x_peak "max v($out) from=$before to=[fmt $window]"]
+    set rise {}
+    set down {}
+    set last [measure $session x_last "find v($out) at=[fmt $window]"]
+    if {[dict get $found peak] > 0.1 * $vdd} {
+        set rise [measure $session x_up "when v($out)=$level rise=1 td=$before"]
+        if {$last < 0.1 * $vdd} {
+            set down [measure $session x_down "when v($out)=$level fall=last"]
+        }
+    }
+    dict set found above [kick_above [dict get $found peak] $rise $down $last $window $vdd]
+    return $found
+}
+
+# the charge that reached X must be the stated one, within 1 %
+proc ivdo::study::kick_charge {charge stated} {
+    ivdo::figures::number "kick charge" $charge
+    if {abs($charge - $stated) > 0.01 * abs($stated)} {
+        error [format "study: the kick put %.4g C on X, not the stated %.4g C" $charge $stated]
+    }
+    return $charge
+}
+
+# Time X spends above 10 % of VDD: none when the kick does not lift it
+# there, because MN takes the charge away as it arrives; otherwise from
+# its rise through that level to its fall back, or to the window's end
+# when X is still above it there (last, X at the window's end; down is
+# then not read and is empty).
+proc ivdo::study::kick_above {peak rise down last window vdd} {
+    foreach {what value} [list "X's peak" $peak "X at the window's end" $last "window" $window] {
+        ivdo::figures::number $what $value
+    }
+    if {$peak <= 0.1 * $vdd} {
+        return 0.0
+    }
+    ivdo::figures::number "X's rise" $rise
+    if {$last >= 0.1 * $vdd} {
+        return [expr {$window - $rise}]
+    }
+    ivdo::figures::number "X's fall" $down
+    if {$down < $rise} {
+        error "study: X falls through 10 % of VDD at $down s, before it rises at $rise s"
+    }
+    return [expr {$down - $rise}]
 }
 
 # one UNA probe: average of X less the average of the input pulse
@@ -425,7 +587,7 @@ proc ivdo::study::una_probe {session subject vdd from to amplitude} {
     variable fine_step
     set out   [string tolower [dict get $subject output]]
     set first [string tolower [lindex [dict get $subject data] 0]]
-    select $session u $vdd $amplitude
+    select $session $subject u $vdd $amplitude
     ivdo::session::command $session "destroy all\ntran 1p [fmt $to] 0 [fmt $fine_step]"
     set noise  [measure $session avg_in "avg v($first) from=[fmt $from] to=[fmt $to]"]
     set output [measure $session avg_out "avg v($out) from=[fmt $from] to=[fmt $to]"]
@@ -446,6 +608,12 @@ proc ivdo::study::report {path lines} {
 # units of their names, and writes the per-input values to the folder.
 proc ivdo::study::run {name header files vdd folder {options {}}} {
     set subject [subject $name]
+    if {[dict exists $options vref]} {
+        if {![dict exists $subject bias VREF]} {
+            error "study: $name has no VREF pin"
+        }
+        dict set subject bias VREF [dict get $options vref]
+    }
     set clocked [expr {[dict get $subject clock] ne ""}]
     set data    [dict get $subject data]
     set clock   [dict get $subject clock]
@@ -467,6 +635,19 @@ proc ivdo::study::run {name header files vdd folder {options {}}} {
         dict set edges h $clock $hold_clock
         dict set edges u $clock $una_clock
     }
+    set runs [runs $subject]
+    if {"l" in $runs} {
+        lassign [ivdo::stimulus::long_plan $data] long_clock long_edges long_input long_to
+        dict set edges l $long_edges
+        dict set edges l $clock $long_clock
+    }
+    if {"k" in $runs} {
+        lassign [ivdo::stimulus::kick_plan $data] kick_clock kick_edges kick_pulse kick_begin kick_end
+        dict set edges k $kick_edges
+        dict set edges k $clock $kick_clock
+        dict set edges kick $kick_pulse
+        set kick_window [expr {[ivdo::stimulus::clock_fall 1] - $ivdo::stimulus::ramp / 2.0}]
+    }
 
     set deck [deck $subject $header $files $vdd $edges]
     lassign [supplies $subject $vdd] - sources
@@ -477,21 +658,37 @@ proc ivdo::study::run {name header files vdd folder {options {}}} {
         if {$clocked} {
             set hold_x [hold $session $subject $vdd $hold_from $hold_to]
         }
+        if {"l" in $runs} {
+            set long_x [long $session $subject $vdd $long_input $long_to]
+        }
+        if {"k" in $runs} {
+            set kicked [kick $session $subject $vdd $kick_begin $kick_end $kick_window]
+            dict set kicked vref [ivdo::char::cells::volts [dict get $subject cell] \
+                "bias of pin VREF" [dict get $subject bias VREF] $vdd]
+        }
+        # A failed UNA search still leaves the figures before it, which
+        # the caller gets with the error.
         set probe [list ivdo::study::una_probe $session $subject $vdd $una_from $una_to]
-        lassign [ivdo::figures::una $probe $vdd] una probes
-        if {[dict exists $options sweep]} {
-            set swept [ivdo::figures::una_sweep $probe $vdd [dict get $options sweep]]
+        set una_failed [catch {ivdo::figures::una $probe $vdd} una_result]
+        if {!$una_failed} {
+            lassign $una_result una probes
+            if {[dict exists $options sweep]} {
+                set swept [ivdo::figures::una_sweep $probe $vdd [dict get $options sweep]]
+            }
         }
     } message options_of_error]
     ivdo::session::stop $session
     if {$failed} {
         return -options $options_of_error $message
     }
+    if {$una_failed} {
+        set probes "-"
+    }
 
     # per-input values to the run folder
     set lines [list "# study bench of $name: per-input and per-state values (s, V, W, J)"]
     dict for {key value} $timing {
-        if {$key in {tp x_high tpre tp_fall tclk prehigh energy}} {
+        if {$key in {tp x_high dyn_low tpre tp_fall tclk prehigh energy}} {
             dict for {which each} $value {
                 lappend lines "$key {$which} $each"
             }
@@ -502,17 +699,38 @@ proc ivdo::study::run {name header files vdd folder {options {}}} {
     dict for {state value} $static {
         lappend lines "static {$state} $value"
     }
+    if {[info exists long_x]} {
+        lappend lines "long {x_least tp} $long_x"
+    }
+    if {[info exists kicked]} {
+        dict for {key value} $kicked {
+            lappend lines "kick $key $value"
+        }
+    }
     lappend lines "una_probes $probes"
     report [file join $folder values.txt] $lines
 
-    set measured [dict create timing $timing static $static una $una]
+    set measured [dict create timing $timing static $static]
+    if {!$una_failed} {
+        dict set measured una $una
+    }
     if {$clocked} {
         dict set measured hold_x $hold_x
+    }
+    if {[info exists long_x]} {
+        dict set measured long_x [lindex $long_x 0]
+    }
+    if {[info exists kicked]} {
+        dict set measured kick $kicked
     }
     if {[info exists swept]} {
         dict set measured una_sweep $swept
     }
-    return [assemble $measured $vdd $clocked]
+    set figures [assemble $measured $vdd $clocked]
+    if {$una_failed} {
+        return -code error -errorcode [list IVDO PARTIAL $figures] $una_result
+    }
+    return $figures
 }
 
 # Figures from the measured values (s, V, W, J, C), in the units of their
@@ -554,8 +772,35 @@ proc ivdo::study::assemble {measured vdd clocked} {
         dict set figures x_prehigh_pct [ivdo::figures::percent [lindex $prehigh_level 1] $vdd]
         dict set figures hold_x_pct    [ivdo::figures::percent [dict get $measured hold_x] $vdd]
         dict set figures x_high_pct    [ivdo::figures::percent [lindex $high 1] $vdd]
+        if {[dict exists $timing dyn_low]} {
+            # the highest over the inputs: the least drive of MP
+            set dyn [ivdo::figures::pick [dict get $timing dyn_low] greatest]
+            dict set figures dyn_low_mv [expr {1e3 * [lindex $dyn 1]}]
+        }
+        if {[dict exists $measured long_x]} {
+            dict set figures x_high_long_pct [ivdo::figures::percent [dict get $measured long_x] $vdd]
+        }
+        if {[dict exists $measured kick]} {
+            set kicked [dict get $measured kick]
+            dict set figures x_kick_ns [expr {1e9 * [ivdo::figures::number "time above 10 %" [dict get $kicked above]]}]
+            dict set figures x_kick_peak_pct [ivdo::figures::percent [dict get $kicked peak] $vdd]
+            # KG before the kick over VREF, and its least level after it over that
+            set before [ivdo::figures::number "KG before the kick" [dict get $kicked kg_before]]
+            set vref [ivdo::figures::number "VREF" [dict get $kicked vref]]
+            if {$vref <= 0} {
+                error "study: VREF is $vref V, not positive"
+            }
+            dict set figures kg_restore_pct [expr {100.0 * $before / $vref}]
+            if {$before <= 0} {
+                dict set figures kg_kick_pct 0.0
+            } else {
+                dict set figures kg_kick_pct [expr {100.0 * [ivdo::figures::number "least KG" [dict get $kicked kg_low]] / $before}]
+            }
+        }
     }
-    dict set figures una_mv [expr {1e3 * [dict get $measured una]}]
+    if {[dict exists $measured una]} {
+        dict set figures una_mv [expr {1e3 * [dict get $measured una]}]
+    }
     if {[dict exists $measured una_sweep]} {
         dict set figures una_sweep_mv [expr {1e3 * [dict get $measured una_sweep]}]
     }
@@ -593,18 +838,29 @@ proc ivdo::study::supply_agrees {header corner vdd} {
 proc ivdo::study::main {argv} {
     variable root
     if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} {
-        error "usage: study.tcl SUBJECT \[-corner C\] \[-netlist FILE\]... \[-dir D\] \[-sweep STEP_V\]"
+        error "usage: study.tcl SUBJECT \[-corner C\] \[-netlist FILE\]... \[-dir D\] \[-from extracted|schematic\] \[-vref RULE\] \[-sweep STEP_V\]"
     }
     set name [lindex $argv 0]
     set corner {}
     set files {}
     set folder {}
+    set from extracted
     set options [dict create]
+    if {[llength $argv] % 2 != 1} {
+        error "study: option '[lindex $argv end]' has no value"
+    }
     foreach {option value} [lrange $argv 1 end] {
         switch -- $option {
             -corner  { set corner $value }
             -netlist { lappend files $value }
             -dir     { set folder $value }
+            -from    {
+                if {$value ni {extracted schematic}} {
+                    error "study: -from takes extracted or schematic, not '$value'"
+                }
+                set from $value
+            }
+            -vref    { dict set options vref $value }
             -sweep   { dict set options sweep [ivdo::figures::number "sweep step" $value] }
             default  { error "study: unknown option '$option'" }
         }
@@ -631,7 +887,11 @@ proc ivdo::study::main {argv} {
         set vdd [ivdo::corners::field $corner vdd]
         if {$files eq ""} {
             foreach cell [dict get $subject needs] {
-                lappend files [file join $root build extracted $cell.spice]
+                if {$from eq "schematic" && $cell eq [dict get $subject cell]} {
+                    lappend files [file join $root cells $cell.spice]
+                } else {
+                    lappend files [file join $root build extracted $cell.spice]
+                }
             }
         }
         if {$folder eq ""} {
@@ -640,7 +900,18 @@ proc ivdo::study::main {argv} {
     }
     file mkdir $folder
 
-    set figures [run $name $header $files $vdd $folder $options]
+    # the figures measured before a failed UNA search are printed first
+    if {[catch {run $name $header $files $vdd $folder $options} figures options_of_error]} {
+        set code [dict get $options_of_error -errorcode]
+        if {[lrange $code 0 1] eq {IVDO PARTIAL}} {
+            print [lindex $code 2]
+        }
+        return -options $options_of_error $figures
+    }
+    print $figures
+}
+
+proc ivdo::study::print {figures} {
     dict for {figure value} $figures {
         puts "$figure = [format %.6g $value]"
     }

@@ -43,6 +43,58 @@ proc ivdo::schematic::fd_or {cell fanin} {
     return $lines
 }
 
+# Diode-footed domino OR after "A New Circuit Scheme for Wide Dynamic
+# Circuits", section 2, with the paper's device names (plan section 3.2).
+# The reference form (drive ref) is the published circuit: a VREF-supplied
+# inverter on FOOT drives KG and DYN floats. The library form drives KG by
+# a VREF-supplied NOR of FOOT and X and keeps DYN with two PMOS in series,
+# both gated by X; the pair is weak enough for the diode footer to win
+# at ss_100C_1v60. The NOR's pull-up from VREF cannot bring KG back within
+# one precharge after an evaluation, so MKGR, gated by CLKB, does.
+proc ivdo::schematic::dfd_or {cell fanin} {
+    set reference [string match *_ref $cell]
+    set inputs {}
+    for {set i 0} {$i < $fanin} {incr i} {
+        lappend inputs A$i
+    }
+    set lines [list ".subckt $cell [join $inputs] CLK VGND VNB VPB VPWR VREF X"]
+    lappend lines "* clock inverter"
+    lappend lines [device $cell MCKP  MCKP  CLKB CLK  VPWR VPB]
+    lappend lines [device $cell MCKN  MCKN  CLKB CLK  VGND VNB]
+    lappend lines "* precharge"
+    lappend lines [device $cell MPRE  MPRE  DYN  CLK  VPWR VPB]
+    if {!$reference} {
+        lappend lines "* keeper"
+        lappend lines [device $cell MKEEP1 MKEEP1 KEEP X   VPWR VPB]
+        lappend lines [device $cell MKEEP2 MKEEP2 DYN  X   KEEP VPB]
+    }
+    lappend lines "* evaluation legs and diode footer"
+    for {set i 0} {$i < $fanin} {incr i} {
+        lappend lines [device $cell MLEG$i MLEG DYN A$i FOOT VNB]
+    }
+    lappend lines [device $cell M2    M2    FOOT FOOT VGND VNB]
+    lappend lines [device $cell M1    M1    FOOT CLKB VGND VNB]
+    if {$reference} {
+        lappend lines "* VREF-supplied inverter"
+        lappend lines [device $cell M4    M4    KG   FOOT VREF VPB]
+        lappend lines [device $cell M3    M3    KG   FOOT VGND VNB]
+    } else {
+        lappend lines "* VREF-supplied NOR of FOOT and X"
+        lappend lines [device $cell M4X   M4X   KGX  X    VREF VPB]
+        lappend lines [device $cell M4    M4    KG   FOOT KGX  VPB]
+        lappend lines [device $cell M3    M3    KG   FOOT VGND VNB]
+        lappend lines [device $cell M3X   M3X   KG   X    VGND VNB]
+        lappend lines "* KG back to VREF in precharge"
+        lappend lines [device $cell MKGR  MKGR  VREF CLKB KG   VNB]
+    }
+    lappend lines "* output"
+    lappend lines [device $cell MP    MP    X    DYN  VPWR VPB]
+    lappend lines [device $cell MN    MN    X    KG   VGND VNB]
+    lappend lines [device $cell M5    M5    X    CLKB VGND VNB]
+    lappend lines ".ends $cell"
+    return $lines
+}
+
 # cell name to generator and fan-in
 proc ivdo::schematic::netlist {cell} {
     lassign [ivdo::sizes::name_parts $cell] topology fanin
@@ -66,7 +118,7 @@ proc ivdo::schematic::main {argv} {
     ivdo::sizes::load [file join $here sizes.tcl]
     set cells [lrange $argv 1 end]
     if {$cells eq ""} {
-        set cells [ivdo::sizes::cells]
+        set cells [ivdo::sizes::schematics]
     }
     file mkdir $outdir
     foreach cell $cells {

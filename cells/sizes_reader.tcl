@@ -7,12 +7,18 @@ source [file join [file dirname [file normalize [info script]]] .. layout lib ru
 namespace eval ivdo::sizes {
     # The minimum is the shortest lmin over the model's bins in the kit.
 
-    #   kind   model                          minimum l (um)
+    #   kind      model                          minimum l (um)
     variable models {
-        nfet   sky130_fd_pr__nfet_01v8        0.15
-        pfet   sky130_fd_pr__pfet_01v8_hvt    0.15
+        nfet      sky130_fd_pr__nfet_01v8        0.15
+        pfet      sky130_fd_pr__pfet_01v8_hvt    0.15
+        nfet_lvt  sky130_fd_pr__nfet_01v8_lvt    0.15
+        pfet_svt  sky130_fd_pr__pfet_01v8        0.15
+        pfet_lvt  sky130_fd_pr__pfet_01v8_lvt    0.35
     }
     variable table [dict create]
+
+    # cells of the circuit studies, schematics only: name -> why
+    variable study [dict create]
 }
 
 # kinds in table order
@@ -49,13 +55,18 @@ proc ivdo::sizes::minimum {model} {
     error "sizes: no minimum length for model '$model' (known: $known)"
 }
 
-# load a size file; any malformed line is an error naming the file and line
+# Load a size file; any malformed line is an error naming the file and
+# line. A line 'study CELL why' marks a cell whose schematic a circuit
+# study measures and which is not drawn.
 proc ivdo::sizes::load {path} {
     variable table
+    variable study
     if {![file readable $path]} {
         error "sizes: cannot read $path"
     }
     set table [dict create]
+    set study [dict create]
+    set marks {}
     set number 0
     set handle [open $path r]
     set lines [split [read $handle] \n]
@@ -64,6 +75,13 @@ proc ivdo::sizes::load {path} {
         incr number
         set text [string trim $line]
         if {$text eq "" || [string index $text 0] eq "#"} continue
+        if {![catch {llength $text} count] && [lindex $text 0] eq "study"} {
+            if {$count < 3} {
+                error "sizes: $path:$number: expected 'study cell why', got '$text'"
+            }
+            lappend marks [list [lindex $text 1] [lrange $text 2 end] "$path:$number"]
+            continue
+        }
         if {[catch {llength $text} count] || $count != 7 || [lindex $text 0] ne "size"} {
             error "sizes: $path:$number: expected 'size cell device model w l nf', got '$text'"
         }
@@ -72,6 +90,22 @@ proc ivdo::sizes::load {path} {
     }
     if {[dict size $table] == 0} {
         error "sizes: $path holds no size"
+    }
+    foreach mark $marks {
+        lassign $mark cell why where
+        if {![dict exists $table $cell]} {
+            error "sizes: $where: study cell $cell has no size"
+        }
+        if {[dict exists $study $cell]} {
+            error "sizes: $where: $cell is marked study twice"
+        }
+        dict set study $cell [join $why]
+    }
+    # a reference form is a study subject and never drawn
+    foreach cell [dict keys $table] {
+        if {[string match *_ref $cell] && ![dict exists $study $cell]} {
+            error "sizes: $path: $cell is a reference form but not marked study"
+        }
     }
     return $table
 }
@@ -117,15 +151,36 @@ proc ivdo::sizes::get {cell device} {
     return [dict get $table $cell $device]
 }
 
-# topology and fan-in of a cell name such as ivdo__fd_or8_1
+# topology, fan-in and drive of a cell name such as ivdo__fd_or8_1; the
+# drive of a published reference form is ref
 proc ivdo::sizes::name_parts {cell} {
-    if {![regexp {^ivdo__(fd|dfd|ccd)_or(\d+)_\d+$} $cell -> topology fanin]} {
-        error "sizes: $cell is not a cell name of the form ivdo__TOPOLOGY_orN_D"
+    if {![regexp {^ivdo__(fd|dfd|ccd)_or(\d+)_(\d+|ref)$} $cell -> topology fanin drive]} {
+        error "sizes: $cell is not a cell name of the form ivdo__TOPOLOGY_orN_D or ivdo__TOPOLOGY_orN_ref"
     }
-    return [list $topology $fanin]
+    return [list $topology $fanin $drive]
 }
 
+# cells that are drawn
 proc ivdo::sizes::cells {} {
+    variable table
+    variable study
+    set cells {}
+    foreach cell [dict keys $table] {
+        if {![dict exists $study $cell]} {
+            lappend cells $cell
+        }
+    }
+    return $cells
+}
+
+# schematics of the circuit studies
+proc ivdo::sizes::studied {} {
+    variable study
+    return [dict keys $study]
+}
+
+# every cell with a schematic: drawn and studied
+proc ivdo::sizes::schematics {} {
     variable table
     return [dict keys $table]
 }

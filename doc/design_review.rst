@@ -44,13 +44,13 @@ that row's key.
    * - study bench of ivdo__fd_or8_1 and the kit's OR8 tree, with its
        rows, cross-checks and the keeper-cut fault in both forms
      - built
-   * - study benches of the dfd and ccd cells
+   * - study benches of the dfd and ccd cells on extracted netlists
      - not built
    * - dfd circuit study, with the reference and library forms measured on
-       schematics
-     - not built
-   * - ivdo__dfd_or8_1 with the NOR on KG and the conditional DYN keeper,
-       and ivdo__ccd_or8_1
+       schematics (circuit study, section 2)
+     - built
+   * - ivdo__dfd_or8_1 drawn, with the NOR on KG, KG's restore in
+       precharge and the DYN keeper on X, and ivdo__ccd_or8_1
      - not built
    * - tag-compare block and its hold STA
      - not built
@@ -322,12 +322,11 @@ The table below gives one row for each finding, in the columns of sections
        evaluation, the worse of A0 alone and all inputs high, read once X
        has settled. fd and dfd share its bound, which a microampere at ff
        fails. ccd's first stage conducts in that state by design and is
-       counted by power_uw. The dfd circuit study chooses a keeper drive
-       with no static path.
+       counted by power_uw. The dfd circuit study chose a keeper drive
+       with no static path (circuit study, section 2.4).
      - Spec rows fd_or8_leak_evaluated_nw and dfd_or8_leak_evaluated_nw,
        and the same rows of the 16-input cells.
-     - ``plan:spec:dfd_or8_leak_evaluated_nw``,
-       ``plan:study:dfd_circuit``
+     - ``plan:spec:dfd_or8_leak_evaluated_nw``
    * - C2
      - With MN's gate on VGND, the conditional keeper holds DYN high
        through the 1 ms hold and MP stays off. X settles where MP's
@@ -796,7 +795,9 @@ a row of the table.
    evaluate (12 ns with the NOR), because FOOT peaks near 590 mV and M3
    pulls KG down slowly. At 0.42 um the cell evaluates in 370 ps, but X
    stays at 94 % against a fully driven MP (run case1_dfd_long_eval,
-   2026-12-20). The pending row ``review:sizing:dfd_or8_mn`` holds it.
+   2026-12-20). The dfd circuit study answered it: the DYN keeper holds
+   DYN, so MP is never fully driven in a hold, and MN at 0.42 um passes
+   x_kick_ns (circuit study, section 2.8).
 2. The unkept fd_or8 flips after 1.21 us at tt_025C_1v80 and 2.02 us at
    ff_n40C_1v95 (runs case5_fd_hold_tt_025C_1v80 and
    case5_fd_hold_ff_n40C_1v95, 2026-12-20). The plan, section 7.2,
@@ -853,10 +854,6 @@ gives their keys.
        cells are not built, so those budgets in the plan, section 11 (99
        core-minutes in all), are not measured (C5). Characterisation, the
        models group, and fd_or8's benches and fault replays are.
-   * - ``review:sizing:dfd_or8_mn``
-     - An MN width that holds X against a fully driven MP and still meets
-       the delay target. Waits for the dfd circuit study, step 4 of the
-       plan, in which the DYN keeper holds DYN and x_kick_ns judges MN.
    * - ``review:xcheck:case1_x_long``
      - The case 1 cross-check of X at 1 ms lies outside its tolerance
        (section 10).

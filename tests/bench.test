@@ -345,6 +345,153 @@ test bench-plan-static {the static plan holds eight states, each for its own hol
 } -result {8 {1 2 3 4 5 6 7 8}}
 
 # ==========================================================================
+#  dfd figures: DYN's level, the long evaluation and the kick on X
+# ==========================================================================
+
+# measured values of a dfd form: those of measured plus the dfd runs
+proc dfd_measured {args} {
+    set kick [dict create peak 0.36 kg_before 0.9 kg_low 0.882 above 1.5e-10 vref 1.0]
+    set extra [dict create long_x 1.79]
+    set rest {}
+    foreach {path value} $args {
+        switch -- [lindex $path 0] {
+            kick    { dict set kick [lindex $path 1] $value }
+            long_x  { dict set extra long_x $value }
+            default { lappend rest $path $value }
+        }
+    }
+    set measured [measured {*}$rest]
+    if {![dict exists $measured timing dyn_low]} {
+        dict set measured timing dyn_low {A0 0.60 A1 0.60}
+    }
+    return [dict merge $measured $extra [dict create kick $kick]]
+}
+
+test bench-dyn-low-first {dyn_low_mv takes the higher DYN, first input} -body {
+    figure [dfd_measured {dyn_low} {A0 0.65 A1 0.60}] dyn_low_mv
+} -result 650
+
+test bench-dyn-low-second {dyn_low_mv takes the higher DYN, second input} -body {
+    figure [dfd_measured {dyn_low} {A0 0.60 A1 0.65}] dyn_low_mv
+} -result 650
+
+test bench-x-high-long {x_high_long_pct is the least X over the long evaluation} -body {
+    figure [dfd_measured long_x 1.62] x_high_long_pct
+} -result 90
+
+test bench-x-kick {x_kick_ns, its peak and KG's least level in their units} -body {
+    set figures [ivdo::study::assemble [dfd_measured] 1.8 1]
+    lmap name {x_kick_ns x_kick_peak_pct kg_restore_pct kg_kick_pct} {format %.6g [dict get $figures $name]}
+} -result {0.15 20 90 98}
+
+test bench-x-kick-garbled {a kick time that is no number is an error} -body {
+    ivdo::study::assemble [dfd_measured {kick above} nan] 1.8 1
+} -returnCodes error -match glob -result {*time above 10 % is 'nan'*}
+
+test bench-kg-low-before {KG below ground before the kick reads as not restored} -body {
+    set figures [ivdo::study::assemble [dfd_measured {kick kg_before} -0.06] 1.8 1]
+    lmap name {kg_restore_pct kg_kick_pct} {format %.6g [dict get $figures $name]}
+} -result {-6 0}
+
+test bench-kg-vref-zero {a VREF of 0 V is an error} -body {
+    ivdo::study::assemble [dfd_measured {kick vref} 0] 1.8 1
+} -returnCodes error -match glob -result {*VREF is 0 V, not positive*}
+
+test bench-fd-no-dfd-figures {a subject without the dfd runs prints no dfd figure} -body {
+    set figures [ivdo::study::assemble [measured] 1.8 1]
+    lmap name {dyn_low_mv x_high_long_pct x_kick_ns} {dict exists $figures $name}
+} -result {0 0 0}
+
+test bench-kick-charge-inside {a kick charge 0.99 % off the stated one is read} -body {
+    ivdo::study::kick_charge 5.3466e-15 5.4e-15
+} -result 5.3466e-15
+
+test bench-kick-charge-past {a kick charge 1.01 % off the stated one is an error} -body {
+    ivdo::study::kick_charge 5.3454e-15 5.4e-15
+} -returnCodes error -match glob -result {*kick put 5.345e-15 C on X, not the stated 5.4e-15 C*}
+
+test bench-kick-charge-garbled {a kick charge that is no number is an error} -body {
+    ivdo::study::kick_charge {} 5.4e-15
+} -returnCodes error -match glob -result {*kick charge is ''*}
+
+test bench-kick-below {X lifted to 10 % of VDD spends no time above it} -body {
+    ivdo::study::kick_above 0.18 {} {} 0.0 3.96e-9 1.8
+} -result 0.0
+
+test bench-kick-returns {X lifted just past 10 % and back: rise to fall} -body {
+    format %.3g [ivdo::study::kick_above 0.181 2.3e-9 2.45e-9 0.179 3.96e-9 1.8]
+} -result 1.5e-10
+
+test bench-kick-still-high {X just above 10 % at the window's end: rise to the window's end} -body {
+    format %.4g [ivdo::study::kick_above 0.5 2.3e-9 {} 0.181 3.96e-9 1.8]
+} -result 1.66e-09
+
+test bench-kick-no-rise {X lifted past 10 % with no rise read is an error} -body {
+    ivdo::study::kick_above 0.5 {} {} 0.0 3.96e-9 1.8
+} -returnCodes error -match glob -result {*X's rise is ''*}
+
+test bench-kick-no-fall {X back under 10 % with no fall read is an error} -body {
+    ivdo::study::kick_above 0.5 2.3e-9 {} 0.179 3.96e-9 1.8
+} -returnCodes error -match glob -result {*X's fall is ''*}
+
+test bench-kick-fall-first {a fall before the rise is an error} -body {
+    ivdo::study::kick_above 0.5 2.3e-9 2.2e-9 0.0 3.96e-9 1.8
+} -returnCodes error -match glob -result {*falls through 10 % of VDD at 2.2e-9 s, before it rises*}
+
+test bench-kick-garbled {a peak that is no number is an error} -body {
+    ivdo::study::kick_above nan {} {} 0.0 3.96e-9 1.8
+} -returnCodes error -match glob -result {*X's peak is 'nan'*}
+
+test bench-runs {fd runs four parts, a dfd form six} -body {
+    list [ivdo::study::runs [ivdo::study::subject $cell]] \
+        [ivdo::study::runs [ivdo::study::subject ivdo__dfd_or8_1]] \
+        [ivdo::study::runs [ivdo::study::subject ivdo__dfd_or8_ref]]
+} -result {{t s h u} {t s h u l k} {t s h u l k}}
+
+test bench-probe-missing {a subject without a DYN node to probe is an error} -body {
+    ivdo::study::probe [ivdo::study::subject $cell] dyn
+} -returnCodes error -match glob -result {*ivdo__fd_or8_1 has no dyn node to probe*}
+
+test bench-select-unknown-run {selecting a run the subject lacks is an error} -body {
+    ivdo::study::select {} [ivdo::study::subject $cell] k 1.8 0
+} -returnCodes error -match glob -result {*ivdo__fd_or8_1 has no run k*}
+
+test bench-long-plan {the long run: the first input rises after the clock and stays high} -body {
+    lassign [ivdo::stimulus::long_plan {A0 A1}] clock edges input end
+    list [llength [dict get $edges A0]] [dict get $edges A1] \
+        [expr {$input > [lindex $clock 0 0]}] [format %.6g [expr {$end - $input}]]
+} -result {1 {} 1 0.001}
+
+test bench-kick-plan {A0 evaluates in cycle 0 and the kick lies inside cycle 1's evaluation} -body {
+    lassign [ivdo::stimulus::kick_plan {A0 A1}] clock edges pulse begin end
+    ivdo::stimulus::pwl $pulse
+    ivdo::stimulus::pwl [dict get $edges A0]
+    set ramp $ivdo::stimulus::ramp
+    list [llength $clock] [llength [dict get $edges A0]] [dict get $edges A1] \
+        [expr {[lindex [dict get $edges A0] 1 0] < [ivdo::stimulus::clock_fall 0]}] \
+        [expr {$begin - $ramp / 2.0 > [ivdo::stimulus::clock_rise 1] + $ramp / 2.0}] \
+        [expr {$end + $ramp / 2.0 < [ivdo::stimulus::clock_fall 1] - $ramp / 2.0}] \
+        [format %.3g [expr {$end - $begin}]]
+} -result {4 2 {} 1 1 1 1e-10}
+
+test bench-from-garbled {-from takes extracted or schematic only} -body {
+    bench_command {} $cell -corner $typical -from layout
+} -match glob -result {1 {*-from takes extracted or schematic, not 'layout'*}}
+
+test bench-vref-no-pin {-vref on a subject without a VREF pin stops the bench} -body {
+    bench_command {} $cell -corner $typical -vref 1.0 -dir [file join $build novref]
+} -match glob -result {1 {*ivdo__fd_or8_1 has no VREF pin*}}
+
+test bench-option-no-value {an option without its value stops the bench} -body {
+    bench_command {} $cell -corner
+} -match glob -result {1 {*option '-corner' has no value*}}
+
+test bench-vref-garbled {a VREF rule that is no expression of vdd stops the bench} -body {
+    bench_command {} ivdo__dfd_or8_1 -corner $typical -from schematic -vref vdd*x \
+        -dir [file join $build vref_garbled]
+} -match glob -result {1 {*bias of pin VREF of ivdo__dfd_or8_1, 'vdd*x', is no expression of vdd*}}
+
+# ==========================================================================
 #  session and command line
 # ==========================================================================
 

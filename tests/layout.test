@@ -359,7 +359,11 @@ test layout-dfd-not-built {a topology with no generator fails} -body {
 
 test layout-not-a-cell {a name outside the pattern fails} -body {
     outcome not_a_cell
-} -result {error {sizes: ivdo__inv_1 is not a cell name of the form ivdo__TOPOLOGY_orN_D}}
+} -result {error {sizes: ivdo__inv_1 is not a cell name of the form ivdo__TOPOLOGY_orN_D or ivdo__TOPOLOGY_orN_ref}}
+
+test layout-ref-form {a published reference form is never drawn} -body {
+    outcome ref_form
+} -result {error {layout: ivdo__dfd_or8_ref is a published reference form, measured on its schematic and never drawn}}
 
 test layout-odd-fanin {fan-in 7 fails in the generator} -body {
     outcome or7

@@ -196,9 +196,42 @@ test sizes-short-length {length 0.145 under the 0.15 minimum fails} -body {
 } -returnCodes error -match glob -result {*l 0.145 is shorter than the 0.15 um minimum of nfet}
 
 test sizes-minimum {minimum length of each kit model} -body {
-    list [ivdo::sizes::minimum sky130_fd_pr__nfet_01v8] \
-        [ivdo::sizes::minimum sky130_fd_pr__pfet_01v8_hvt]
-} -result {0.15 0.15}
+    lmap model {nfet_01v8 pfet_01v8_hvt nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt} {
+        ivdo::sizes::minimum sky130_fd_pr__$model
+    }
+} -result {0.15 0.15 0.15 0.15 0.35}
+
+test sizes-lvt-short {pfet_01v8_lvt at 0.30, under its 0.35 minimum, fails} -body {
+    ivdo::sizes::load [file join $cases sizes_lvt_short.tcl]
+} -returnCodes error -match glob -result {*l 0.30 is shorter than the 0.35 um minimum of pfet_lvt}
+
+# study schematics
+
+test sizes-study-split {study cells are listed apart from the drawn ones} -body {
+    ivdo::sizes::load [file join $cases sizes_study.tcl]
+    list [ivdo::sizes::cells] [ivdo::sizes::studied] [ivdo::sizes::schematics]
+} -result {ivdo__fd_or8_1 {ivdo__dfd_or8_ref ivdo__dfd_or8_1} {ivdo__fd_or8_1 ivdo__dfd_or8_1 ivdo__dfd_or8_ref}}
+
+test sizes-study-unknown {a study mark on a cell with no size fails} -body {
+    ivdo::sizes::load [file join $cases sizes_study_unknown.tcl]
+} -returnCodes error -match glob -result {*:7: study cell ivdo__dfd_or8_1 has no size}
+
+test sizes-study-twice {a cell marked study twice fails} -body {
+    ivdo::sizes::load [file join $cases sizes_study_twice.tcl]
+} -returnCodes error -match glob -result {*:8: ivdo__dfd_or8_1 is marked study twice}
+
+test sizes-study-short {a study mark without its reason fails} -body {
+    ivdo::sizes::load [file join $cases sizes_study_short.tcl]
+} -returnCodes error -match glob -result {*:7: expected 'study cell why'*}
+
+test sizes-ref-unmarked {a reference form not marked study fails} -body {
+    ivdo::sizes::load [file join $cases sizes_ref_unmarked.tcl]
+} -returnCodes error -match glob -result {*ivdo__dfd_or8_ref is a reference form but not marked study}
+
+test sizes-study-drawn-list {the committed size file draws fd_or8 alone} -body {
+    ivdo::sizes::load [file join $root cells sizes.tcl]
+    list [ivdo::sizes::cells] [lsort [ivdo::sizes::studied]]
+} -result {ivdo__fd_or8_1 {ivdo__dfd_or8_1 ivdo__dfd_or8_ref}}
 
 test sizes-minimum-unknown {model outside the table fails} -body {
     ivdo::sizes::minimum nokit

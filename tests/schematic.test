@@ -41,13 +41,58 @@ proc devices {text} {
 
 # committed netlist
 
-test schematic-or8-committed {writer output equals cells/ivdo__fd_or8_1.spice} -setup {
+test schematic-or8-committed {writer output equals each committed schematic} -setup {
     ivdo::sizes::load [file join $root cells sizes.tcl]
 } -body {
-    set written [ivdo::schematic::netlist ivdo__fd_or8_1]
-    set committed [slurp [file join $root cells ivdo__fd_or8_1.spice]]
-    expr {$written eq $committed}
-} -result 1
+    set differ {}
+    foreach cell [ivdo::sizes::schematics] {
+        set written [ivdo::schematic::netlist $cell]
+        if {$written ne [slurp [file join $root cells $cell.spice]]} {
+            lappend differ $cell
+        }
+    }
+    list [llength [ivdo::sizes::schematics]] $differ
+} -result {3 {}}
+
+# diode-footed forms
+
+test schematic-dfd-ports {port order A0..A7 CLK VGND VNB VPB VPWR VREF X} -setup {
+    ivdo::sizes::load [file join $root cells sizes.tcl]
+} -body {
+    list [ports [ivdo::schematic::netlist ivdo__dfd_or8_1]] \
+        [ports [ivdo::schematic::netlist ivdo__dfd_or8_ref]]
+} -result [lrepeat 2 {A0 A1 A2 A3 A4 A5 A6 A7 CLK VGND VNB VPB VPWR VREF X}]
+
+# drain gate source bulk of some devices
+proc nodes {cell names} {
+    set found [devices [ivdo::schematic::netlist $cell]]
+    lmap name $names {
+        if {![dict exists $found $name]} {
+            list $name absent
+        } else {
+            list $name {*}[lrange [dict get $found $name] 1 4]
+        }
+    }
+}
+
+test schematic-dfd-reference {reference form: VREF inverter on FOOT, no DYN keeper} -setup {
+    ivdo::sizes::load [file join $root cells sizes.tcl]
+} -body {
+    nodes ivdo__dfd_or8_ref {M4 M3 M2 MN MP M5 MKEEP M4X}
+} -result {{M4 KG FOOT VREF VPB} {M3 KG FOOT VGND VNB} {M2 FOOT FOOT VGND VNB} {MN X KG VGND VNB} {MP X DYN VPWR VPB} {M5 X CLKB VGND VNB} {MKEEP absent} {M4X absent}}
+
+test schematic-dfd-library {library form: NOR of FOOT and X on KG, two keepers in series on X} -setup {
+    ivdo::sizes::load [file join $root cells sizes.tcl]
+} -body {
+    nodes ivdo__dfd_or8_1 {M4X M4 M3 M3X MKEEP1 MKEEP2 MN}
+} -result {{M4X KGX X VREF VPB} {M4 KG FOOT KGX VPB} {M3 KG FOOT VGND VNB} {M3X KG X VGND VNB} {MKEEP1 KEEP X VPWR VPB} {MKEEP2 DYN X KEEP VPB} {MN X KG VGND VNB}}
+
+test schematic-dfd-models {M2 and M3 of the library form are low-threshold, MP is the kit's own PMOS} -setup {
+    ivdo::sizes::load [file join $root cells sizes.tcl]
+} -body {
+    set found [devices [ivdo::schematic::netlist ivdo__dfd_or8_1]]
+    lmap name {M2 M3 MP} {lindex [dict get $found $name] 5}
+} -result {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_hvt}
 
 # fan-in 16
 
@@ -76,13 +121,19 @@ test schematic-unknown-cell {cell name with no generator fails} -setup {
     ivdo::sizes::load [file join $root cells sizes.tcl]
 } -body {
     ivdo::schematic::netlist ivdo__inv_1
-} -returnCodes error -result {sizes: ivdo__inv_1 is not a cell name of the form ivdo__TOPOLOGY_orN_D}
+} -returnCodes error -result {sizes: ivdo__inv_1 is not a cell name of the form ivdo__TOPOLOGY_orN_D or ivdo__TOPOLOGY_orN_ref}
 
-test schematic-topology-not-built {dfd with sizes given fails} -setup {
+test schematic-topology-not-built {a topology with no writer fails} -setup {
+    ivdo::sizes::load [file join $cases generator_sizes.tcl]
+} -body {
+    ivdo::schematic::netlist ivdo__ccd_or8_1
+} -returnCodes error -result {schematic: topology ccd is not built yet}
+
+test schematic-dfd-missing-device {a dfd form short of a size fails} -setup {
     ivdo::sizes::load [file join $cases generator_sizes.tcl]
 } -body {
     ivdo::schematic::netlist ivdo__dfd_or8_1
-} -returnCodes error -result {schematic: topology dfd is not built yet}
+} -returnCodes error -match glob -result {sizes: no size for ivdo__dfd_or8_1 *}
 
 test schematic-missing-device {device absent from the size file fails} -setup {
     ivdo::sizes::load [file join $cases schematic_sizes_missing.tcl]

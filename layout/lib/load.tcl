@@ -39,7 +39,10 @@ proc ivdo::layout::session {} {
 
 # paint one cell from its name and write its views; returns its width in um
 proc ivdo::layout::build {cell folder} {
-    lassign [ivdo::sizes::name_parts $cell] topology fanin
+    lassign [ivdo::sizes::name_parts $cell] topology fanin drive
+    if {$drive eq "ref"} {
+        error "layout: $cell is a published reference form, measured on its schematic and never drawn"
+    }
     set generator ::ivdo::${topology}::${topology}_or
     if {[info commands $generator] eq ""} {
         error "layout: topology $topology is not built yet ($cell)"

@@ -42,6 +42,7 @@ case keeper_wide {ivdo::layout::build ivdo__fd_or6_1 $build}
 case bridge_misses {ivdo::layout::build ivdo__fd_or10_1 $build}
 case dfd_not_built {ivdo::layout::build ivdo__dfd_or8_1 $build}
 case not_a_cell {ivdo::layout::build ivdo__inv_1 $build}
+case ref_form {ivdo::layout::build ivdo__dfd_or8_ref $build}
 
 # strips
 load layout_scratch -silent

@@ -8,8 +8,11 @@ VREF-supplied inverter (dfd), and the current-comparison domino with a
 diode footer and a mirror (ccd). The library measures, after extraction,
 how the three compare in delay, clock cost, power, leakage and noise
 immunity. One cell is built today, the footed OR8 ivdo__fd_or8_1, with
-its study bench beside the kit's OR8 tree. signoff/pending lists every
-cell, bench and figure not yet built.
+its study bench beside the kit's OR8 tree. The diode-footed OR8 has had
+its circuit study (doc/study.rst): its published form and the library
+form stand as schematics in cells/, measured by the same bench, and the
+library form is drawn in a later step. signoff/pending lists every cell,
+bench and figure not yet built.
 
 Layout is painted by Magic Tcl generators in layout/ from the size file
 cells/sizes.tcl, which also writes the schematics. Every rule value the
@@ -38,6 +41,14 @@ The study bench bench/study.tcl runs under `signoff run` as the [[bench]]
 of each cell and of the kit's OR8 tree. After `make extract` it also runs
 from the command line, for example `tclsh bench/study.tcl ivdo__fd_or8_1
 -corner tt_025C_1v80`, and prints its figures (datasheet, section 2).
+With `-from schematic` it measures a cell's schematic in cells/ instead,
+and `-vref` sets the VREF rule of a dfd form.
+
+`make study` runs the dfd circuit study, bench/dfd_study.tcl: every form
+of bench/dfd_variants.tcl on its schematic at tt_025C_1v80, ss_100C_1v60
+and ff_100C_1v95, beside ivdo__fd_or8_1, with `STUDY_JOBS` (default 4)
+sessions at once. It writes build/study/table.txt, with each figure past
+the study's limits marked. `make test` does not run it.
 
 ## 2. Tools
 
