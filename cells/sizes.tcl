@@ -28,8 +28,8 @@ size  ivdo__dfd_or8_ref  MP      pfet     2.00  0.15  1
 size  ivdo__dfd_or8_ref  MN      nfet     0.42  0.15  1
 size  ivdo__dfd_or8_ref  M5      nfet     0.42  0.15  1
 
-# Library form, as the dfd circuit study chose it (doc/study.rst, section
-# 2): the VREF NOR is M4X, M4, M3 and M3X, MKGR restores KG in
+# Library form, as the dfd circuit study chose it (Ivdo circuit study,
+# section 2.2): the VREF NOR is M4X, M4, M3 and M3X, MKGR restores KG in
 # precharge, and the DYN keeper is MKEEP1 over MKEEP2, both on X. M2 and
 # M3 are nfet_01v8_lvt, where the study shows the gain.
 size  ivdo__dfd_or8_1    MCKP    pfet     0.84  0.15  1

@@ -371,6 +371,12 @@ section 2.5 shows X at 100 % of VDD in this row.
 The figures whose limit scales with VDD are printed as a share of the
 corner's VDD, so that one row holds at every corner.
 
+The diode-footed forms add a long evaluation run and a kick run, and
+print dyn_low_mv, x_high_long_pct, x_kick_ns, x_kick_peak_pct,
+kg_restore_pct and kg_kick_pct as well (Ivdo circuit study, section 1.2).
+With ``-from schematic`` the bench measures a cell's schematic in cells/,
+and ``-vref`` sets the VREF rule of such a form.
+
 
 2.3 Unity noise average
 -----------------------

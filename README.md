@@ -9,7 +9,7 @@ diode footer and a mirror (ccd). The library measures, after extraction,
 how the three compare in delay, clock cost, power, leakage and noise
 immunity. One cell is built today, the footed OR8 ivdo__fd_or8_1, with
 its study bench beside the kit's OR8 tree. The diode-footed OR8 has had
-its circuit study (doc/study.rst): its published form and the library
+its circuit study (Ivdo circuit study, section 2): its published form and the library
 form stand as schematics in cells/, measured by the same bench, and the
 library form is drawn in a later step. signoff/pending lists every cell,
 bench and figure not yet built.
