@@ -67,11 +67,12 @@ Core-minutes are CPU time of a 2-core run read with ``time``.
      -
      - runs J3 and K3
    * - unit tests
-     - 134.2
-     - 135.7
-     - 2.37
+     - 102.7
+     - 136.1
+     - 2.75
      - 2
-     - runs J3 and K3 for the wall times, run L3 for the CPU time
+     - run J4 for the 8-core time, run L4 for the 2-core time and the CPU
+       time
    * - signoff run, whole
      - 42.8
      - 96.7
@@ -98,11 +99,12 @@ Core-minutes are CPU time of a 2-core run read with ``time``.
      - 20
      - run R2
    * - total of .ci/run
-     - 229
+     - 185
      - 313
      - 7.3
      -
-     - runs J3 and K3
+     - run J4 for the 8-core time; run K3, before the dfd circuit study,
+       for the 2-core time and the CPU time, not measured again
 
 The runs are as follows.
 
@@ -112,6 +114,16 @@ The runs are as follows.
 
    * - Run
      - What was run
+   * - J4
+     - ``.ci/run`` on 8 cores from a fresh clone with an empty HOME, after
+       the dfd circuit study landed: 185 s, with 343 unit cases
+   * - L4
+     - ``make unit`` under ``taskset -c 6,7`` in the clone of run J4:
+       136.1 s of wall time and 164.8 s of CPU time for 343 cases, against
+       142.4 s for 269 cases in run L3. The new cases are those of the
+       study driver, the dfd figures of the bench, the study schematics
+       and the size reader's study marks, and the model-bin test now runs
+       the low-threshold sizes of the dfd form at seven corners
    * - J3
      - ``.ci/run`` on 8 cores from a fresh clone with an empty HOME, on the
        commit that moved the characteriser to sessions
@@ -234,11 +246,12 @@ Only the rows marked measured come from a run.
      - Plan budget
      - Basis
    * - unit tests
-     - 3.7
+     - 4.1
      - 2
-     - measured 2.37 for one cell (run L3), 1.25 to 1.45 of it tests/bench.test;
-       the model loads do not grow with the cell count, and the dfd and
-       ccd benches are taken to add half of fd_or8's bench tests each, for
+     - measured 2.75 for one cell and the study's parts (run L4), 2.37
+       before them (run L3), 1.25 to 1.45 of it tests/bench.test; the
+       model loads do not grow with the cell count, and the dfd and ccd
+       benches are taken to add half of fd_or8's bench tests each, for
        their own figure kinds
    * - layout, LEF and GDS
      - 0.3
@@ -275,7 +288,7 @@ Only the rows marked measured come from a run.
        R2); 14 design-form replays of about 0.75 and 7 layout-form
        replays of a few seconds
    * - total
-     - 54
+     - 54.4
      - 99
      - about 27 minutes of wall time on 2 cores if the stages keep both
        cores busy
@@ -285,7 +298,10 @@ Characterisation is projected at 17.3 core-minutes against its budget of
 cell and corner. The dfd and ccd cells have more devices than fd, so their
 points will cost more than fd_or8's. If their sessions cost 40 % more than
 fd_or8's, the stage reaches 22, so each is measured against the budget
-when it lands. The unit tests took 2.37 core-minutes against their budget
-of 2 and stay listed in signoff/pending. The models group is well inside
+when it lands. The unit tests took 2.75 core-minutes against their budget
+of 2 (run L4) and stay listed in signoff/pending. The dfd circuit study
+(``make study``) is not a CI stage. Its run S1 of the Ivdo circuit study
+took about 12 minutes of wall time with seven sessions at once on the
+8-core machine. The models group is well inside
 its share, which leaves room in the 30 core-minutes that it shares with
 the drawn group.
