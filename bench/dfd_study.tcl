@@ -53,9 +53,7 @@ proc ivdo::dfd::variants {path} {
     if {![file readable $path]} {
         error "dfd: cannot read variants $path"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_file $path]
     set found [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -173,6 +171,7 @@ proc ivdo::dfd::gather {channel key folder} {
     incr state(running) -1
 }
 
+# a file's text, empty when it cannot be read
 proc ivdo::dfd::read_file {path} {
     if {![file readable $path]} {
         return ""

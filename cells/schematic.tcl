@@ -21,20 +21,32 @@ proc ivdo::schematic::device {cell name size_key drain gate source bulk} {
     return $line
 }
 
+# input pins A0 to An-1
+proc ivdo::schematic::inputs {fanin} {
+    set pins {}
+    for {set i 0} {$i < $fanin} {incr i} {
+        lappend pins A$i
+    }
+    return $pins
+}
+
+# one leg a input, from DYN to FOOT
+proc ivdo::schematic::legs {cell fanin} {
+    set lines {}
+    for {set i 0} {$i < $fanin} {incr i} {
+        lappend lines [device $cell MLEG$i MLEG DYN A$i FOOT VNB]
+    }
+    return $lines
+}
+
 # footed domino OR with PMOS keeper
 proc ivdo::schematic::fd_or {cell fanin} {
-    set inputs {}
-    for {set i 0} {$i < $fanin} {incr i} {
-        lappend inputs A$i
-    }
-    set lines [list ".subckt $cell [join $inputs] CLK VGND VNB VPB VPWR X"]
+    set lines [list ".subckt $cell [join [inputs $fanin]] CLK VGND VNB VPB VPWR X"]
     lappend lines "* precharge and keeper"
     lappend lines [device $cell MPRE  MPRE  DYN CLK VPWR VPB]
     lappend lines [device $cell MKEEP MKEEP DYN X   VPWR VPB]
     lappend lines "* evaluation legs and footer"
-    for {set i 0} {$i < $fanin} {incr i} {
-        lappend lines [device $cell MLEG$i MLEG DYN A$i FOOT VNB]
-    }
+    lappend lines {*}[legs $cell $fanin]
     lappend lines [device $cell MFOOT MFOOT FOOT CLK VGND VNB]
     lappend lines "* output inverter"
     lappend lines [device $cell MINVN MINVN X DYN VGND VNB]
@@ -53,11 +65,7 @@ proc ivdo::schematic::fd_or {cell fanin} {
 # one precharge after an evaluation, so MKGR, gated by CLKB, does.
 proc ivdo::schematic::dfd_or {cell fanin} {
     set reference [string match *_ref $cell]
-    set inputs {}
-    for {set i 0} {$i < $fanin} {incr i} {
-        lappend inputs A$i
-    }
-    set lines [list ".subckt $cell [join $inputs] CLK VGND VNB VPB VPWR VREF X"]
+    set lines [list ".subckt $cell [join [inputs $fanin]] CLK VGND VNB VPB VPWR VREF X"]
     lappend lines "* clock inverter"
     lappend lines [device $cell MCKP  MCKP  CLKB CLK  VPWR VPB]
     lappend lines [device $cell MCKN  MCKN  CLKB CLK  VGND VNB]
@@ -69,9 +77,7 @@ proc ivdo::schematic::dfd_or {cell fanin} {
         lappend lines [device $cell MKEEP2 MKEEP2 DYN  X   KEEP VPB]
     }
     lappend lines "* evaluation legs and diode footer"
-    for {set i 0} {$i < $fanin} {incr i} {
-        lappend lines [device $cell MLEG$i MLEG DYN A$i FOOT VNB]
-    }
+    lappend lines {*}[legs $cell $fanin]
     lappend lines [device $cell M2    M2    FOOT FOOT VGND VNB]
     lappend lines [device $cell M1    M1    FOOT CLKB VGND VNB]
     if {$reference} {
