@@ -107,8 +107,8 @@ test: pending
 	@$(MAKE) --no-print-directory signoff
 
 # the dfd circuit study: every variant of bench/dfd_variants.tcl at tt,
-# ss and ff_100C_1v95 on its schematic, beside fd_or8 extracted; its
-# table is build/study/table.txt (not run by make test)
+# ss, ff_100C_1v95, fs and sf on its schematic, beside fd_or8 extracted;
+# its table is build/study/table.txt (not run by make test)
 STUDY_JOBS ?= 4
 study: schematic build/extracted/ivdo__fd_or8_1.spice build/extracted/sky130_fd_sc_hd__clkbuf_4.spice
 	tclsh bench/dfd_study.tcl -out build/study -jobs $(STUDY_JOBS)

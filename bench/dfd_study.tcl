@@ -2,7 +2,7 @@
 #  dfd_study.tcl -- dfd circuit study: variants of both forms, three corners
 # ==========================================================================
 # usage: tclsh bench/dfd_study.tcl -out DIR [-jobs N] [-only NAME,...]
-#                                  [-variants FILE]
+#                                  [-corners C,...] [-variants FILE]
 #
 # Each variant is a form of the diode-footed OR8 with some sizes changed,
 # some netlist lines edited and a VREF rule. Its schematic is written by
@@ -20,7 +20,9 @@ source [file join $ivdo::dfd::root sim corners.tcl]
 source [file join $ivdo::dfd::root bench figures.tcl]
 
 namespace eval ivdo::dfd {
-    variable corners {tt_025C_1v80 ss_100C_1v60 ff_100C_1v95}
+    # the plan's three study corners and the two skewed ones, where the
+    # delay (fs) and the precharge fight of M5 and MP (sf) are worst
+    variable corners {tt_025C_1v80 ss_100C_1v60 ff_100C_1v95 fs_025C_1v80 sf_025C_1v80}
     variable fd      ivdo__fd_or8_1
     variable driver  sky130_fd_sc_hd__clkbuf_4
 
@@ -246,8 +248,7 @@ proc ivdo::dfd::ratios {results} {
 #  table
 # ==========================================================================
 
-proc ivdo::dfd::table {variants results} {
-    variable corners
+proc ivdo::dfd::table {variants results corners} {
     variable limits
     set columns {tp_ps tp_ratio hold_x_pct x_prehigh_pct x_high_pct x_high_long_pct
         dyn_low_mv leak_eval_nw leak_pre_nw leak_evaluated_nw leak_prehigh_nw
@@ -302,7 +303,7 @@ proc ivdo::dfd::main {argv} {
     variable corners
     variable fd
     variable driver
-    set options [dict create -out {} -jobs 4 -only {} \
+    set options [dict create -out {} -jobs 4 -only {} -corners [join $corners ,] \
         -variants [file join $root bench dfd_variants.tcl]]
     if {[llength $argv] % 2} {
         error "dfd: option '[lindex $argv end]' has no value"
@@ -315,7 +316,13 @@ proc ivdo::dfd::main {argv} {
     }
     set out [dict get $options -out]
     if {$out eq ""} {
-        error "usage: dfd_study.tcl -out DIR \[-jobs N\] \[-only NAME,...\] \[-variants FILE\]"
+        error "usage: dfd_study.tcl -out DIR \[-jobs N\] \[-only NAME,...\] \[-corners C,...\] \[-variants FILE\]"
+    }
+    set chosen [split [dict get $options -corners] ,]
+    foreach corner $chosen {
+        if {$corner ni [ivdo::corners::names]} {
+            error "dfd: unknown corner '$corner'"
+        }
     }
     set variants [variants [dict get $options -variants]]
     set only [split [dict get $options -only] ,]
@@ -327,7 +334,7 @@ proc ivdo::dfd::main {argv} {
     set clkbuf [file join $root build extracted $driver.spice]
 
     set commands {}
-    foreach corner $corners {
+    foreach corner $chosen {
         lappend commands [list [list fd $corner] [file join $out fd $corner] \
             [list [info nameofexecutable] [file join $root bench study.tcl] $fd \
                 -corner $corner -dir [file join $out fd $corner]]]
@@ -339,7 +346,7 @@ proc ivdo::dfd::main {argv} {
         set handle [open $netlist w]
         puts -nonewline $handle [schematic $variant]
         close $handle
-        foreach corner $corners {
+        foreach corner $chosen {
             set folder [file join $out $name $corner]
             lappend commands [list [list $name $corner] $folder \
                 [list [info nameofexecutable] [file join $root bench study.tcl] \
@@ -348,7 +355,7 @@ proc ivdo::dfd::main {argv} {
         }
     }
     set results [ratios [pool $commands [dict get $options -jobs]]]
-    set table [table [dict merge [dict create fd {vref -}] $variants] $results]
+    set table [table [dict merge [dict create fd {vref -}] $variants] $results $chosen]
     set handle [open [file join $out table.txt] w]
     puts $handle $table
     close $handle

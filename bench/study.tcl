@@ -39,9 +39,9 @@ namespace eval ivdo::study {
     # Study schematics of the diode-footed OR8: the published reference
     # form and the library form, measured on their schematics until the
     # library form is drawn. VREF is 1.0 V for the first and the rule the
-    # study chose, 1.2 V, for the second; -vref sets another.
+    # study chose, 1.1 V, for the second; -vref sets another.
     variable forms [dict create]
-    foreach {form vref} {ivdo__dfd_or8_ref 1.0 ivdo__dfd_or8_1 1.2} {
+    foreach {form vref} {ivdo__dfd_or8_ref 1.0 ivdo__dfd_or8_1 1.1} {
         dict set forms $form [dict create \
             clock   CLK \
             data    {A0 A1 A2 A3 A4 A5 A6 A7} \
@@ -499,21 +499,17 @@ proc ivdo::study::hold {session subject vdd from to} {
 }
 
 # Long run: the first input rises and stays high through the hold. X is
-# read from its own delay plus the guard after the input's edge. Returns
-# the least X and that delay.
-proc ivdo::study::long {session subject vdd input to} {
+# read from the timing run's delay of that input plus the guard after the
+# input's edge, so an evaluation that comes late reads low. Returns the
+# least X.
+proc ivdo::study::long {session subject vdd input to delay} {
     variable coarse_step
-    set out   [string tolower [dict get $subject output]]
-    set first [string tolower [lindex [dict get $subject data] 0]]
-    set half  [fmt [expr {$vdd / 2.0}]]
+    set out [string tolower [dict get $subject output]]
+    ivdo::figures::number "delay of the first input" $delay
     select $session $subject l $vdd $vdd
     ivdo::session::command $session "tran 10p [fmt $to] 0 [fmt $coarse_step]"
-    set from [fmt [expr {$input - $ivdo::stimulus::ramp}]]
-    set delay [measure $session tp_long \
-        "trig v($first) val=$half rise=1 td=$from targ v($out) val=$half rise=1 td=$from"]
     set begin [expr {$input + $delay + $ivdo::stimulus::hold_guard}]
-    set least [measure $session x_long "min v($out) from=[fmt $begin] to=[fmt $to]"]
-    return [list $least $delay]
+    return [measure $session x_long "min v($out) from=[fmt $begin] to=[fmt $to]"]
 }
 
 # Kick run: inputs low in the evaluation after one with A0 high, a charge
@@ -659,7 +655,8 @@ proc ivdo::study::run {name header files vdd folder {options {}}} {
             set hold_x [hold $session $subject $vdd $hold_from $hold_to]
         }
         if {"l" in $runs} {
-            set long_x [long $session $subject $vdd $long_input $long_to]
+            set long_x [long $session $subject $vdd $long_input $long_to \
+                [dict get $timing tp [lindex $data 0]]]
         }
         if {"k" in $runs} {
             set kicked [kick $session $subject $vdd $kick_begin $kick_end $kick_window]
@@ -700,7 +697,7 @@ proc ivdo::study::run {name header files vdd folder {options {}}} {
         lappend lines "static {$state} $value"
     }
     if {[info exists long_x]} {
-        lappend lines "long {x_least tp} $long_x"
+        lappend lines "long x_least $long_x"
     }
     if {[info exists kicked]} {
         dict for {key value} $kicked {
@@ -718,7 +715,7 @@ proc ivdo::study::run {name header files vdd folder {options {}}} {
         dict set measured hold_x $hold_x
     }
     if {[info exists long_x]} {
-        dict set measured long_x [lindex $long_x 0]
+        dict set measured long_x $long_x
     }
     if {[info exists kicked]} {
         dict set measured kick $kicked

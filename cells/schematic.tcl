@@ -59,10 +59,12 @@ proc ivdo::schematic::fd_or {cell fanin} {
 # Circuits", section 2, with the paper's device names (plan section 3.2).
 # The reference form (drive ref) is the published circuit: a VREF-supplied
 # inverter on FOOT drives KG and DYN floats. The library form drives KG by
-# a VREF-supplied NOR of FOOT and X and keeps DYN with two PMOS in series,
-# both gated by X; the pair is weak enough for the diode footer to win
-# at ss_100C_1v60. The NOR's pull-up from VREF cannot bring KG back within
-# one precharge after an evaluation, so MKGR, gated by CLKB, does.
+# a VREF-supplied NOR of FOOT and X and keeps DYN with three PMOS in
+# series, all gated by X. The stack must be weak enough that one leg
+# through the diode footer holds DYN below MP's trip point even with the
+# keeper fully on, or the cell can stick. The NOR's pull-up from VREF
+# cannot bring KG back within one precharge after an evaluation, so MKGR,
+# gated by CLKB, does.
 proc ivdo::schematic::dfd_or {cell fanin} {
     set reference [string match *_ref $cell]
     set lines [list ".subckt $cell [join [inputs $fanin]] CLK VGND VNB VPB VPWR VREF X"]
@@ -73,8 +75,9 @@ proc ivdo::schematic::dfd_or {cell fanin} {
     lappend lines [device $cell MPRE  MPRE  DYN  CLK  VPWR VPB]
     if {!$reference} {
         lappend lines "* keeper"
-        lappend lines [device $cell MKEEP1 MKEEP1 KEEP X   VPWR VPB]
-        lappend lines [device $cell MKEEP2 MKEEP2 DYN  X   KEEP VPB]
+        lappend lines [device $cell MKEEP1 MKEEP1 KEEP1 X  VPWR  VPB]
+        lappend lines [device $cell MKEEP2 MKEEP2 KEEP2 X  KEEP1 VPB]
+        lappend lines [device $cell MKEEP3 MKEEP3 DYN   X  KEEP2 VPB]
     }
     lappend lines "* evaluation legs and diode footer"
     lappend lines {*}[legs $cell $fanin]

@@ -30,13 +30,15 @@ size  ivdo__dfd_or8_ref  M5      nfet     0.42  0.15  1
 
 # Library form, as the dfd circuit study chose it (Ivdo circuit study,
 # section 2.2): the VREF NOR is M4X, M4, M3 and M3X, MKGR restores KG in
-# precharge, and the DYN keeper is MKEEP1 over MKEEP2, both on X. M2 and
-# M3 are nfet_01v8_lvt, where the study shows the gain.
+# precharge, and the DYN keeper is MKEEP1 to MKEEP3 in series, all on X.
+# M2 and M3 are nfet_01v8_lvt and MP is pfet_01v8, where the study shows
+# the gain.
 size  ivdo__dfd_or8_1    MCKP    pfet     0.84  0.15  1
 size  ivdo__dfd_or8_1    MCKN    nfet     0.42  0.15  1
 size  ivdo__dfd_or8_1    MPRE    pfet     0.42  0.15  1
 size  ivdo__dfd_or8_1    MKEEP1  pfet     0.42  0.30  1
 size  ivdo__dfd_or8_1    MKEEP2  pfet     0.42  0.30  1
+size  ivdo__dfd_or8_1    MKEEP3  pfet     0.42  0.30  1
 size  ivdo__dfd_or8_1    MLEG    nfet     0.42  0.15  1
 size  ivdo__dfd_or8_1    M2      nfet_lvt 2.00  0.15  1
 size  ivdo__dfd_or8_1    M1      nfet     0.42  0.15  1
@@ -45,7 +47,7 @@ size  ivdo__dfd_or8_1    M4      pfet     0.84  0.15  1
 size  ivdo__dfd_or8_1    M3      nfet_lvt 6.00  0.15  1
 size  ivdo__dfd_or8_1    M3X     nfet     0.42  0.15  1
 size  ivdo__dfd_or8_1    MKGR    nfet     0.42  0.15  1
-size  ivdo__dfd_or8_1    MP      pfet     2.00  0.15  1
+size  ivdo__dfd_or8_1    MP      pfet_svt 0.64  0.15  1
 size  ivdo__dfd_or8_1    MN      nfet     0.42  0.15  1
 size  ivdo__dfd_or8_1    M5      nfet     1.26  0.15  1
 

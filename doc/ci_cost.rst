@@ -300,8 +300,8 @@ points will cost more than fd_or8's. If their sessions cost 40 % more than
 fd_or8's, the stage reaches 22, so each is measured against the budget
 when it lands. The unit tests took 2.75 core-minutes against their budget
 of 2 (run L4) and stay listed in signoff/pending. The dfd circuit study
-(``make study``) is not a CI stage. Its run S1 of the Ivdo circuit study
-took about 12 minutes of wall time with seven sessions at once on the
-8-core machine. The models group is well inside
+(``make study``) is not a CI stage. Its run S1 of the Ivdo circuit study,
+43 variants at five corners, took about 15 minutes of wall time with
+eight sessions at once on the 8-core machine. The models group is well inside
 its share, which leaves room in the 30 core-minutes that it shares with
 the drawn group.

@@ -1169,3 +1169,104 @@ delays agree with the kit's Liberty. The bench runs on the schematic.
 A ``.subckt`` line continued on ``+`` lines was refused with an ngspice
 error, though such a netlist is valid. The bench now joins the continued
 lines (tests/bench.test, bench-subckt-continued).
+
+
+12. Review of the dfd circuit study
+===================================
+
+The dfd circuit study (Ivdo circuit study, section 2) had a design review
+of its own before it landed, made apart from the study and from the
+issue's requirements, the study document, the dfd rows of the pending
+list, the schematics, the variants and the dfd parts of the bench alone.
+It reviewed the form of an earlier run S1, with MP a pfet_01v8_hvt of
+2.00 um, two keepers in series on X and VREF at 1.2 V, and the study was
+run again after its findings. Each finding was shown by a bench
+run on an edited copy of the schematic, and each run is kept with its
+folder name below. The findings, what was changed and what covers each
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With 1.79 fF on DYN, the wiring of the drawn fd_or8, X reached
+       only 5.0 % of VDD at ss_100C_1v60 and rose 27.6 ns after A0
+       (cdyn_ss). At fs_025C_1v80, 1.0 fF held X at 5.6 % for 265 ns
+       while VPWR delivered 9.5 uA (dyn10_fs, probe_fs). The keeper on X
+       stays fully on until X rises, and with one leg through the diode
+       footer it held DYN at 1.47 V, above the hvt MP's trip point, so
+       the cell evaluated only by winning a race. 150 ps input edges at
+       fs held X at 10.1 % for 153 ns with no added capacitance
+       (ramp150_fs).
+     - high
+     - MP is a pfet_01v8 of 0.64 um and the keeper three pfet_01v8_hvt of
+       0.42/0.30 in series, so that one leg holds DYN below MP's trip
+       point with the keeper fully on. The study carries 1.79 fF on DYN in
+       the forms whose names end in cdyn, at five corners. Slower input
+       edges were not run on the chosen form.
+     - runs S1 and S2 of the circuit study: lib_cdyn_v11, keep2_cdyn,
+       mp_hvt_cdyn, mp_hvt_keep2_cdyn, drive_kgb_cdyn (sections 2.4 and
+       2.5); ``review:study:dfd_slow_edges`` for the edges
+   * - R2
+     - At fs_025C_1v80 the form read 4.84 times fd's delay at VREF 1.0 V
+       and 3.44 times at 1.1 V (lib_v10_fs, lib_v11_fs), so the rule of
+       1.2 V sat less than 0.1 V above a failing value, and the tracking
+       rule 0.6 VDD failed there (3.62 times, lib_v06vdd_fs). The study's
+       VREF claims held only at its three corners.
+     - high
+     - The study runs fs_025C_1v80 and sf_025C_1v80 beside the plan's
+       three corners, and the VREF rule is chosen on all five.
+     - run S1, the VREF sweep at five corners (circuit study, section
+       2.7)
+   * - R3
+     - The dfd rows of the pending list named the sizes and VREF of an
+       earlier form, and quoted kick times, fault levels, a dyn_low_mv
+       window and a static power that run S1 did not show.
+     - medium
+     - The rows were rewritten from run S1 of the chosen form.
+     - signoff/pending, the dfd rows
+   * - R4
+     - The form read 610 mV of dyn_low_mv at fs_025C_1v80 (lib_fs), above
+       the 580 mV edge, while the footer-tie fault read 617 mV at tt
+       (cut_m2_tt), so no single window both holds the form and catches
+       the fault. At fs the footer-tie fault never evaluated, and the
+       bench stopped on the long run's own delay measure instead of
+       printing a failing figure (cut_m2_fs).
+     - medium
+     - The long run no longer measures a delay of its own (R5), so a
+       stuck evaluation prints its figures. In the chosen form the fault
+       meets every limit and lies 41 mV to 132 mV above the form's
+       dyn_low_mv at each corner, inside the form's span over the five
+       corners, so no row catches it yet.
+     - ``plan:spec:dfd_or8_dyn_low_window`` and
+       ``plan:fault:dfd_or8_footer_tie_design``; tests/bench.test,
+       bench-long-delay-garbled
+   * - R5
+     - In the stuck evaluation of R1, x_high_long_pct read 99.3 % because
+       it started from the long run's own delay plus 1 ns, and
+       leak_evaluated_nw read 0.0074 nW because it is averaged at the end
+       of the 1 ms hold (dyn10_fs). tp_ps read 87.7 ns, the rise of X
+       many cycles later.
+     - medium
+     - x_high_long_pct starts from the timing run's delay of A0 plus
+       1 ns, so a late evaluation reads low. A stuck evaluation also fails
+       x_high_pct and tp_ps, whose late reading is past its limit. No
+       static read was added after the input edge.
+     - tests/bench.test, bench-long-delay-garbled and bench-x-high-long;
+       ``plan:bench:dfd_stuck_op`` for the static read
+
+The review also tried the directions below and found them sound. At
+sf_025C_1v80 the form met every limit, with x_prehigh_pct 5.70 % (lib_sf).
+At ff_n40C_1v95 hold, leakage and kick passed (lib_ffn40). MN cut at tt
+read x_kick_ns 1.66 ns with X's peak at 27.3 % of VDD and KG unmoved
+(cut_mn_tt). 1.34 fF on FOOT alone at ss gave 726 ps (cfoot_ss), the whole
+fd_or8 wiring at tt 380 ps (wire_tt), 150 ps edges at ss 846 ps
+(ramp150_ss) and 300 ps edges at tt 515 ps (ramp300_tt). The kick's
+charge check integrates the kick source's own current, so it shows that
+the stated charge was driven, not that it stayed on X.

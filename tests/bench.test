@@ -456,6 +456,10 @@ test bench-select-unknown-run {selecting a run the subject lacks is an error} -b
     ivdo::study::select {} [ivdo::study::subject $cell] k 1.8 0
 } -returnCodes error -match glob -result {*ivdo__fd_or8_1 has no run k*}
 
+test bench-long-delay-garbled {the long run refuses a first-input delay that is no number} -body {
+    ivdo::study::long {} [ivdo::study::subject ivdo__dfd_or8_1] 1.8 2.5e-9 1e-3 nan
+} -returnCodes error -match glob -result {*delay of the first input is 'nan'*}
+
 test bench-long-plan {the long run: the first input rises after the clock and stays high} -body {
     lassign [ivdo::stimulus::long_plan {A0 A1}] clock edges input end
     list [llength [dict get $edges A0]] [dict get $edges A1] \

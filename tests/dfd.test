@@ -194,7 +194,7 @@ test dfd-table {a miss is marked and counted, a failed run keeps its figures and
     set results [dict create \
         {a tt_025C_1v80} {tp_ps 300 tp_ratio 1.5 hold_x_pct 12} \
         {a ss_100C_1v60} {error "UNA bracket fails" {tp_ps 600 tp_ratio 2.0 hold_x_pct 1}}]
-    set lines [lrange [split [ivdo::dfd::table $variants $results] \n] end-1 end]
+    set lines [lrange [split [ivdo::dfd::table $variants $results {tt_025C_1v80 ss_100C_1v60}] \n] end-1 end]
     list [lindex [lindex $lines 0] 5] [lindex [lindex $lines 0] end] \
         [lindex [lindex $lines 1] 5] [string match "*0 error: UNA bracket fails" [lindex $lines 1]]
 } -result {12* 1 1 1}
@@ -206,6 +206,10 @@ test dfd-option-unknown {an unknown option stops the study} -body {
 test dfd-option-no-value {an option without its value stops the study} -body {
     ivdo::dfd::main {-out}
 } -returnCodes error -match glob -result {*option '-out' has no value*}
+
+test dfd-corner-unknown {an unknown corner stops the study} -body {
+    ivdo::dfd::main [list -out $build/corner -corners tt_025C_1v80,nokit_corner]
+} -returnCodes error -match glob -result {*unknown corner 'nokit_corner'*}
 
 test dfd-only-unknown {an unknown variant in -only stops the study} -body {
     ivdo::dfd::main [list -out $build/only -only lib,nosuch]

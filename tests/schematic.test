@@ -81,18 +81,18 @@ test schematic-dfd-reference {reference form: VREF inverter on FOOT, no DYN keep
     nodes ivdo__dfd_or8_ref {M4 M3 M2 MN MP M5 MKEEP M4X}
 } -result {{M4 KG FOOT VREF VPB} {M3 KG FOOT VGND VNB} {M2 FOOT FOOT VGND VNB} {MN X KG VGND VNB} {MP X DYN VPWR VPB} {M5 X CLKB VGND VNB} {MKEEP absent} {M4X absent}}
 
-test schematic-dfd-library {library form: NOR of FOOT and X on KG, two keepers in series on X} -setup {
+test schematic-dfd-library {library form: NOR of FOOT and X on KG, its restore, three keepers in series on X} -setup {
     ivdo::sizes::load [file join $root cells sizes.tcl]
 } -body {
-    nodes ivdo__dfd_or8_1 {M4X M4 M3 M3X MKEEP1 MKEEP2 MN}
-} -result {{M4X KGX X VREF VPB} {M4 KG FOOT KGX VPB} {M3 KG FOOT VGND VNB} {M3X KG X VGND VNB} {MKEEP1 KEEP X VPWR VPB} {MKEEP2 DYN X KEEP VPB} {MN X KG VGND VNB}}
+    nodes ivdo__dfd_or8_1 {M4X M4 M3 M3X MKGR MKEEP1 MKEEP2 MKEEP3 MN}
+} -result {{M4X KGX X VREF VPB} {M4 KG FOOT KGX VPB} {M3 KG FOOT VGND VNB} {M3X KG X VGND VNB} {MKGR VREF CLKB KG VNB} {MKEEP1 KEEP1 X VPWR VPB} {MKEEP2 KEEP2 X KEEP1 VPB} {MKEEP3 DYN X KEEP2 VPB} {MN X KG VGND VNB}}
 
-test schematic-dfd-models {M2 and M3 of the library form are low-threshold, MP is the kit's own PMOS} -setup {
+test schematic-dfd-models {M2 and M3 of the library form are low-threshold, MP standard-threshold} -setup {
     ivdo::sizes::load [file join $root cells sizes.tcl]
 } -body {
     set found [devices [ivdo::schematic::netlist ivdo__dfd_or8_1]]
     lmap name {M2 M3 MP} {lindex [dict get $found $name] 5}
-} -result {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_hvt}
+} -result {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8}
 
 # fan-in 16
 

@@ -45,9 +45,9 @@ With `-from schematic` it measures a cell's schematic in cells/ instead,
 and `-vref` sets the VREF rule of a dfd form.
 
 `make study` runs the dfd circuit study, bench/dfd_study.tcl: every form
-of bench/dfd_variants.tcl on its schematic at tt_025C_1v80, ss_100C_1v60
-and ff_100C_1v95, beside ivdo__fd_or8_1, with `STUDY_JOBS` (default 4)
-sessions at once. It writes build/study/table.txt, with each figure past
+of bench/dfd_variants.tcl on its schematic at tt_025C_1v80, ss_100C_1v60,
+ff_100C_1v95, fs_025C_1v80 and sf_025C_1v80, beside ivdo__fd_or8_1, with
+`STUDY_JOBS` (default 4) sessions at once. It writes build/study/table.txt, with each figure past
 the study's limits marked. `make test` does not run it.
 
 ## 2. Tools
