@@ -67,7 +67,7 @@ Core-minutes are CPU time of a 2-core run read with ``time``.
      -
      - runs J3 and K3
    * - unit tests
-     - 102.7
+     - 121.6
      - 136.1
      - 2.75
      - 2
@@ -99,7 +99,7 @@ Core-minutes are CPU time of a 2-core run read with ``time``.
      - 20
      - run R2
    * - total of .ci/run
-     - 185
+     - 210
      - 313
      - 7.3
      -
@@ -116,10 +116,11 @@ The runs are as follows.
      - What was run
    * - J4
      - ``.ci/run`` on 8 cores from a fresh clone with an empty HOME, after
-       the dfd circuit study landed: 185 s, with 343 unit cases
+       the dfd circuit study landed: 210 s, with 345 unit cases
    * - L4
-     - ``make unit`` under ``taskset -c 6,7`` in the clone of run J4:
-       136.1 s of wall time and 164.8 s of CPU time for 343 cases, against
+     - ``make unit`` under ``taskset -c 6,7`` in a clone made before the
+       study's design review: 136.1 s of wall time and 164.8 s of CPU time
+       for 343 cases, against
        142.4 s for 269 cases in run L3. The new cases are those of the
        study driver, the dfd figures of the bench, the study schematics
        and the size reader's study marks, and the model-bin test now runs
