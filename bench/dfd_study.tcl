@@ -1,5 +1,5 @@
 # ==========================================================================
-#  dfd_study.tcl -- dfd circuit study: variants of both forms, three corners
+#  dfd_study.tcl -- dfd circuit study: variants of both forms, five corners
 # ==========================================================================
 # usage: tclsh bench/dfd_study.tcl -out DIR [-jobs N] [-only NAME,...]
 #                                  [-corners C,...] [-variants FILE]
@@ -94,9 +94,7 @@ proc ivdo::dfd::schematic {variant} {
         error "dfd: $form is no study form of the size file"
     }
     foreach {device kind w l} [dict get $variant sizes] {
-        set size [ivdo::sizes::get $form $device]
-        dict unset ivdo::sizes::table $form $device
-        ivdo::sizes::add $form $device $kind $w $l [dict get $size nf] "variant"
+        ivdo::sizes::resize $form $device $kind $w $l "variant"
     }
     set text [ivdo::schematic::netlist $form]
     foreach edit [dict get $variant edits] {
@@ -124,6 +122,9 @@ proc ivdo::dfd::pool {commands jobs} {
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "dfd: jobs '$jobs' is not a positive count"
     }
+    if {$jobs > $ivdo::ngspice::cap} {
+        error "dfd: jobs $jobs is over the cap of $ivdo::ngspice::cap runs at once"
+    }
     set state(waiting) $commands
     set state(running) 0
     set state(results) [dict create]
@@ -144,17 +145,32 @@ proc ivdo::dfd::pool {commands jobs} {
     return $state(results)
 }
 
+# One run's output as it comes; at its end, its result. Any error here
+# ends that run as a failure, since an error in an event handler would
+# leave the pool waiting for good.
 proc ivdo::dfd::gather {channel key folder} {
     variable state
-    append state(out,$channel) [read $channel]
-    if {![eof $channel]} return
+    if {[catch {
+        append state(out,$channel) [read $channel]
+        set done [eof $channel]
+    } message]} {
+        catch {close $channel}
+        finish $key [list error "reading the bench's output: $message" {}]
+        return
+    }
+    if {!$done} return
     fconfigure $channel -blocking 1
     set failed [catch {close $channel} message]
     set text $state(out,$channel)
     unset state(out,$channel)
-    set handle [open [file join $folder figures.txt] w]
-    puts -nonewline $handle $text
-    close $handle
+    if {[catch {
+        set handle [open [file join $folder figures.txt] w]
+        puts -nonewline $handle $text
+        close $handle
+    } written]} {
+        finish $key [list error "writing figures.txt: $written" {}]
+        return
+    }
     if {$failed} {
         set reason [string trim [lindex [split [read_file [file join $folder stderr.txt]] \n] 0]]
         if {$reason eq ""} {
@@ -164,12 +180,17 @@ proc ivdo::dfd::gather {channel key folder} {
         if {[string trim $text] ne "" && [catch {figures $text} partial]} {
             set partial {}
         }
-        dict set state(results) $key [list error $reason $partial]
+        finish $key [list error $reason $partial]
     } elseif {[catch {figures $text} parsed]} {
-        dict set state(results) $key [list error $parsed {}]
+        finish $key [list error $parsed {}]
     } else {
-        dict set state(results) $key $parsed
+        finish $key $parsed
     }
+}
+
+proc ivdo::dfd::finish {key result} {
+    variable state
+    dict set state(results) $key $result
     incr state(running) -1
 }
 
@@ -197,6 +218,17 @@ proc ivdo::dfd::figures {text} {
         error "dfd: the bench printed no figure"
     }
     return $found
+}
+
+# whether the study holds a figure to a limit
+proc ivdo::dfd::limited {name} {
+    variable limits
+    foreach {figure sense limit} $limits {
+        if {$figure eq $name} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # verdict of one figure: ok, miss, or - where the row has no such figure
@@ -277,7 +309,7 @@ proc ivdo::dfd::table {variants results corners} {
                     continue
                 }
                 set text [format %.4g [dict get $figures $column]]
-                if {[catch {verdict $figures $column} mark] == 0 && $mark eq "miss"} {
+                if {[limited $column] && [verdict $figures $column] eq "miss"} {
                     append text *
                     incr misses
                 }

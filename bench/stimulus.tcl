@@ -302,13 +302,15 @@ proc ivdo::stimulus::long_plan {data} {
 # Kick run: the first input evaluates in cycle 0, then in cycle 1 the
 # inputs stay low and a unit pulse drives the kick source, so the kick
 # meets KG as the precharge after an evaluation left it. Returns {clock
-# edges pulse begin end}, with begin and end the 50 % points of the pulse;
-# the clock's fall in cycle 1 closes the window.
+# edges pulse begin end window}, with begin and end the 50 % points of the
+# pulse and window the end of cycle 1's evaluation, where the clock source
+# starts to fall.
 proc ivdo::stimulus::kick_plan {data} {
     variable kick_delay
     variable kick_length
     variable after_clock
     variable before_fall
+    variable ramp
     set begin [expr {[clock_rise 1] + $kick_delay}]
     set end   [expr {$begin + $kick_length}]
     set edges [dict create]
@@ -318,7 +320,8 @@ proc ivdo::stimulus::kick_plan {data} {
     dict set edges [lindex $data 0] [list \
         [list [expr {[clock_rise 0] + $after_clock}] 1] \
         [list [expr {[clock_fall 0] - $before_fall}] 0]]
-    return [list [clock_edges 2] $edges [list [list $begin 1] [list $end 0]] $begin $end]
+    set window [expr {[clock_fall 1] - $ramp / 2.0}]
+    return [list [clock_edges 2] $edges [list [list $begin 1] [list $end 0]] $begin $end $window]
 }
 
 # UNA run: one precharge, then a unit trapezoid on every input; the

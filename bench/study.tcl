@@ -638,11 +638,11 @@ proc ivdo::study::run {name header files vdd folder {options {}}} {
         dict set edges l $clock $long_clock
     }
     if {"k" in $runs} {
-        lassign [ivdo::stimulus::kick_plan $data] kick_clock kick_edges kick_pulse kick_begin kick_end
+        lassign [ivdo::stimulus::kick_plan $data] kick_clock kick_edges kick_pulse \
+            kick_begin kick_end kick_window
         dict set edges k $kick_edges
         dict set edges k $clock $kick_clock
         dict set edges kick $kick_pulse
-        set kick_window [expr {[ivdo::stimulus::clock_fall 1] - $ivdo::stimulus::ramp / 2.0}]
     }
 
     set deck [deck $subject $header $files $vdd $edges]
@@ -781,16 +781,15 @@ proc ivdo::study::assemble {measured vdd clocked} {
             set kicked [dict get $measured kick]
             dict set figures x_kick_ns [expr {1e9 * [ivdo::figures::number "time above 10 %" [dict get $kicked above]]}]
             dict set figures x_kick_peak_pct [ivdo::figures::percent [dict get $kicked peak] $vdd]
-            # KG before the kick over VREF, and its least level after it over that
+            # KG before the kick over VREF, and its least level after it over
+            # that; the second has no meaning while KG is not above 0 V
             set before [ivdo::figures::number "KG before the kick" [dict get $kicked kg_before]]
             set vref [ivdo::figures::number "VREF" [dict get $kicked vref]]
             if {$vref <= 0} {
                 error "study: VREF is $vref V, not positive"
             }
             dict set figures kg_restore_pct [expr {100.0 * $before / $vref}]
-            if {$before <= 0} {
-                dict set figures kg_kick_pct 0.0
-            } else {
+            if {$before > 0} {
                 dict set figures kg_kick_pct [expr {100.0 * [ivdo::figures::number "least KG" [dict get $kicked kg_low]] / $before}]
             }
         }

@@ -142,6 +142,18 @@ proc ivdo::sizes::add {cell device kind w l nf where} {
         kind $kind model [dict get $kit model] w $w l $l nf $nf]
 }
 
+# another kind and size for a device already sized, its fingers kept
+proc ivdo::sizes::resize {cell device kind w l where} {
+    variable table
+    set nf [dict get [get $cell $device] nf]
+    set kept [dict get $table $cell $device]
+    dict unset table $cell $device
+    if {[catch {add $cell $device $kind $w $l $nf $where} message options]} {
+        dict set table $cell $device $kept
+        return -options $options $message
+    }
+}
+
 # size of one device as a dict: kind model w l nf
 proc ivdo::sizes::get {cell device} {
     variable table

@@ -1178,9 +1178,10 @@ The dfd circuit study (Ivdo circuit study, section 2) had a design review
 of its own before it landed, made apart from the study and from the
 issue's requirements, the study document, the dfd rows of the pending
 list, the schematics, the variants and the dfd parts of the bench alone.
-It reviewed the form of an earlier run S1, with MP a pfet_01v8_hvt of
-2.00 um, two keepers in series on X and VREF at 1.2 V, and the study was
-run again after its findings. Each finding was shown by a bench
+Its runs were made on the form of an earlier run S1, with MP a
+pfet_01v8_hvt of 2.00 um, two keepers in series on X and VREF at 1.2 V.
+The study was run again after its findings, and the final form was not
+put to it again. Each finding was shown by a bench
 run on an edited copy of the schematic, and each run is kept with its
 folder name below. The findings, what was changed and what covers each
 are listed below.

@@ -388,9 +388,9 @@ test bench-x-kick-garbled {a kick time that is no number is an error} -body {
     ivdo::study::assemble [dfd_measured {kick above} nan] 1.8 1
 } -returnCodes error -match glob -result {*time above 10 % is 'nan'*}
 
-test bench-kg-low-before {KG below ground before the kick reads as not restored} -body {
+test bench-kg-low-before {KG below ground before the kick reads as not restored, with no kick share} -body {
     set figures [ivdo::study::assemble [dfd_measured {kick kg_before} -0.06] 1.8 1]
-    lmap name {kg_restore_pct kg_kick_pct} {format %.6g [dict get $figures $name]}
+    list [format %.6g [dict get $figures kg_restore_pct]] [dict exists $figures kg_kick_pct]
 } -result {-6 0}
 
 test bench-kg-vref-zero {a VREF of 0 V is an error} -body {
@@ -467,16 +467,17 @@ test bench-long-plan {the long run: the first input rises after the clock and st
 } -result {1 {} 1 0.001}
 
 test bench-kick-plan {A0 evaluates in cycle 0 and the kick lies inside cycle 1's evaluation} -body {
-    lassign [ivdo::stimulus::kick_plan {A0 A1}] clock edges pulse begin end
+    lassign [ivdo::stimulus::kick_plan {A0 A1}] clock edges pulse begin end window
     ivdo::stimulus::pwl $pulse
     ivdo::stimulus::pwl [dict get $edges A0]
     set ramp $ivdo::stimulus::ramp
     list [llength $clock] [llength [dict get $edges A0]] [dict get $edges A1] \
         [expr {[lindex [dict get $edges A0] 1 0] < [ivdo::stimulus::clock_fall 0]}] \
         [expr {$begin - $ramp / 2.0 > [ivdo::stimulus::clock_rise 1] + $ramp / 2.0}] \
-        [expr {$end + $ramp / 2.0 < [ivdo::stimulus::clock_fall 1] - $ramp / 2.0}] \
+        [expr {$end + $ramp / 2.0 < $window}] \
+        [expr {abs($window - ([ivdo::stimulus::clock_fall 1] - $ramp / 2.0)) < 1e-15}] \
         [format %.3g [expr {$end - $begin}]]
-} -result {4 2 {} 1 1 1 1e-10}
+} -result {4 2 {} 1 1 1 1 1e-10}
 
 test bench-from-garbled {-from takes extracted or schematic only} -body {
     bench_command {} $cell -corner $typical -from layout

@@ -86,6 +86,13 @@ test dfd-schematic-form {a form that is no study form is an error} -body {
     ivdo::dfd::schematic [dict create form ivdo__fd_or8_1 sizes {} edits {} vref 1.0 note {}]
 } -returnCodes error -match glob -result {*ivdo__fd_or8_1 is no study form of the size file}
 
+test dfd-schematic-kind {a size change to an unknown kind is an error and leaves the size file's size} -body {
+    set failed [catch {ivdo::dfd::schematic [dict create form ivdo__dfd_or8_1 \
+        sizes {MN nofet 1.00 0.15} edits {} vref 1.0 note {}]} message]
+    list $failed [string match "*unknown model 'nofet'*" $message] \
+        [dict get [ivdo::sizes::get ivdo__dfd_or8_1 MN] w]
+} -result {1 1 0.42}
+
 test dfd-schematic-device {a size change of a device the form lacks is an error} -body {
     ivdo::dfd::schematic [dict create form ivdo__dfd_or8_ref sizes {MKEEP pfet 0.42 0.30} \
         edits {} vref 1.0 note {}]
@@ -180,6 +187,22 @@ test dfd-pool {runs keep their own figures; a failed one keeps its reason and wh
     list [dict get $results a] [dict get $results c] [dict get $results b] \
         [string match "*bench line 'deck loaded'*" [lindex [dict get $results d] 1]]
 } -result {{tp_ps 300 hold_x_pct 0.5} {tp_ps 500 hold_x_pct 0.5} {error {study: figures: UNA bracket fails} {tp_ps 400}} 1}
+
+test dfd-pool-cap {a job count one over the ngspice cap is refused} -body {
+    ivdo::dfd::pool [list [stand_in z ok 1]] [expr {$ivdo::ngspice::cap + 1}]
+} -returnCodes error -match glob -result {*jobs 17 is over the cap of 16 runs at once}
+
+test dfd-pool-unwritable {a run whose figures cannot be written fails alone} -setup {
+    file delete -force [file join $build w1]
+    file mkdir [file join $build w1 figures.txt]
+} -body {
+    set results [ivdo::dfd::pool [list [stand_in w1 ok 300] [stand_in w2 ok 400]] 2]
+    list [lindex [dict get $results w1] 0] \
+        [string match "*writing figures.txt*" [lindex [dict get $results w1] 1]] \
+        [dict get $results w2 tp_ps]
+} -cleanup {
+    file delete -force [file join $build w1]
+} -result {error 1 400}
 
 test dfd-pool-jobs {a job count of 0 is refused} -body {
     ivdo::dfd::pool [list [stand_in z ok 1]] 0
