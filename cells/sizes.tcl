@@ -51,6 +51,5 @@ size  ivdo__dfd_or8_1    MP      pfet_svt 0.64  0.15  1
 size  ivdo__dfd_or8_1    MN      nfet     0.42  0.15  1
 size  ivdo__dfd_or8_1    M5      nfet     1.26  0.15  1
 
-# circuit-study schematics, not drawn
+# circuit-study schematic, not drawn
 study ivdo__dfd_or8_ref  reference form of the dfd circuit study, never drawn
-study ivdo__dfd_or8_1    library form, measured on its schematic until step 5 of the plan draws it

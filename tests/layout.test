@@ -353,9 +353,9 @@ test layout-bridge-misses {an inverter pfet of 1.00 takes the X bridge off the k
     outcome bridge_misses
 } -result {error {fd_or: the X bridge at 1.445 to 1.615 misses the keeper pad at 1.69}}
 
-test layout-dfd-not-built {a topology with no generator fails} -body {
-    outcome dfd_not_built
-} -result {error {layout: topology dfd is not built yet (ivdo__dfd_or8_1)}}
+test layout-ccd-not-built {a topology with no generator fails} -body {
+    outcome ccd_not_built
+} -result {error {layout: topology ccd is not built yet (ivdo__ccd_or8_1)}}
 
 test layout-not-a-cell {a name outside the pattern fails} -body {
     outcome not_a_cell
@@ -388,6 +388,184 @@ test layout-gate-column-misaligned {n and p gates 0.05 apart fail} -body {
 test layout-gate-column-aligned {aligned n and p gates join} -body {
     outcome gate_column_aligned
 } -result {ok {}}
+
+# dfd OR8 from cells/sizes.tcl
+
+# ports of the writer's dfd OR8
+proc dfd_ports {} {
+    ivdo::sizes::load [file join $::root cells sizes.tcl]
+    foreach line [split [ivdo::schematic::netlist ivdo__dfd_or8_1] \n] {
+        if {[string match ".subckt *" $line]} {
+            return [lrange $line 2 end]
+        }
+    }
+    error "schematic: no .subckt line"
+}
+
+# one LEF pin's block of lines
+proc lef_pin_block {text name} {
+    if {![regexp "\n\\s*PIN $name\n(.*?)\n\\s*END $name\n" $text - block]} {
+        error "lef: no pin $name"
+    }
+    return $block
+}
+
+test layout-dfd-size {dfd OR8 on the site grid, 2.72 tall, LEF agrees} -body {
+    lassign [outcome dfd] code width
+    lassign [mag_size [mag ivdo__dfd_or8_1]] mag_width height
+    lassign [lef_size [lef ivdo__dfd_or8_1]] lef_width
+    list $code [on_sites $width] [expr {abs($width - $mag_width) < 1e-6}] \
+        [expr {abs($width - $lef_width) < 1e-6}] [format %.3f $height] \
+        [expr {round($width / $site)}]
+} -result {ok 1 1 1 2.720 37}
+
+test layout-dfd-port-order {mag ports and LEF pins follow the schematic's ports} -body {
+    outcome dfd
+    set names {}
+    foreach pin [lef_pins [lef ivdo__dfd_or8_1]] {
+        lappend names [dict get $pin name]
+    }
+    set ports [mag_ports [mag ivdo__dfd_or8_1]]
+    list [expr {$ports eq [dfd_ports]}] [expr {$names eq $ports}] $ports
+} -result {1 1 {A0 A1 A2 A3 A4 A5 A6 A7 CLK VGND VNB VPB VPWR VREF X}}
+
+test layout-dfd-vref-pin {VREF is an input signal pin on met2 alone} -body {
+    outcome dfd
+    set block [lef_pin_block [lef ivdo__dfd_or8_1] VREF]
+    list [regexp -line {^\s*DIRECTION INPUT ;$} $block] [regexp -line {^\s*USE SIGNAL ;$} $block] \
+        [lsort -unique [regexp -all -inline -line {LAYER \S+} $block]]
+} -result {1 1 {{LAYER met2}}}
+
+test layout-dfd-signal-pins-li1 {every other signal pin is on li1 alone} -body {
+    outcome dfd
+    set wrong {}
+    foreach pin [lef_pins [lef ivdo__dfd_or8_1]] {
+        set name [dict get $pin name]
+        if {$name in {VGND VNB VPB VPWR VREF}} continue
+        if {[dict get $pin layers] ne "li1"} {
+            lappend wrong $name [dict get $pin layers]
+        }
+    }
+    set wrong
+} -result {}
+
+# VREF's met2 column leaves every li1 signal pin a part outside it, with
+# room for a via1 landing and met2 spacing (0.13 + 0.14) on either side,
+# where the router can take the pin up past met1
+test layout-dfd-vref-own-track {every li1 signal pin reaches out from under VREF} -body {
+    outcome dfd
+    set text [lef ivdo__dfd_or8_1]
+    regexp {RECT (\S+) \S+ (\S+) \S+ ;} [lef_pin_block $text VREF] - vx1 vx2
+    set low  [expr {$vx1 - 0.27}]
+    set high [expr {$vx2 + 0.27}]
+    set blocked {}
+    foreach pin [lef_pins $text] {
+        set name [dict get $pin name]
+        if {[dict get $pin layers] ne "li1"} continue
+        set free 0
+        foreach {- x1 x2} [regexp -all -inline {RECT (\S+) \S+ (\S+) \S+ ;} [lef_pin_block $text $name]] {
+            if {$x1 < $low || $x2 > $high} {
+                set free 1
+            }
+        }
+        if {!$free} {
+            lappend blocked $name
+        }
+    }
+    set blocked
+} -result {}
+
+# the kit's met2 tracks of sky130_fd_sc_hd: x = 0.23 + 0.46 n
+test layout-dfd-vref-on-track {VREF's met2 column is centred on a met2 track} -body {
+    outcome dfd
+    regexp {RECT (\S+) \S+ (\S+) \S+ ;} [lef_pin_block [lef ivdo__dfd_or8_1] VREF] - x1 x2
+    set tracks [expr {(($x1 + $x2) / 2.0 - 0.23) / 0.46}]
+    list [format %.2f [expr {($x1 + $x2) / 2.0}]] [expr {abs($tracks - round($tracks)) < 1e-6}]
+} -result {4.37 1}
+
+test layout-track-on {a point on a met2 track stays} -body {
+    outcome track_on
+} -result {ok 4.37}
+
+test layout-track-past {a point just past a met2 track goes to the next} -body {
+    outcome track_past
+} -result {ok 4.83}
+
+test layout-track-layer {a layer with no track grid fails} -body {
+    outcome track_layer
+} -result {error {dfd_or: no track grid for met5}}
+
+test layout-dfd-net-labels {DYN, FOOT, KG and CLKB labelled, with no port} -body {
+    outcome dfd
+    set found {}
+    foreach label [mag_labels [mag ivdo__dfd_or8_1]] {
+        lassign $label name layer index
+        if {$name in {DYN FOOT KG CLKB} && $index eq ""} {
+            lappend found $name
+        }
+    }
+    lsort $found
+} -result {CLKB DYN FOOT KG}
+
+test layout-dfd-hvtp-hints {HVTP hint as four rectangles, cut around MP} -body {
+    outcome dfd
+    regexp -line {^string MASKHINTS_HVTP (.*)$} [mag ivdo__dfd_or8_1] - values
+    llength $values
+} -result 16
+
+test layout-dfd-m5-four {M5 of 2.00, four fingers of 0.50, fails} -body {
+    outcome dfd_m5_four
+} -result {error {dfd_or: M5 is drawn as two fingers, not 4}}
+
+test layout-dfd-m3-nf {M3 given two fingers in the size file fails} -body {
+    outcome dfd_m3_nf
+} -result {error {dfd_or: M3 has 2 fingers in the size file; the generator folds devices itself}}
+
+# fingers at the band and just past it
+test layout-dfd-fingers-at {1.30 in a band of 0.65 is two fingers} -body {
+    outcome fingers_at
+} -result {ok {2 0.65}}
+
+test layout-dfd-fingers-past {1.32 in a band of 0.65 is three fingers} -body {
+    outcome fingers_past
+} -result {ok {3 0.44}}
+
+test layout-dfd-fingers-none {no finger count on the grid fails} -body {
+    outcome fingers_none
+} -result {error {dfd_or: no finger count splits 1.00 um into fingers of at most 0.001 um on the grid}}
+
+# implant hints
+test layout-hint-odd {three values fail} -body {
+    outcome hint_odd
+} -result {error {row: HVTP rectangles need four values each, not '0 1.25 2'}}
+
+test layout-hint-garbled {a value that is no number fails} -body {
+    outcome hint_garbled
+} -result {error {row: HVTP rectangle value 'x' is not a number}}
+
+test layout-hint-empty-rect {a rectangle with x2 under x1 fails} -body {
+    outcome hint_empty_rect
+} -result {error {row: HVTP rectangle 2 1.25 0 2.72 is empty}}
+
+test layout-hint-none {an empty list for one layer fails} -body {
+    outcome hint_none
+} -result {error {row: HVTP rectangles need four values each, not ''}}
+
+test layout-hint-layer {a layer that is no implant fails} -body {
+    outcome hint_layer
+} -result {error {row: no implant hint layer 'NOPE'}}
+
+test layout-hint-set {an LVTN hint joins the bands} -body {
+    outcome hint_set
+} -result {ok {1 0.19 2 1.05}}
+
+test layout-hint-reset {the reset leaves the kit's three bands} -body {
+    outcome hint_reset
+} -result {ok {HVTP PSDM NSDM}}
+
+test layout-pad-shape {a pad shape the generator lacks fails} -body {
+    outcome pad_shape
+} -result {error {dfd_or: no pad shape round}}
 
 # a rule changed in a copy of rules.tcl
 

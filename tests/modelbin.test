@@ -228,10 +228,10 @@ test sizes-ref-unmarked {a reference form not marked study fails} -body {
     ivdo::sizes::load [file join $cases sizes_ref_unmarked.tcl]
 } -returnCodes error -match glob -result {*ivdo__dfd_or8_ref is a reference form but not marked study}
 
-test sizes-study-drawn-list {the committed size file draws fd_or8 alone} -body {
+test sizes-study-drawn-list {the committed size file draws fd_or8 and dfd_or8, and studies the reference form} -body {
     ivdo::sizes::load [file join $root cells sizes.tcl]
     list [ivdo::sizes::cells] [lsort [ivdo::sizes::studied]]
-} -result {ivdo__fd_or8_1 {ivdo__dfd_or8_1 ivdo__dfd_or8_ref}}
+} -result {{ivdo__fd_or8_1 ivdo__dfd_or8_1} ivdo__dfd_or8_ref}
 
 test sizes-minimum-unknown {model outside the table fails} -body {
     ivdo::sizes::minimum nokit

@@ -77,11 +77,27 @@ proc ivdo::draw::gate_column {lower upper} {
     rect polysilicon $x1 $top $x2 $bottom
 }
 
+# Magic type painted over a channel of some flavour; poly over diffusion
+# alone makes the standard device
+proc ivdo::draw::channel {kind flavour} {
+    if {$flavour eq ""} {
+        set flavour [expr {$kind eq "p" ? "hvt" : "svt"}]
+    }
+    switch -- $kind/$flavour {
+        n/svt - p/svt { return "" }
+        n/lvt         { return nmoslvt }
+        p/lvt         { return pmoslvt }
+        p/hvt         { return pmoshvt }
+    }
+    error "strip: no $flavour device of kind $kind"
+}
+
 # A diffusion strip: a row of gates and contact columns sharing one diffusion.
 # kind is n or p; edge is the diffusion's bottom (n) or top (p) in um.
-# items is a list of {contact X NET ?YLO YHI?} and {gate X NAME W L} in
-# increasing X. Returns a dict with, for every contact column, its cut
-# centres, and for every gate its poly extent.
+# items is a list of {contact X NET ?YLO YHI?} and {gate X NAME W L ?VT?}
+# in increasing X; two gates side by side are in series on one diffusion. VT is the threshold flavour of the kit's device: hvt
+# (the p default), svt (the n default) or lvt. Returns a dict with, for
+# every contact column, its cut centres, and for every gate its poly extent.
 proc ivdo::draw::strip {kind edge items} {
     set enclose [ivdo::rules::get diff_enclose]
     set cut     [ivdo::rules::get licon]
@@ -89,9 +105,9 @@ proc ivdo::draw::strip {kind edge items} {
     set keepout [ivdo::rules::get poly_to_diff]
     set endcap  [ivdo::rules::get poly_endcap]
     if {$kind eq "n"} {
-        set diff ndiffusion; set contact ndiffc; set channel ""
+        set diff ndiffusion; set contact ndiffc
     } elseif {$kind eq "p"} {
-        set diff pdiffusion; set contact pdiffc; set channel pmoshvt
+        set diff pdiffusion; set contact pdiffc
     } else {
         error "strip: kind must be n or p, not $kind"
     }
@@ -112,7 +128,8 @@ proc ivdo::draw::strip {kind edge items} {
             error "strip: items out of order at $item"
         }
         if {$type eq "gate"} {
-            lassign $item - x name w l
+            lassign $item - x name w l flavour
+            set paint [channel $kind $flavour]
             lassign [apply $band $w] y1 y2
             set left  [expr {$x - $l / 2.0}]
             set right [expr {$x + $l / 2.0}]
@@ -122,8 +139,21 @@ proc ivdo::draw::strip {kind edge items} {
             foreach step {-1 1} {
                 set j [expr {$i + $step}]
                 set neighbour [lindex $items $j]
+
+                # a series gate shares the diffusion between the two polys
+                if {[lindex $neighbour 0] eq "gate"} {
+                    lassign $neighbour - nx - nw nl
+                    if {abs($nw - $w) > 1e-9} {
+                        error "strip: series gates $name and [lindex $neighbour 2] differ in width"
+                    }
+                    if {$step * ($nx - $x) - ($l + $nl) / 2.0 < [ivdo::rules::get poly_spacing] - 1e-9} {
+                        error "strip: series gates $name and [lindex $neighbour 2] are closer than poly.2"
+                    }
+                    lappend reach [expr {$nx - $step * $nl / 2.0}]
+                    continue
+                }
                 if {[lindex $neighbour 0] ne "contact"} {
-                    error "strip: gate $name needs a contact column on each side"
+                    error "strip: gate $name needs a contact or a series gate on each side"
                 }
                 set cx [lindex $neighbour 1]
                 set far [expr {$cx + $step * ($cut / 2.0 + $enclose)}]
@@ -148,8 +178,8 @@ proc ivdo::draw::strip {kind edge items} {
             }
             rect $diff [lindex $reach 0] $y1 [lindex $reach 1] $y2
             rect polysilicon $left [expr {$y1 - $endcap}] $right [expr {$y2 + $endcap}]
-            if {$channel ne ""} {
-                rect $channel $left $y1 $right $y2
+            if {$paint ne ""} {
+                rect $paint $left $y1 $right $y2
             }
             dict set result gate $name [list $left [expr {$y1 - $endcap}] $right [expr {$y2 + $endcap}]]
         }

@@ -47,6 +47,7 @@ proc ivdo::layout::build {cell folder} {
     if {[info commands $generator] eq ""} {
         error "layout: topology $topology is not built yet ($cell)"
     }
+    ivdo::row::hint_rects {} {}
     cellname delete $cell
     load $cell -silent
     box values 0 0 0 0

@@ -2,7 +2,39 @@
 #  row.tcl -- rails, wells, boundary and pins of a row cell
 # ==========================================================================
 
-namespace eval ivdo::row {}
+namespace eval ivdo::row {
+    # implant hints of the cell being drawn, layer -> rectangles, in place
+    # of the full bands; empty for the bands alone
+    variable hints {}
+}
+
+# hint rectangles {x1 y1 x2 y2 ...} in um for one implant layer, for a
+# cell whose devices need a band cut back or grown to the edge; replaces
+# that layer's band; an empty list drops every override
+proc ivdo::row::hint_rects {layer rects} {
+    variable hints
+    if {$layer eq ""} {
+        set hints {}
+        return
+    }
+    if {$layer ni {HVTP LVTN NSDM PSDM}} {
+        error "row: no implant hint layer '$layer'"
+    }
+    if {[llength $rects] == 0 || [llength $rects] % 4} {
+        error "row: $layer rectangles need four values each, not '$rects'"
+    }
+    foreach value $rects {
+        if {![string is double -strict $value]} {
+            error "row: $layer rectangle value '$value' is not a number"
+        }
+    }
+    foreach {x1 y1 x2 y2} $rects {
+        if {$x2 <= $x1 || $y2 <= $y1} {
+            error "row: $layer rectangle $x1 $y1 $x2 $y2 is empty"
+        }
+    }
+    dict set hints $layer $rects
+}
 
 # Rails as in sky130_fd_sc_hd: met1 0.48 wide and li1 0.17 wide, centred
 # on the cell edges, with an mcon every site.
@@ -31,11 +63,13 @@ proc ivdo::row::wells {width} {
 
 # implant bands as in the kit's cells, in um: layer x1 y1 x2 y2
 proc ivdo::row::implant_bands {width} {
+    variable hints
     set rule ivdo::rules::get
-    return [list \
-        HVTP 0 [$rule hvtp_bottom] $width [$rule row_height] \
-        PSDM 0 [$rule psdm_bottom] $width [$rule psdm_top] \
-        NSDM 0 [$rule nsdm_bottom] $width [$rule nsdm_top]]
+    set bands [dict create \
+        HVTP [list 0 [$rule hvtp_bottom] $width [$rule row_height]] \
+        PSDM [list 0 [$rule psdm_bottom] $width [$rule psdm_top]] \
+        NSDM [list 0 [$rule nsdm_bottom] $width [$rule nsdm_top]]]
+    return [dict merge $bands $hints]
 }
 
 # Abutment box, LEF properties and full-width implant bands. The bands
@@ -49,8 +83,12 @@ proc ivdo::row::boundary {width} {
     property LEFclass CORE
     property LEFsite unithd
     property LEFsymmetry "X Y"
-    foreach {layer x1 y1 x2 y2} [implant_bands $w] {
-        property MASKHINTS_$layer "$x1 $y1 $x2 $y2"
+    foreach {layer rects} [implant_bands $w] {
+        set values {}
+        foreach value $rects {
+            lappend values [ivdo::draw::fmt $value]
+        }
+        property MASKHINTS_$layer [join $values]
     }
 }
 
@@ -62,9 +100,9 @@ proc ivdo::row::mend_hints {path width} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    foreach {layer x1 y1 x2 y2} [implant_bands $width] {
+    foreach {layer rects} [implant_bands $width] {
         set values {}
-        foreach value [list $x1 $y1 $x2 $y2] {
+        foreach value $rects {
             lappend values [expr {round($value / $grid)}]
         }
         set line "string MASKHINTS_$layer [join $values]"

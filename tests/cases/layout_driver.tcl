@@ -40,7 +40,9 @@ case or7 {ivdo::layout::build ivdo__fd_or7_1 $build}
 case or4_fingers {ivdo::layout::build ivdo__fd_or4_1 $build}
 case keeper_wide {ivdo::layout::build ivdo__fd_or6_1 $build}
 case bridge_misses {ivdo::layout::build ivdo__fd_or10_1 $build}
-case dfd_not_built {ivdo::layout::build ivdo__dfd_or8_1 $build}
+case ccd_not_built {ivdo::layout::build ivdo__ccd_or8_1 $build}
+case dfd_m5_four {ivdo::layout::build ivdo__dfd_or4_1 $build}
+case dfd_m3_nf {ivdo::layout::build ivdo__dfd_or6_1 $build}
 case not_a_cell {ivdo::layout::build ivdo__inv_1 $build}
 case ref_form {ivdo::layout::build ivdo__dfd_or8_ref $build}
 
@@ -58,8 +60,27 @@ case layer_alias {ivdo::draw::layer polycont}
 case gate_column_misaligned {ivdo::draw::gate_column {3.00 0.17 3.15 0.85} {3.05 1.60 3.20 2.56}}
 case gate_column_aligned {ivdo::draw::gate_column {3.00 0.17 3.15 0.85} {3.00 1.60 3.15 2.56}}
 
-# the OR8 under each changed rule copy, then the rules restored
+# dfd primitives: fingers at and just past the band, implant hints, pads
+case fingers_at {ivdo::dfd::fingers 1.30 0.65}
+case fingers_past {ivdo::dfd::fingers 1.32 0.65}
+case fingers_none {ivdo::dfd::fingers 1.00 0.001}
+case hint_odd {ivdo::row::hint_rects HVTP {0 1.25 2}}
+case hint_garbled {ivdo::row::hint_rects HVTP {0 1.25 x 2.72}}
+case hint_empty_rect {ivdo::row::hint_rects HVTP {2 1.25 0 2.72}}
+case hint_none {ivdo::row::hint_rects HVTP {}}
+case hint_layer {ivdo::row::hint_rects NOPE {0 0 1 1}}
+case hint_set {ivdo::row::hint_rects LVTN {1 0.19 2 1.05}; dict get [ivdo::row::implant_bands 3] LVTN}
+case hint_reset {ivdo::row::hint_rects {} {}; dict keys [ivdo::row::implant_bands 3]}
+case pad_shape {ivdo::dfd::pad {1 0.2 1.15 1} 1.075 1.3 round}
+case track_on {ivdo::dfd::track met2 4.37}
+case track_past {ivdo::dfd::track met2 4.375}
+case track_layer {ivdo::dfd::track met5 4.37}
+
+# the dfd OR8 from cells/sizes.tcl
 ivdo::sizes::load [file join $root cells sizes.tcl]
+case dfd {ivdo::layout::build ivdo__dfd_or8_1 $build}
+
+# the OR8 under each changed rule copy, then the rules restored
 foreach {name copy} $env(IVDO_RULES_COPIES) {
     source $copy
     case $name [list ivdo::layout::build ivdo__fd_or8_1 [file join $build $name]]
