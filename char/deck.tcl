@@ -17,7 +17,8 @@ namespace eval ivdo::char::deck {
     variable step_least 5e-12
 
     # settling time per farad of load (40 ps a femtofarad), about five
-    # output time constants at the slowest corner
+    # output time constants at the slowest corner; a cell's description
+    # may set its own with settle
     variable per_farad  4e4
     variable guard      10e-12
 
@@ -25,6 +26,13 @@ namespace eval ivdo::char::deck {
     variable edge_least    50e-12
     variable edge_per_farad 1.2e4
     variable steps_per_edge 40
+
+    # Held pin capacitance: a step of 100 mV about the held voltage, each
+    # way, settled 3 ns. A dfd cell's KG follows VREF through MKGR and
+    # through M4X and M4 in series, slower than an input's gates.
+    variable held_step   0.1
+    variable held_ramp   50e-12
+    variable held_settle 3e-9
 }
 
 # ports of the first .subckt line of a netlist
@@ -66,17 +74,24 @@ proc ivdo::char::deck::header {cell corner netlist title} {
     set vdd   [ivdo::corners::field $corner vdd]
     set ports [ports $netlist $cell]
     set bias  [ivdo::char::cells::bias $cell $vdd]
+    set held  [ivdo::char::cells::held $cell]
     set output [dict get $description output]
     set inputs [ivdo::char::cells::inputs $cell]
 
-    foreach pin [concat $inputs [list $output] [dict keys $bias]] {
+    foreach pin [concat $inputs [list $output] [dict keys $bias] [dict keys $held]] {
         if {$pin ni $ports} {
             error "deck: $netlist has no port $pin of $cell (ports: $ports)"
         }
     }
     foreach port $ports {
-        if {$port ni $inputs && $port ne $output && ![dict exists $bias $port]} {
-            error "deck: port $port of $cell is neither input, output nor bias"
+        if {$port ni $inputs && $port ne $output && ![dict exists $bias $port]
+                && ![dict exists $held $port]} {
+            error "deck: port $port of $cell is neither input, output, bias nor held"
+        }
+    }
+    dict for {pin volts} $held {
+        if {$volts > $vdd} {
+            error "deck: held pin $pin of $cell at $volts V lies above vdd, $vdd V, at $corner"
         }
     }
 
@@ -90,6 +105,9 @@ proc ivdo::char::deck::header {cell corner netlist title} {
     foreach pin $inputs {
         lappend lines "v_$pin $pin 0 pwl(0 0 1 0)"
     }
+    dict for {pin volts} $held {
+        lappend lines "v_$pin $pin 0 [held_wave $volts]"
+    }
     lappend lines "c_load $output 0 1f"
     dict for {node value} [dict get $description start] {
         set volts [ivdo::char::cells::volts $cell "start of node $node" $value $vdd]
@@ -99,10 +117,23 @@ proc ivdo::char::deck::header {cell corner netlist title} {
     return $lines
 }
 
-# power terms of the bias pins that are not at ground
+# constant pwl source of a held pin, which its capacitance point alters
+proc ivdo::char::deck::held_wave {volts} {
+    set level [format %.6g $volts]
+    return "pwl(0 $level 1 $level)"
+}
+
+# Power terms of the bias pins that are not at ground, then of the held
+# pins. A held pin such as VREF feeds part of the cell, so its power is
+# the cell's as well.
 proc ivdo::char::deck::supply_terms {cell vdd} {
     set terms {}
     dict for {pin volts} [ivdo::char::cells::bias $cell $vdd] {
+        if {$volts != 0} {
+            lappend terms "[format %.6g $volts]*i(v_$pin)"
+        }
+    }
+    dict for {pin volts} [ivdo::char::cells::held $cell] {
         if {$volts != 0} {
             lappend terms "[format %.6g $volts]*i(v_$pin)"
         }
@@ -131,11 +162,15 @@ proc ivdo::char::deck::step {ramp {load {}}} {
     return [format %.4g [expr {max($step_least, $fastest / $steps_per_edge)}]]
 }
 
-# settling time of the output for a load in pF
-proc ivdo::char::deck::tail {load ramp} {
+# settling time of a cell's output for a load in pF
+proc ivdo::char::deck::tail {cell load ramp} {
     variable settle
     variable per_farad
-    return [expr {$settle + $per_farad * $load * 1e-12 + 2 * $ramp}]
+    set own [ivdo::char::cells::settle $cell]
+    set least [expr {$own eq "" ? $settle : [dict get $own least]}]
+    set slope [expr {$own eq "" ? $per_farad : [dict get $own per_farad]}]
+    set skew  [expr {$own ne "" && [dict exists $own per_farad_ramp] ? [dict get $own per_farad_ramp] : 0}]
+    return [expr {$least + ($slope + $skew * $ramp) * $load * 1e-12 + 2 * $ramp}]
 }
 
 # Control lines of one timing arc point. The point is a dict with keys
@@ -164,7 +199,7 @@ proc ivdo::char::deck::arc {cell corner point} {
         set edge_at $start
         dict set waves $clock [wave 0 [list [list $edge_at $ramp $vdd]]]
     } elseif {$pin eq $clock} {
-        set edge_at [expr {$start + $clock_ramp + [tail $load 0]}]
+        set edge_at [expr {$start + $clock_ramp + [tail $cell $load 0]}]
         dict set waves $clock [wave 0 [list \
             [list $start $clock_ramp $vdd] [list $edge_at $ramp 0]]]
     } elseif {$edge eq "rise"} {
@@ -174,14 +209,17 @@ proc ivdo::char::deck::arc {cell corner point} {
     } else {
         error "deck: no $edge arc from data pin $pin"
     }
-    set stop [expr {$edge_at + $ramp + [tail $load $ramp]}]
+    set stop [expr {$edge_at + $ramp + [tail $cell $load $ramp]}]
 
     # thresholds
     set half [format %.6g [expr {$vdd / 2}]]
     set low  [format %.6g [expr {0.2 * $vdd}]]
     set high_level [format %.6g [expr {0.8 * $vdd}]]
     set from [format %.6g [expr {$edge_at - $guard}]]
-    set quiet [format %.6g [expr {$edge_at - 5 * $guard}]]
+    # static power before the edge and of the state it settles in: the
+    # baselines of the window (ivdo::char::points::edge_energy)
+    set quiet   [format %.6g [expr {$edge_at - 5 * $guard}]]
+    set settled [format %.6g [expr {$stop - $guard}]]
     set td [format %.6g $edge_at]
     if {$edge eq "rise"} {
         set slew "trig v($output) val=$low rise=1 td=$td targ v($output) val=$high_level rise=1 td=$td"
@@ -200,11 +238,12 @@ proc ivdo::char::deck::arc {cell corner point} {
         "meas tran ${id}_d trig v($pin) val=$half $edge=1 td=$td targ v($output) val=$half $edge=1 td=$td" \
         "meas tran ${id}_s $slew" \
         "meas tran ${id}_e integ supply from=$from to=[format %.6g $stop]" \
-        "meas tran ${id}_w find supply at=$quiet" \
+        "meas tran ${id}_wb find supply at=$quiet" \
+        "meas tran ${id}_w find supply at=$settled" \
         "destroy all"
     return [dict create lines $lines \
-        expected [list ${id}_d ${id}_s ${id}_e ${id}_w] \
-        window [expr {$stop - $edge_at + $guard}]]
+        expected [list ${id}_d ${id}_s ${id}_e ${id}_wb ${id}_w] \
+        window [expr {$stop - $edge_at + $guard}] ramp $ramp]
 }
 
 # Control lines of one input pin point: a rise and a fall with the output
@@ -243,11 +282,49 @@ proc ivdo::char::deck::pin {cell corner point} {
         "meas tran ${id}_qf integ i(v_$pin) from=$second to=$third" \
         "meas tran ${id}_er integ supply from=$first to=$second" \
         "meas tran ${id}_ef integ supply from=$second to=$third" \
-        "meas tran ${id}_w find supply at=[format %.6g [expr {$rise_at - 5 * $guard}]]" \
+        "meas tran ${id}_w0 find supply at=[format %.6g [expr {$rise_at - 5 * $guard}]]" \
+        "meas tran ${id}_wr find supply at=[format %.6g [expr {$fall_at - 5 * $guard}]]" \
+        "meas tran ${id}_wf find supply at=[format %.6g [expr {$stop - $guard}]]" \
         "destroy all"
-    return [dict create lines $lines \
-        expected [list ${id}_qr ${id}_qf ${id}_er ${id}_ef ${id}_w] \
+    return [dict create lines $lines ramp $ramp \
+        expected [list ${id}_qr ${id}_qf ${id}_er ${id}_ef ${id}_w0 ${id}_wr ${id}_wf] \
         rise_window [expr {$second - $first}] fall_window [expr {$third - $second}]]
+}
+
+# Control lines of one held pin point: a step of held_step up about the
+# held voltage and back, in precharge with every input low, for the
+# charge of each step. The pin's source returns to its constant at the
+# end, since the points after it do not alter it.
+proc ivdo::char::deck::held {cell corner point} {
+    variable start
+    variable guard
+    variable held_step
+    variable held_ramp
+    variable held_settle
+    dict with point {}
+    set volts [dict get [ivdo::char::cells::held $cell] $pin]
+    set low   [expr {$volts - $held_step / 2}]
+    set high  [expr {$volts + $held_step / 2}]
+
+    set rise_at $start
+    set fall_at [expr {$rise_at + $held_ramp + $held_settle}]
+    set stop    [expr {$fall_at + $held_ramp + $held_settle}]
+
+    set lines {}
+    foreach name [ivdo::char::cells::inputs $cell] {
+        lappend lines "alter @v_$name\[pwl\] = \[ [wave 0 {}] \]"
+    }
+    set points [wave $low [list [list $rise_at $held_ramp $high] [list $fall_at $held_ramp $low]]]
+    lappend lines "alter @v_$pin\[pwl\] = \[ $points \]"
+    set first  [format %.6g [expr {$rise_at - $guard}]]
+    set second [format %.6g [expr {$fall_at - $guard}]]
+    lappend lines \
+        "tran 1e-12 [format %.6g $stop] 0 [step $held_ramp]" \
+        "meas tran ${id}_qr integ i(v_$pin) from=$first to=$second" \
+        "meas tran ${id}_qf integ i(v_$pin) from=$second to=[format %.6g $stop]" \
+        "destroy all" \
+        "alter @v_$pin\[pwl\] = \[ [wave $volts {}] \]"
+    return [dict create lines $lines expected [list ${id}_qr ${id}_qf] step $held_step]
 }
 
 # Control lines of the leakage states: operating points at a gmin of

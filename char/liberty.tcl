@@ -129,6 +129,15 @@ proc ivdo::char::liberty::write {corner figures generator} {
 }
 
 # one cell group
+# inputs high while a pin's energy was taken; none where the figures
+# name no state
+proc ivdo::char::liberty::pin_side {figures} {
+    if {[dict exists $figures high]} {
+        return [dict get $figures high]
+    }
+    return {}
+}
+
 proc ivdo::char::liberty::cell {figure} {
     set cell [dict get $figure cell]
     set description [ivdo::char::cells::get $cell]
@@ -182,10 +191,19 @@ proc ivdo::char::liberty::cell {figure} {
             "            related_power_pin : VPWR;" \
             "            related_ground_pin : VGND;" \
             "            internal_power () \{" \
-            "                when : \"[ivdo::char::cells::when $cell {} $pin]\";"
+            "                when : \"[ivdo::char::cells::when $cell [pin_side $figures] $pin]\";"
         lappend lines {*}[table "                " rise_power ivdo_energy_5 [dict get $figures rise_power] 0]
         lappend lines {*}[table "                " fall_power ivdo_energy_5 [dict get $figures fall_power] 0]
         lappend lines "            \}" "        \}"
+    }
+
+    # Held inputs: a capacitance alone. They are no pg_pin and take no
+    # voltage_map, and no other pin relates to them.
+    dict for {pin capacitance} [dict get $figure held] {
+        lappend lines "        pin ($pin) \{" \
+            "            direction : input;" \
+            "            capacitance : [number $capacitance];" \
+            "        \}"
     }
 
     # output

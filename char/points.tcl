@@ -107,7 +107,7 @@ proc ivdo::char::points::sweep_script {cell corner picked} {
                 set block [ivdo::char::deck::arc $cell $corner $point]
                 lappend blocks $block
                 lappend expected {*}[dict get $block expected]
-                lappend row [list a$index [dict get $block window]]
+                lappend row [list a$index [dict get $block window] [dict get $block ramp]]
                 incr index
             }
             lappend ids $row
@@ -115,20 +115,35 @@ proc ivdo::char::points::sweep_script {cell corner picked} {
         dict lappend plan arcs [dict create pin $pin edge $edge type $type side $high points $ids]
     }
 
-    # input pins with the output held: data inputs in precharge, the
-    # clock with every input low
+    # input pins with the output held: the clock with every input low;
+    # data inputs in precharge, or in evaluation beside another input high
     set index 0
+    dict set plan sides {}
     foreach pin [ivdo::char::cells::inputs $cell] {
+        set high [ivdo::char::cells::pin_high $cell $pin]
         set ids {}
         foreach transition $ivdo::char::grid::transitions {
-            set point [dict create id i$index pin $pin transition $transition high {}]
+            set point [dict create id i$index pin $pin transition $transition high $high]
             set block [ivdo::char::deck::pin $cell $corner $point]
             lappend blocks $block
             lappend expected {*}[dict get $block expected]
-            lappend ids [list i$index [dict get $block rise_window] [dict get $block fall_window]]
+            lappend ids [list i$index [dict get $block rise_window] [dict get $block fall_window] \
+                [dict get $block ramp]]
             incr index
         }
         dict set plan pins $pin $ids
+        dict set plan sides $pin $high
+    }
+
+    # held pins, each a step about its voltage
+    dict set plan held {}
+    set index 0
+    foreach pin [dict keys [ivdo::char::cells::held $cell]] {
+        set block [ivdo::char::deck::held $cell $corner [dict create id h$index pin $pin]]
+        lappend blocks $block
+        lappend expected {*}[dict get $block expected]
+        dict set plan held $pin [list h$index [dict get $block step]]
+        incr index
     }
 
     return [list [ivdo::char::deck::script $blocks] $expected $plan]
@@ -144,6 +159,40 @@ proc ivdo::char::points::value {measures name} {
         error "points: measure $name is '$value', not a number"
     }
     return $value
+}
+
+# Capacitance of a held pin in pF from the charges of its two steps, as
+# {rise fall mean}. A static current of the pin adds to one step what it
+# takes from the other, so the mean keeps only its change over the step.
+proc ivdo::char::points::held_capacitance {cell pin measures id step} {
+    set rise [expr {-[value $measures ${id}_qr] / $step * 1e12}]
+    set fall [expr {[value $measures ${id}_qf] / $step * 1e12}]
+    foreach capacitance [list $rise $fall] {
+        if {$capacitance <= 0} {
+            error "points: capacitance of $cell held pin $pin is $capacitance pF"
+        }
+    }
+    return [list $rise $fall [expr {($rise + $fall) / 2}]]
+}
+
+# Energy of one edge in J: the supply's integral over a window that opens
+# a guard before the input's ramp, less the static power before the ramp
+# over the guard, the lesser static power of the two states over the ramp,
+# and that of the state it settles in for the rest. A state with a large
+# static current, a dfd cell's input high with CLK low, then adds no
+# negative share while its current builds up or dies away in the ramp.
+proc ivdo::char::points::edge_energy {integral window ramp before after} {
+    set guard $ivdo::char::deck::guard
+    foreach {name value} [list window $window ramp $ramp] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "points: edge $name '$value' is not a positive time"
+        }
+    }
+    if {$window < $guard + $ramp - 1e-18} {
+        error "points: edge window $window s is shorter than its guard and ramp"
+    }
+    set rest [expr {max(0.0, $window - $guard - $ramp)}]
+    return [expr {$integral - $before * $guard - min($before, $after) * $ramp - $after * $rest}]
 }
 
 # Figures of one cell at one corner, in Liberty units: ns, pF, pJ, nW.
@@ -162,12 +211,13 @@ proc ivdo::char::points::figures {cell corner plan measures} {
             set slew_row {}
             set energy_row {}
             foreach entry $row load $ivdo::char::grid::loads {
-                lassign $entry id window
+                lassign $entry id window ramp
                 set slew [value $measures ${id}_s]
                 if {$slew <= 0} {
                     error "points: slew of $cell [dict get $arc pin] point $id is $slew s"
                 }
-                set energy [expr {[value $measures ${id}_e] - [value $measures ${id}_w] * $window}]
+                set energy [edge_energy [value $measures ${id}_e] $window $ramp \
+                    [value $measures ${id}_wb] [value $measures ${id}_w]]
                 if {[dict get $arc edge] eq "rise"} {
                     set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
                 }
@@ -192,10 +242,14 @@ proc ivdo::char::points::figures {cell corner plan measures} {
         set fall_power {}
         set position 0
         foreach entry $entries {
-            lassign $entry id rise_window fall_window
-            set idle [value $measures ${id}_w]
-            lappend rise_power [expr {([value $measures ${id}_er] - $idle * $rise_window) * 1e12}]
-            lappend fall_power [expr {([value $measures ${id}_ef] - $idle * $fall_window) * 1e12}]
+            lassign $entry id rise_window fall_window ramp
+            set before    [value $measures ${id}_w0]
+            set after_rise [value $measures ${id}_wr]
+            set after_fall [value $measures ${id}_wf]
+            lappend rise_power [expr {[edge_energy [value $measures ${id}_er] $rise_window $ramp \
+                $before $after_rise] * 1e12}]
+            lappend fall_power [expr {[edge_energy [value $measures ${id}_ef] $fall_window $ramp \
+                $after_rise $after_fall] * 1e12}]
             if {$position == $middle} {
                 set rise_capacitance [expr {-[value $measures ${id}_qr] / $vdd * 1e12}]
                 set fall_capacitance [expr {[value $measures ${id}_qf] / $vdd * 1e12}]
@@ -207,9 +261,20 @@ proc ivdo::char::points::figures {cell corner plan measures} {
                 error "points: capacitance of $cell pin $pin is $capacitance pF"
             }
         }
+        set side {}
+        if {[dict exists $plan sides $pin]} {
+            set side [dict get $plan sides $pin]
+        }
         dict set pins $pin [dict create \
             rise_capacitance $rise_capacitance fall_capacitance $fall_capacitance \
-            rise_power $rise_power fall_power $fall_power]
+            rise_power $rise_power fall_power $fall_power high $side]
+    }
+
+    # held pins
+    set held [dict create]
+    dict for {pin entry} [dict get $plan held] {
+        lassign $entry id step
+        dict set held $pin [lindex [held_capacitance $cell $pin $measures $id $step] 2]
     }
 
     # leakage states
@@ -221,5 +286,6 @@ proc ivdo::char::points::figures {cell corner plan measures} {
         incr index
     }
 
-    return [dict create cell $cell corner $corner arcs $arcs pins $pins leakage $leakage]
+    return [dict create cell $cell corner $corner arcs $arcs pins $pins held $held \
+        leakage $leakage]
 }

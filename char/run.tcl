@@ -1,7 +1,8 @@
 # ==========================================================================
 #  run.tcl -- characterise cells at corners and write their Liberty
 # ==========================================================================
-# tclsh char/run.tcl [-cells LIST] [-corners LIST] [-build FOLDER]
+# tclsh char/run.tcl [-cells LIST] [-corners LIST] [-build FOLDER] [-jobs N]
+# N sessions run at once; the default is nproc, capped.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here points.tcl]
@@ -62,7 +63,7 @@ proc ivdo::char::step {key index output} {
 
 # One ngspice session for each cell and corner, so the models load once
 # for the side-state runs and the sweep. An error lists every failed one.
-proc ivdo::char::sessions {root netlists corners} {
+proc ivdo::char::sessions {root netlists corners {count {}}} {
     variable jobs
     set jobs [dict create]
     set list {}
@@ -78,7 +79,10 @@ proc ivdo::char::sessions {root netlists corners} {
         }
     }
 
-    set outcomes [ivdo::session::parallel $list [ivdo::ngspice::jobs] ivdo::char::step]
+    if {$count eq ""} {
+        set count [ivdo::ngspice::jobs]
+    }
+    set outcomes [ivdo::session::parallel $list $count ivdo::char::step]
     set failed {}
     dict for {key outcome} $outcomes {
         if {$outcome ne ""} {
@@ -91,11 +95,27 @@ proc ivdo::char::sessions {root netlists corners} {
     return $jobs
 }
 
-# Characterise every cell at every corner. Returns the Liberty paths.
-proc ivdo::char::characterise {build cells corners} {
+# session count of the command line: a whole number from 1 to the cap
+proc ivdo::char::count {value} {
+    if {$value eq ""} {
+        return [ivdo::ngspice::jobs]
+    }
+    if {![string is integer -strict $value] || $value < 1} {
+        error "char: job count '$value' is not a positive integer"
+    }
+    if {$value > $ivdo::ngspice::cap} {
+        error "char: job count $value is over the cap of $ivdo::ngspice::cap"
+    }
+    return $value
+}
+
+# Characterise every cell at every corner, at most count sessions at
+# once. Returns the Liberty paths.
+proc ivdo::char::characterise {build cells corners {count {}}} {
     set root [file join $build char]
 
     # inputs, checked before any run
+    set count [ivdo::char::count $count]
     ivdo::corners::library
     foreach corner $corners {
         ivdo::corners::get $corner
@@ -110,7 +130,7 @@ proc ivdo::char::characterise {build cells corners} {
         dict set areas $cell [ivdo::char::liberty::area [file join $build lef $cell.lef]]
     }
 
-    set jobs [sessions $root $netlists $corners]
+    set jobs [sessions $root $netlists $corners $count]
 
     # figures and Liberty
     set written {}
@@ -133,9 +153,9 @@ proc ivdo::char::characterise {build cells corners} {
 
 # command line
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set options [dict create -cells {} -corners $ivdo::char::corners -build build]
+    set options [dict create -cells {} -corners $ivdo::char::corners -build build -jobs {}]
     if {[llength $argv] % 2 != 0} {
-        puts stderr "usage: tclsh char/run.tcl \[-cells LIST\] \[-corners LIST\] \[-build FOLDER\]"
+        puts stderr "usage: tclsh char/run.tcl \[-cells LIST\] \[-corners LIST\] \[-build FOLDER\] \[-jobs N\]"
         exit 1
     }
     foreach {key value} $argv {
@@ -150,7 +170,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set cells [ivdo::char::cells::names]
     }
     if {[catch {
-        ivdo::char::characterise [dict get $options -build] $cells [dict get $options -corners]
+        ivdo::char::characterise [dict get $options -build] $cells [dict get $options -corners] \
+            [dict get $options -jobs]
     } result]} {
         puts stderr $result
         exit 1

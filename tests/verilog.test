@@ -258,6 +258,36 @@ test verilog-no-delay {arc without cell_rise or cell_fall fails} -body {
 } -returnCodes error \
     -result "liberty: [file join $cases verilog_no_delay.lib]:12: arc A -> X has no cell_rise or cell_fall table"
 
+# The good case with VREF held as a signal input, as the characteriser
+# writes a held pin: a capacitance, no arc, outside the function.
+proc held_model {} {
+    set text [string map [list "    pin (X) \{" \
+        "    pin (VREF) \{ direction : input; capacitance : 0.006; \}\n    pin (X) \{"] \
+        [slurp $::good]]
+    return [ivdo::verilog::module [library_of $text] ivdo__test_or2_1 held]
+}
+
+test verilog-held-port {a held input is a port in Liberty order} -body {
+    set text [held_model]
+    regexp {module ivdo__test_or2_1 \(([^;]*)\);} $text - ports
+    set declared [regexp -all -inline -line {^ +(?:input|output) +\S+;} $text]
+    list [regexp -all -inline {\S+} [string map {, ""} $ports]] [lmap line $declared {string trim $line}]
+} -result {{A0 A1 CLK VREF X} {{input  A0;} {input  A1;} {input  CLK;} {input  VREF;} {output X;}}}
+
+test verilog-held-function {a held input enters neither function nor specify} -body {
+    set text [held_model]
+    list [regexp -line -inline {^ +assign .*$} $text] [specify_lines $text]
+} -result {{{    assign X = CLK & (A0 | A1);}} {{(A0 +=> X) = (1.22, 1.22);} {(A1 +=> X) = (2.22, 3.22);} {(CLK => X) = (4.22, 5.22);}}}
+
+# The committed fd model is written from the committed tt Liberty, as
+# signoff compares it with the rebuilt one.
+test verilog-committed-fd {the committed fd_or8 model is the writer's, byte for byte} -body {
+    set source build/lib/ivdo__tt_025C_1v80.lib
+    set library [ivdo::liberty::read [file join $root lib ivdo__tt_025C_1v80.lib]]
+    expr {[ivdo::verilog::module $library ivdo__fd_or8_1 $source]
+        eq [slurp [file join $root cells ivdo__fd_or8_1.v]]}
+} -result 1
+
 # ==========================================================================
 #  Command line and Icarus
 # ==========================================================================
