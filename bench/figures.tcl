@@ -38,6 +38,14 @@ proc ivdo::figures::pick {values sense} {
     return $chosen
 }
 
+# Lowest X over the long hold: the lesser of X at the hold's begin point
+# and the run's minimum, whose coarse step starts past that point
+proc ivdo::figures::long_least {at_begin least} {
+    number "X at the long hold's begin" $at_begin
+    number "least X over the long hold" $least
+    return [expr {min($at_begin, $least)}]
+}
+
 # share of the supply, %
 proc ivdo::figures::percent {volts vdd} {
     number "supply" $vdd
@@ -65,9 +73,10 @@ proc ivdo::figures::delivered {integral} {
 
 # UNA by bisection. difference is a command prefix that takes an amplitude
 # in V and returns the average of X less the average of the noise over the
-# evaluation phase. It must be negative at the low end and positive at
-# vdd; any other bracket is an error. Returns the amplitude in V and the
-# number of probes.
+# evaluation phase. It must be negative at the low end, or the bracket is
+# an error. A difference still negative at vdd is a measured result, the
+# top of the bracket: the dict {top V probes N} holds it, and no UNA.
+# Otherwise the dict {una V probes N} holds the amplitude.
 proc ivdo::figures::una {difference vdd} {
     variable una_low
     variable una_resolution
@@ -77,12 +86,15 @@ proc ivdo::figures::una {difference vdd} {
         error "figures: UNA bracket $low V to $high V is empty"
     }
 
-    set at_low  [number "difference at $low V" [{*}$difference $low]]
+    set at_low [number "difference at $low V" [{*}$difference $low]]
+    if {!($at_low < 0)} {
+        error [format "figures: UNA bracket fails: difference %.4g V at %g V; it must be negative, then positive" \
+            $at_low $low]
+    }
     set at_high [number "difference at $high V" [{*}$difference $high]]
     set probes 2
-    if {!($at_low < 0 && $at_high > 0)} {
-        error [format "figures: UNA bracket fails: difference %.4g V at %g V and %.4g V at %g V; it must be negative, then positive" \
-            $at_low $low $at_high $high]
+    if {$at_high < 0} {
+        return [dict create top $at_high probes $probes]
     }
 
     while {$high - $low > $una_resolution} {
@@ -95,7 +107,7 @@ proc ivdo::figures::una {difference vdd} {
             set high $middle
         }
     }
-    return [list [expr {($low + $high) / 2.0}] $probes]
+    return [dict create una [expr {($low + $high) / 2.0}] probes $probes]
 }
 
 # The first amplitude of a sweep where the difference turns positive, V.
@@ -117,4 +129,38 @@ proc ivdo::figures::una_sweep {difference vdd step} {
         set previous $value
     }
     error "figures: the sweep never turns positive up to $vdd V"
+}
+
+# A delay confined to its window. sense is rise or fall, the way X crosses
+# the level. X crosses inside the window where it stands on the near side
+# of the level at the edge and its extreme from the edge to the window's
+# end (the highest X for rise, the lowest for fall) lies past the level.
+# Then measure, a command prefix, gives the delay from the edge, and the
+# crossing must lie by the window's end. Otherwise the delay is the bound,
+# the time from the edge to the window's end. Returns {delay bounded}.
+proc ivdo::figures::windowed {sense level at_edge extreme edge end measure} {
+    if {$sense ni {rise fall}} {
+        error "figures: a delay's sense is rise or fall, not '$sense'"
+    }
+    foreach {what value} [list level $level "X at the edge" $at_edge \
+            "X's extreme in the window" $extreme edge $edge "window's end" $end] {
+        number $what $value
+    }
+    if {$end <= $edge} {
+        error "figures: the window ends at $end s, not after its edge at $edge s"
+    }
+    if {$sense eq "rise"} {
+        set crosses [expr {$at_edge < $level && $extreme > $level}]
+    } else {
+        set crosses [expr {$at_edge > $level && $extreme < $level}]
+    }
+    if {!$crosses} {
+        return [list [expr {$end - $edge}] 1]
+    }
+
+    set delay [number "delay" [{*}$measure]]
+    if {$edge + $delay > $end} {
+        error "figures: X crosses at [expr {$edge + $delay}] s, after the window's end at $end s"
+    }
+    return [list $delay 0]
 }

@@ -70,6 +70,31 @@ proc ivdo::stimulus::precharge_end {k} {
     return [expr {[clock_rise $k] - $ramp / 2.0}]
 }
 
+# Window {start end} of a delay read in cycle k, so that no delay is read
+# from a later cycle's edge:
+#   evaluation  clocked X rising: from the end of the precharge phase to
+#               the clock source's 50 % fall
+#   precharge   clocked X falling: from that fall to the clock source's
+#               next 50 % rise
+#   high        X of a subject without a clock rising: from the quiet
+#               point of the cycle to the start of the input's fall
+#   low         its X falling: from there to the next cycle's quiet point
+# The bench ends a clocked window where CLK at the cell crosses 50 % after
+# the clock source's edge, since the buffer delays it.
+proc ivdo::stimulus::window {kind k} {
+    variable quiet
+    variable before_fall
+    variable ramp
+    set falling [expr {[clock_fall $k] - $before_fall - $ramp / 2.0}]
+    switch -- $kind {
+        evaluation { return [list [precharge_end $k] [clock_fall $k]] }
+        precharge  { return [list [clock_fall $k] [clock_rise [expr {$k + 1}]]] }
+        high       { return [list [expr {[cycle_start $k] + $quiet}] $falling] }
+        low        { return [list $falling [expr {[cycle_start [expr {$k + 1}]] + $quiet}]] }
+        default    { error "stimulus: unknown window '$kind'" }
+    }
+}
+
 # pwl pairs of a unit waveform from edges {time level}, starting low
 proc ivdo::stimulus::pwl {edges} {
     variable ramp

@@ -36,10 +36,14 @@ namespace eval ivdo::study {
     # kick run: charge put on X per volt of VDD, C/V
     variable kick_charge 3e-15
 
-    # Study schematics of the diode-footed OR8: the published reference
-    # form and the library form, measured on their schematics until the
-    # library form is drawn. VREF is 1.0 V for the first and the rule the
-    # study chose, 1.1 V, for the second; -vref sets another.
+    # Forms of the diode-footed OR8: the published reference form, a
+    # schematic only, and the library form, measured on its schematic with
+    # -from schematic and on its extracted netlist under signoff. VREF is
+    # 1.0 V for the first and the rule the study chose, 1.1 V, for the
+    # second; -vref sets another. The probed nets are labelled in the
+    # layout, so the extracted netlist names them too. Where char/cells.tcl
+    # describes a form as well, its pins and bias stand and the form adds
+    # the bias pins, probes and runs that it lacks (subject).
     variable forms [dict create]
     foreach {form vref} {ivdo__dfd_or8_ref 1.0 ivdo__dfd_or8_1 1.1} {
         dict set forms $form [dict create \
@@ -93,21 +97,53 @@ proc ivdo::study::subject {name} {
             text [dict get $tree text] ports [dict get $tree ports] \
             probes {} extras {}]
     }
-    if {[dict exists $forms $name]} {
-        set form [dict get $forms $name]
-        return [dict create cell $name clock [dict get $form clock] \
-            data [dict get $form data] output [dict get $form output] \
-            bias [dict get $form bias] needs [list $name $driver] text {} ports {} \
-            probes [dict get $form probes] extras [dict get $form extras]]
+    set described [expr {$name in [ivdo::char::cells::names]}]
+    if {!$described && ![dict exists $forms $name]} {
+        error "study: no subject '$name' (subjects: [lsort -unique [concat [ivdo::char::cells::names] [dict keys $forms] [dict keys $trees]]])"
     }
-    if {$name ni [ivdo::char::cells::names]} {
-        error "study: no subject '$name' (subjects: [concat [ivdo::char::cells::names] [dict keys $forms] [dict keys $trees]])"
-    }
-    set description [ivdo::char::cells::get $name]
-    return [dict create cell $name clock [dict get $description clock] \
-        data [dict get $description data] output [dict get $description output] \
-        bias [dict get $description bias] needs [list $name $driver] text {} ports {} \
+    set subject [dict create cell $name needs [list $name $driver] text {} ports {} \
         probes {} extras {}]
+    if {$described} {
+        set description [ivdo::char::cells::get $name]
+        foreach key {clock data output bias} {
+            dict set subject $key [dict get $description $key]
+        }
+    }
+    if {![dict exists $forms $name]} {
+        return $subject
+    }
+
+    # the form: everything where the cell is not described, else what the
+    # description lacks, which must agree with it where both state it
+    set form [dict get $forms $name]
+    foreach key {clock data output} {
+        if {$described && [list {*}[dict get $subject $key]] ne [list {*}[dict get $form $key]]} {
+            error "study: $name has $key '[dict get $subject $key]' in char/cells.tcl and '[dict get $form $key]' in the bench's forms"
+        }
+        dict set subject $key [dict get $form $key]
+    }
+    dict for {pin value} [dict get $form bias] {
+        if {[dict exists $subject bias $pin]} {
+            same_level $name $pin [dict get $subject bias $pin] $value
+        } else {
+            dict set subject bias $pin $value
+        }
+    }
+    dict set subject probes [dict get $form probes]
+    dict set subject extras [dict get $form extras]
+    return $subject
+}
+
+# Two bias rules of one pin, from the two tables, must give one level at
+# two supplies, which tells a fixed level from one that follows vdd.
+proc ivdo::study::same_level {cell pin described formed} {
+    foreach vdd {1.0 2.0} {
+        set a [ivdo::char::cells::volts $cell "bias of pin $pin" $described $vdd]
+        set b [ivdo::char::cells::volts $cell "bias of pin $pin" $formed $vdd]
+        if {abs($a - $b) > 1e-9} {
+            error "study: $cell has bias '$described' on $pin in char/cells.tcl and '$formed' in the bench's forms"
+        }
+    }
 }
 
 # runs of a subject's deck: t (timing), s (static), h (hold), u (UNA),
@@ -155,6 +191,42 @@ proc ivdo::study::subcircuits {files} {
         }
     }
     return $found
+}
+
+# Every net a subject probes must be a net of its cell in the netlists: a
+# schematic names them all, an extracted cell only those labelled in its
+# layout. Words of the cell's device lines, lower case.
+proc ivdo::study::probed_nets {subject files} {
+    set cell [string tolower [dict get $subject cell]]
+    set nets {}
+    set inside 0
+    foreach path $files {
+        if {![file readable $path]} {
+            error "study: netlist $path not found"
+        }
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+        regsub -all {\n\+} $text { } text
+        foreach line [split [string tolower $text] \n] {
+            if {[regexp {^\s*\.subckt\s+(\S+)} $line - name]} {
+                set inside [expr {$name eq $cell}]
+            } elseif {[regexp {^\s*\.ends} $line]} {
+                set inside 0
+            } elseif {$inside && ![regexp {^\s*[*.]} $line]} {
+                foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+                    if {[string first = $word] < 0} {
+                        lappend nets $word
+                    }
+                }
+            }
+        }
+    }
+    dict for {role net} [dict get $subject probes] {
+        if {[string tolower $net] ni $nets} {
+            error "study: [dict get $subject cell] has no net $net in its netlist to probe ($role); an extracted cell names only the nets labelled in its layout"
+        }
+    }
 }
 
 # ==========================================================================
@@ -225,6 +297,7 @@ proc ivdo::study::deck {subject header files vdd waves} {
             error "study: no netlist holds $needed (read: $files)"
         }
     }
+    probed_nets $subject $files
     dict for {part ports} [dict get $subject ports] {
         if {[dict get $known [string tolower $part]] ne $ports} {
             error "study: $part has ports [dict get $known [string tolower $part]], not $ports"
@@ -376,7 +449,6 @@ proc ivdo::study::timing {session subject vdd sources roles cycles} {
     set stop [expr {$cycles * $period + $quiet}]
     ivdo::session::command $session "tran 1p [fmt $stop] 0 [fmt $fine_step]"
     power_vector $session $subject $sources
-    set found [dict create]
 
     # supply check: the deck's vdd is the one the figures use
     set supply [measure $session supply_v "find v(vpwr) at=[fmt $quiet]"]
@@ -384,14 +456,24 @@ proc ivdo::study::timing {session subject vdd sources roles cycles} {
         error "study: VPWR is $supply V in the run, $vdd V in the bench"
     }
 
-    # delays from each input
+    # Delays from each input, each read inside its own evaluation; where X
+    # does not cross there, the delay is the bound to the window's end
+    set found [dict create bounded {}]
+    set rising [expr {$clocked ? "evaluation" : "high"}]
     dict for {pin k} [dict get $roles tp] {
         set node [string tolower $pin]
-        set from [fmt [ivdo::stimulus::cycle_start $k]]
         set rise [fmt [ivdo::stimulus::clock_rise $k]]
         set fall [fmt [ivdo::stimulus::clock_fall $k]]
-        dict set found tp $pin [measure $session tp_$node \
-            "trig v($node) val=$half rise=1 td=$from targ v($out) val=$half rise=1 td=$from"]
+        lassign [delay $session tp_$node $node rise rise $out \
+            [window $session tp_$node $rising $k $half] $half] value bounded
+        dict set found tp $pin $value
+        if {$bounded} {
+            dict lappend found bounded [list tp $pin]
+        }
+
+        # X's highest level while the clock source is high, which ends
+        # before CLK falls at the cell and leaves out that edge's
+        # feedthrough on X
         dict set found x_high $pin [measure $session xh_$node "max v($out) from=$rise to=$fall"]
         if {[dict exists $subject probes dyn]} {
             # DYN just before the input starts to fall
@@ -401,8 +483,12 @@ proc ivdo::study::timing {session subject vdd sources roles cycles} {
                 "find v([probe $subject dyn]) at=[fmt $end]"]
         }
         if {!$clocked} {
-            dict set found tp_fall $pin [measure $session tpf_$node \
-                "trig v($node) val=$half fall=1 td=$rise targ v($out) val=$half fall=1 td=$rise"]
+            lassign [delay $session tpf_$node $node fall fall $out \
+                [window $session tpf_$node low $k $half] $half] value bounded
+            dict set found tp_fall $pin $value
+            if {$bounded} {
+                dict lappend found bounded [list tp_fall $pin]
+            }
         }
     }
 
@@ -440,19 +526,25 @@ proc ivdo::study::timing {session subject vdd sources roles cycles} {
     dict set found clock_charge [ivdo::figures::delivered \
         [measure $session q_clk "integ iclk from=$from to=$to"]]
 
-    # delays from the clock, each input high
+    # delays from the clock, each input high, in their own evaluations
     dict for {pin k} [dict get $roles tclk] {
         set node [string tolower $pin]
-        set from [fmt [ivdo::stimulus::cycle_start $k]]
-        dict set found tclk $pin [measure $session tclk_$node \
-            "trig v(clk) val=$half rise=1 td=$from targ v($out) val=$half rise=1 td=$from"]
+        lassign [delay $session tclk_$node clk rise rise $out \
+            [window $session tclk_$node evaluation $k $half] $half] value bounded
+        dict set found tclk $pin $value
+        if {$bounded} {
+            dict lappend found bounded [list tclk $pin]
+        }
     }
 
-    # clock falling with inputs still high
+    # clock falling with inputs still high, read in the next precharge
     dict for {state k} [dict get $roles tpre] {
-        set rise [fmt [ivdo::stimulus::clock_rise $k]]
-        dict set found tpre $state [measure $session tpre_$state \
-            "trig v(clk) val=$half fall=1 td=$rise targ v($out) val=$half fall=1 td=$rise"]
+        lassign [delay $session tpre_$state clk fall fall $out \
+            [window $session tpre_$state precharge $k $half] $half] value bounded
+        dict set found tpre $state $value
+        if {$bounded} {
+            dict lappend found bounded [list tpre $state]
+        }
     }
 
     # X over the end of precharge with inputs high
@@ -464,6 +556,37 @@ proc ivdo::study::timing {session subject vdd sources roles cycles} {
             "max v($out) from=[fmt $from] to=[fmt $to]"]
     }
     return $found
+}
+
+# Window {start end} of cycle k (ivdo::stimulus::window); a clocked
+# window ends where CLK at the cell crosses 50 % after the clock source's
+# edge, so that it holds the cell's whole evaluation or precharge
+proc ivdo::study::window {session name kind k half} {
+    lassign [ivdo::stimulus::window $kind $k] start end
+    set follow [dict get {evaluation fall precharge rise high {} low {}} $kind]
+    if {$follow ne ""} {
+        set end [measure $session ${name}_end "when v(clk)=$half $follow=1 td=[fmt $end]"]
+    }
+    return [list $start $end]
+}
+
+# One delay inside its window {start end}: from the trigger node crossing
+# half VDD in the direction edge, the first such crossing after the
+# window's start, to X crossing it in the direction sense (rise or fall)
+# after that. Where X does not cross by the window's end, the delay is
+# the bound, the time from the edge to the window's end: a lower bound of
+# the real delay, so it fails any max row under it
+# (ivdo::figures::windowed). Returns {delay bounded}.
+proc ivdo::study::delay {session name trigger edge sense out window half} {
+    lassign $window start end
+    set from [fmt $start]
+    set at [measure $session ${name}_edge "when v($trigger)=$half $edge=1 td=$from"]
+    set at_edge [measure $session ${name}_level "find v($out) at=[fmt $at]"]
+    set extreme [measure $session ${name}_peak \
+        "[expr {$sense eq "rise" ? "max" : "min"}] v($out) from=[fmt $at] to=[fmt $end]"]
+    set read [list ivdo::study::measure $session $name \
+        "trig v($trigger) val=$half $edge=1 td=$from targ v($out) val=$half $sense=1 td=[fmt $at]"]
+    return [ivdo::figures::windowed $sense $half $at_edge $extreme $at $end $read]
 }
 
 # static run: power of each held state, over the last part of its hold
@@ -509,7 +632,9 @@ proc ivdo::study::long {session subject vdd input to delay} {
     select $session $subject l $vdd $vdd
     ivdo::session::command $session "tran 10p [fmt $to] 0 [fmt $coarse_step]"
     set begin [expr {$input + $delay + $ivdo::stimulus::hold_guard}]
-    return [measure $session x_long "min v($out) from=[fmt $begin] to=[fmt $to]"]
+    set least [measure $session x_long "min v($out) from=[fmt $begin] to=[fmt $to]"]
+    set first [measure $session x_long_begin "find v($out) at=[fmt $begin]"]
+    return [ivdo::figures::long_least $first $least]
 }
 
 # Kick run: inputs low in the evaluation after one with A0 high, a charge
@@ -664,13 +789,20 @@ proc ivdo::study::run {name header files vdd folder {options {}}} {
                 "bias of pin VREF" [dict get $subject bias VREF] $vdd]
         }
         # A failed UNA search still leaves the figures before it, which
-        # the caller gets with the error.
+        # the caller gets with the error. A difference still negative at
+        # VDD is no failure but the top of the bracket, printed as its own
+        # figure with no UNA; a sweep then has no crossing to find.
         set probe [list ivdo::study::una_probe $session $subject $vdd $una_from $una_to]
         set una_failed [catch {ivdo::figures::una $probe $vdd} una_result]
         if {!$una_failed} {
-            lassign $una_result una probes
-            if {[dict exists $options sweep]} {
-                set swept [ivdo::figures::una_sweep $probe $vdd [dict get $options sweep]]
+            set probes [dict get $una_result probes]
+            if {[dict exists $una_result top]} {
+                set una_top [dict get $una_result top]
+            } else {
+                set una [dict get $una_result una]
+                if {[dict exists $options sweep]} {
+                    set swept [ivdo::figures::una_sweep $probe $vdd [dict get $options sweep]]
+                }
             }
         }
     } message options_of_error]
@@ -682,12 +814,15 @@ proc ivdo::study::run {name header files vdd folder {options {}}} {
         set probes "-"
     }
 
-    # per-input values to the run folder
+    # per-input values to the run folder; a delay that is its window's
+    # bound is marked so
     set lines [list "# study bench of $name: per-input and per-state values (s, V, W, J)"]
     dict for {key value} $timing {
+        if {$key eq "bounded"} continue
         if {$key in {tp x_high dyn_low tpre tp_fall tclk prehigh energy}} {
             dict for {which each} $value {
-                lappend lines "$key {$which} $each"
+                set mark [expr {[list $key $which] in [dict get $timing bounded] ? " bound" : ""}]
+                lappend lines "$key {$which} $each$mark"
             }
         } else {
             lappend lines "$key $value"
@@ -705,11 +840,20 @@ proc ivdo::study::run {name header files vdd folder {options {}}} {
         }
     }
     lappend lines "una_probes $probes"
+    if {[info exists una_top]} {
+        lappend lines "una_top $una_top"
+        if {[dict exists $options sweep]} {
+            lappend lines "una_sweep none: the difference is negative up to VDD"
+        }
+    }
     report [file join $folder values.txt] $lines
 
     set measured [dict create timing $timing static $static]
-    if {!$una_failed} {
+    if {[info exists una]} {
         dict set measured una $una
+    }
+    if {[info exists una_top]} {
+        dict set measured una_top $una_top
     }
     if {$clocked} {
         dict set measured hold_x $hold_x
@@ -794,8 +938,20 @@ proc ivdo::study::assemble {measured vdd clocked} {
             }
         }
     }
+    # una_top_mv: the difference at VDD where it is still negative there,
+    # in place of una_mv, whose binding row then fails as missing
+    if {[dict exists $measured una] && [dict exists $measured una_top]} {
+        error "study: the UNA search gave both a root and the top of its bracket"
+    }
     if {[dict exists $measured una]} {
         dict set figures una_mv [expr {1e3 * [dict get $measured una]}]
+    }
+    if {[dict exists $measured una_top]} {
+        set top [ivdo::figures::number "difference at VDD" [dict get $measured una_top]]
+        if {$top >= 0} {
+            error "study: the difference at VDD is $top V, not below 0"
+        }
+        dict set figures una_top_mv [expr {1e3 * $top}]
     }
     if {[dict exists $measured una_sweep]} {
         dict set figures una_sweep_mv [expr {1e3 * [dict get $measured una_sweep]}]

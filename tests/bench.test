@@ -204,6 +204,10 @@ test bench-tpre-all {tpre_ps takes every input high when it is slower} -body {
     figure [measured {tpre all} 2.6e-10] tpre_ps
 } -result 260
 
+test bench-tclk-worst-first {tclk_ps is the slower input, first} -body {
+    figure [measured {tclk A0} 2.5e-10] tclk_ps
+} -result 250
+
 test bench-tclk-worst-second {tclk_ps is the slower input, second} -body {
     figure [measured {tclk A1} 2.5e-10] tclk_ps
 } -result 250
@@ -218,6 +222,34 @@ test bench-units {energies, charge, power and leakage in the units of their name
 test bench-missing-hold {a clocked subject with no hold value is an error} -body {
     ivdo::study::assemble [dict remove [measured] hold_x] 1.8 1
 } -returnCodes error -match glob -result {*hold_x*}
+
+# measured values whose UNA search ended at the top of its bracket
+proc topped {top} {
+    set measured [dict remove [measured] una]
+    dict set measured una_top $top
+    return $measured
+}
+
+test bench-una-top-figure {a difference negative at VDD prints una_top_mv and no una_mv} -body {
+    set figures [ivdo::study::assemble [topped -0.0123] 1.8 1]
+    list [format %.6g [dict get $figures una_top_mv]] [dict exists $figures una_mv]
+} -result {-12.3 0}
+
+test bench-una-top-inside {a difference of -1 uV at VDD is printed} -body {
+    format %.6g [dict get [ivdo::study::assemble [topped -1e-6] 1.8 1] una_top_mv]
+} -result -0.001
+
+test bench-una-top-past {a top difference of zero is an error} -body {
+    ivdo::study::assemble [topped 0.0] 1.8 1
+} -returnCodes error -match glob -result {*difference at VDD is 0.0 V, not below 0*}
+
+test bench-una-top-nan {a top difference that is no number is an error} -body {
+    ivdo::study::assemble [topped nan] 1.8 1
+} -returnCodes error -match glob -result {*difference at VDD is 'nan'*}
+
+test bench-una-top-both {a UNA and a top difference together are an error} -body {
+    ivdo::study::assemble [dict merge [measured] {una_top -0.01}] 1.8 1
+} -returnCodes error -match glob -result {*both a root and the top of its bracket*}
 
 test bench-settled-low {X 0.99 % of VDD above ground is at rest} -body {
     ivdo::figures::settled X 0.01782 1.8
@@ -245,27 +277,46 @@ proc straight {root amplitude} {
 }
 
 test bench-una-root {the search ends within 1 mV of the root} -body {
-    lassign [ivdo::figures::una {straight 0.4137} 1.8] una probes
-    expr {abs($una - 0.4137) <= 0.001 && $probes <= 13}
+    set found [ivdo::figures::una {straight 0.4137} 1.8]
+    expr {abs([dict get $found una] - 0.4137) <= 0.001 && [dict get $found probes] <= 13}
 } -result 1
 
 test bench-una-low-inside {a root just above 50 mV is found} -body {
-    lassign [ivdo::figures::una {straight 0.051} 1.8] una
-    expr {abs($una - 0.051) <= 0.001}
+    set found [ivdo::figures::una {straight 0.051} 1.8]
+    expr {abs([dict get $found una] - 0.051) <= 0.001}
 } -result 1
 
 test bench-una-low-past {a root just below 50 mV is a failed bracket} -body {
     ivdo::figures::una {straight 0.049} 1.8
 } -returnCodes error -match glob -result {*UNA bracket fails*}
 
-test bench-una-high-inside {a root just below VDD is found} -body {
-    lassign [ivdo::figures::una {straight 1.799} 1.8] una
-    expr {abs($una - 1.799) <= 0.001}
-} -result 1
-
-test bench-una-high-past {a difference of zero at VDD is a failed bracket} -body {
-    ivdo::figures::una {straight 1.8} 1.8
+test bench-una-low-zero {a difference of zero at 50 mV is a failed bracket} -body {
+    ivdo::figures::una {straight 0.05} 1.8
 } -returnCodes error -match glob -result {*UNA bracket fails*}
+
+test bench-una-high-inside {a root just below VDD is found} -body {
+    set found [ivdo::figures::una {straight 1.799} 1.8]
+    list [lsort [dict keys $found]] [expr {abs([dict get $found una] - 1.799) <= 0.001}]
+} -result {{probes una} 1}
+
+test bench-una-high-zero {a difference of zero at VDD bisects to VDD} -body {
+    set found [ivdo::figures::una {straight 1.8} 1.8]
+    list [lsort [dict keys $found]] [expr {abs([dict get $found una] - 1.8) <= 0.001}]
+} -result {{probes una} 1}
+
+test bench-una-high-past {a difference just below zero at VDD is the top of the bracket, with no UNA} -body {
+    set found [ivdo::figures::una {straight 1.8001} 1.8]
+    list [lsort [dict keys $found]] [format %.4g [dict get $found top]] [dict get $found probes]
+} -result {{probes top} -0.0001 2}
+
+# a difference that reads nan at VDD only
+proc garbled_top {amplitude} {
+    expr {$amplitude >= 1.8 ? "nan" : -0.1}
+}
+
+test bench-una-probe-top-garbled {a difference at VDD that is no number is an error} -body {
+    ivdo::figures::una garbled_top 1.8
+} -returnCodes error -match glob -result {*difference at 1.8 V is 'nan'*}
 
 proc falling {amplitude} {
     expr {0.4 - $amplitude}
@@ -294,6 +345,130 @@ test bench-sweep-first-positive {a sweep positive at its first point is an error
 test bench-sweep-never {a sweep that never turns positive is an error} -body {
     ivdo::figures::una_sweep {straight 1.9} 1.8 0.01
 } -returnCodes error -match glob -result {*never turns positive*}
+
+# ==========================================================================
+#  delays inside their windows
+# ==========================================================================
+
+# a canned delay measure, and one that must not be called
+proc canned {value} {
+    return $value
+}
+
+proc not_read {} {
+    error "the delay was read though X does not cross"
+}
+
+test bench-window-rise-inside {X just past 50 % inside the window: the measured delay stands} -body {
+    ivdo::figures::windowed rise 0.9 0.01 0.9001 6.5e-9 8e-9 {canned 8.08e-10}
+} -result {8.08e-10 0}
+
+test bench-window-rise-past {X just short of 50 % inside the window: the bound, with no read} -body {
+    lassign [ivdo::figures::windowed rise 0.9 0.01 0.8999 6.5e-9 8e-9 not_read] delay bounded
+    list [format %.6g $delay] $bounded
+} -result {1.5e-09 1}
+
+test bench-window-fall-inside {X just under 50 % inside the window: the measured delay stands} -body {
+    ivdo::figures::windowed fall 0.9 1.79 0.8999 8.05e-9 9.96e-9 {canned 2.5e-10}
+} -result {2.5e-10 0}
+
+test bench-window-fall-past {X just over 50 % inside the window: the bound} -body {
+    lassign [ivdo::figures::windowed fall 0.9 1.79 0.9001 8.05e-9 9.96e-9 not_read] delay bounded
+    list [format %.6g $delay] $bounded
+} -result {1.91e-09 1}
+
+test bench-window-far-side {X already past 50 % at the edge: the bound} -body {
+    lassign [ivdo::figures::windowed rise 0.9 0.9001 1.8 6.5e-9 8e-9 not_read] delay bounded
+    list [format %.6g $delay] $bounded
+} -result {1.5e-09 1}
+
+test bench-window-near-side {X just short of 50 % at the edge: the delay is read} -body {
+    ivdo::figures::windowed rise 0.9 0.8999 1.8 6.5e-9 8e-9 {canned 2e-11}
+} -result {2e-11 0}
+
+test bench-window-fall-far-side {X already under 50 % at a falling edge, as when it never rose: the bound} -body {
+    lassign [ivdo::figures::windowed fall 0.9 0.8999 0.0 8.05e-9 9.96e-9 not_read] delay bounded
+    list [format %.6g $delay] $bounded
+} -result {1.91e-09 1}
+
+test bench-window-end-inside {a crossing at the window's end is read} -body {
+    ivdo::figures::windowed rise 0.9 0.01 1.8 6.5e-9 8e-9 {canned 1.5e-9}
+} -result {1.5e-9 0}
+
+test bench-window-end-past {a crossing just after the window's end is an error} -body {
+    ivdo::figures::windowed rise 0.9 0.01 1.8 6.5e-9 8e-9 {canned 1.5001e-9}
+} -returnCodes error -match glob -result {*after the window's end*}
+
+test bench-window-garbled {an extreme that is no number is an error} -body {
+    ivdo::figures::windowed rise 0.9 0.01 nan 6.5e-9 8e-9 not_read
+} -returnCodes error -match glob -result {*extreme in the window is 'nan'*}
+
+test bench-window-delay-garbled {a delay read that is no number is an error} -body {
+    ivdo::figures::windowed rise 0.9 0.01 1.8 6.5e-9 8e-9 {canned {}}
+} -returnCodes error -match glob -result {*delay is ''*}
+
+test bench-window-sense {an unknown sense is an error} -body {
+    ivdo::figures::windowed up 0.9 0.01 1.8 6.5e-9 8e-9 not_read
+} -returnCodes error -match glob -result {*rise or fall, not 'up'*}
+
+test bench-window-empty {a window that ends at its edge is an error} -body {
+    ivdo::figures::windowed rise 0.9 0.01 1.8 8e-9 8e-9 not_read
+} -returnCodes error -match glob -result {*not after its edge*}
+
+test bench-window-bound-first {tp_ps is an input's bound where it is the greatest, first} -body {
+    figure [measured {tp A0} 1.5e-9] tp_ps
+} -result 1500
+
+test bench-window-bound-second {tp_ps is an input's bound where it is the greatest, second} -body {
+    figure [measured {tp A1} 1.5e-9] tp_ps
+} -result 1500
+
+# Each delay's edge lies inside its window and each window inside its
+# cycles: the evaluation ends at the clock source's fall, the precharge
+# after it at the next rise, and a window without a clock before the next
+# edge. The bench moves a clocked end on to CLK at the cell.
+test bench-window-plan-clocked {each clocked window holds its edge and ends in its own cycle pair} -body {
+    set data {A0 A1 A2 A3 A4 A5 A6 A7}
+    lassign [ivdo::stimulus::timing_plan $data 1] plan roles
+    set edges [ivdo::stimulus::input_edges $plan $data]
+    set wrong {}
+    dict for {pin k} [dict get $roles tp] {
+        lassign [ivdo::stimulus::window evaluation $k] start end
+        set edge {}
+        foreach pair [dict get $edges $pin] {
+            lassign $pair time level
+            if {$level == 1 && $time > [ivdo::stimulus::cycle_start $k]
+                    && $time < [ivdo::stimulus::cycle_start [expr {$k + 1}]]} {
+                set edge $time
+            }
+        }
+        if {$edge eq "" || !($start < $edge && $edge < $end && $end == [ivdo::stimulus::clock_fall $k])} {
+            lappend wrong "tp $pin"
+        }
+    }
+    dict for {state k} [dict get $roles tpre] {
+        lassign [ivdo::stimulus::window precharge $k] start end
+        if {!($start == [ivdo::stimulus::clock_fall $k] && $end == [ivdo::stimulus::clock_rise [expr {$k + 1}]])} {
+            lappend wrong "tpre $state"
+        }
+    }
+    set wrong
+} -result {}
+
+test bench-window-plan-unclocked {without a clock the rise and fall windows hold their edges and meet} -body {
+    set ramp $ivdo::stimulus::ramp
+    lassign [ivdo::stimulus::window high 3] start middle
+    lassign [ivdo::stimulus::window low 3] from end
+    set rise [expr {[ivdo::stimulus::clock_rise 3] + $ivdo::stimulus::after_clock}]
+    set fall [expr {[ivdo::stimulus::clock_fall 3] - $ivdo::stimulus::before_fall}]
+    set next [expr {[ivdo::stimulus::clock_rise 4] + $ivdo::stimulus::after_clock - $ramp / 2.0}]
+    list [expr {$start < $rise - $ramp / 2.0}] [expr {$middle == $from}] \
+        [expr {$middle < $fall && $fall < $end && $end < $next}]
+} -result {1 1 1}
+
+test bench-window-unknown {an unknown window is an error} -body {
+    ivdo::stimulus::window later 3
+} -returnCodes error -match glob -result {*unknown window 'later'*}
 
 # ==========================================================================
 #  stimulus
@@ -379,6 +554,22 @@ test bench-x-high-long {x_high_long_pct is the least X over the long evaluation}
     figure [dfd_measured long_x 1.62] x_high_long_pct
 } -result 90
 
+# The long run's coarse step starts its minimum past the begin point, so
+# the begin point's own X is taken beside it (design review, section 14,
+# D4): X of 1.4368 V at begin (89.8 % of 1.6 V) under a minimum of
+# 1.5097 V must read under 90 %
+test bench-long-least-begin {X at the begin point below the minimum counts} -body {
+    format %.4f [ivdo::figures::long_least 1.4368 1.5097]
+} -result 1.4368
+
+test bench-long-least-minimum {the minimum below X at the begin point counts} -body {
+    format %.4f [ivdo::figures::long_least 1.5097 1.4368]
+} -result 1.4368
+
+test bench-long-least-garbled {a begin value that is no number is an error} -body {
+    ivdo::figures::long_least nan 1.5
+} -returnCodes error -result {figures: X at the long hold's begin is 'nan', not a finite number}
+
 test bench-x-kick {x_kick_ns, its peak and KG's least level in their units} -body {
     set figures [ivdo::study::assemble [dfd_measured] 1.8 1]
     lmap name {x_kick_ns x_kick_peak_pct kg_restore_pct kg_kick_pct} {format %.6g [dict get $figures $name]}
@@ -451,6 +642,85 @@ test bench-runs {fd runs four parts, a dfd form six} -body {
 test bench-probe-missing {a subject without a DYN node to probe is an error} -body {
     ivdo::study::probe [ivdo::study::subject $cell] dyn
 } -returnCodes error -match glob -result {*ivdo__fd_or8_1 has no dyn node to probe*}
+
+# ==========================================================================
+#  dfd subject: its two tables and its probed nets
+# ==========================================================================
+
+# the subject of ivdo__dfd_or8_1 with a description of it in char/cells.tcl
+# as well, restored afterwards
+proc described {description} {
+    set saved $ivdo::char::cells::table
+    dict set ivdo::char::cells::table ivdo__dfd_or8_1 [dict merge {
+        output     X
+        function   "CLK&(A0|A1|A2|A3|A4|A5|A6|A7)"
+        clock      CLK
+        data       {A0 A1 A2 A3 A4 A5 A6 A7}
+        precharge  "!CLK"
+        bias       {VPWR vdd  VPB vdd  VGND 0  VNB 0}
+        start      {dyn vdd}
+        leakage    {{CLK} {}}
+    } $description]
+    set failed [catch {ivdo::study::subject ivdo__dfd_or8_1} result]
+    set ivdo::char::cells::table $saved
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
+proc dfd_parts {subject} {
+    list [dict get $subject bias VREF] [dict get $subject probes] [dict get $subject extras] \
+        [dict get $subject data]
+}
+
+test bench-subject-form {the form alone gives VREF 1.1 V, the probes and the dfd runs} -body {
+    dfd_parts [ivdo::study::subject ivdo__dfd_or8_1]
+} -result {1.1 {dyn DYN kg KG} {long kick} {A0 A1 A2 A3 A4 A5 A6 A7}}
+
+test bench-subject-described {a description without VREF in its bias takes VREF and probes from the form} -body {
+    dfd_parts [described {}]
+} -result {1.1 {dyn DYN kg KG} {long kick} {A0 A1 A2 A3 A4 A5 A6 A7}}
+
+test bench-subject-described-vref {a description with VREF at 1.1 V in its bias agrees} -body {
+    dfd_parts [described {bias {VPWR vdd VPB vdd VGND 0 VNB 0 VREF 1.10}}]
+} -result {1.10 {dyn DYN kg KG} {long kick} {A0 A1 A2 A3 A4 A5 A6 A7}}
+
+test bench-subject-vref-differs {a description with VREF 1 mV off the form's is an error} -body {
+    described {bias {VPWR vdd VPB vdd VGND 0 VNB 0 VREF 1.099}}
+} -returnCodes error -match glob -result {*bias '1.099' on VREF in char/cells.tcl and '1.1' in the bench's forms*}
+
+test bench-subject-vref-tracking {a description with VREF following vdd differs from a fixed 1.1 V} -body {
+    described {bias {VPWR vdd VPB vdd VGND 0 VNB 0 VREF 0.55*vdd}}
+} -returnCodes error -match glob -result {*bias '0.55*vdd' on VREF*}
+
+test bench-subject-data-differs {a description with other data pins is an error} -body {
+    described {data {A0 A1 A2 A3 A4 A5 A6}}
+} -returnCodes error -match glob -result {*has data 'A0 A1 A2 A3 A4 A5 A6' in char/cells.tcl*}
+
+test bench-subject-vref-garbled {a description whose VREF is no expression of vdd is an error} -body {
+    described {bias {VPWR vdd VPB vdd VGND 0 VNB 0 VREF 1.1x}}
+} -returnCodes error -match glob -result {*'1.1x', is no expression of vdd*}
+
+test bench-probe-nets-schematic {the library schematic names every probed net} -body {
+    ivdo::study::probed_nets [ivdo::study::subject ivdo__dfd_or8_1] \
+        [list [file join $root cells ivdo__dfd_or8_1.spice]]
+} -result {}
+
+test bench-probe-nets-extracted {an extracted cell's labelled nets in lower case, on continued lines, are found} -body {
+    ivdo::study::probed_nets [ivdo::study::subject ivdo__dfd_or8_1] \
+        [list [file join $cases dfd_extracted_labels.spice]]
+} -result {}
+
+test bench-probe-nets-unlabelled {a probed net the extraction left unnamed stops the bench} -body {
+    ivdo::study::probed_nets [ivdo::study::subject ivdo__dfd_or8_1] \
+        [list [file join $cases dfd_unlabelled_kg.spice]]
+} -returnCodes error -match glob -result {*ivdo__dfd_or8_1 has no net KG in its netlist to probe (kg)*}
+
+test bench-probe-nets-missing {a missing netlist stops the probe check} -body {
+    ivdo::study::probed_nets [ivdo::study::subject ivdo__dfd_or8_1] \
+        [list [file join $build nowhere.spice]]
+} -returnCodes error -match glob -result {*netlist *nowhere.spice not found*}
 
 test bench-select-unknown-run {selecting a run the subject lacks is an error} -body {
     ivdo::study::select {} [ivdo::study::subject $cell] k 1.8 0
@@ -611,10 +881,19 @@ test bench-subckt-continued {a .subckt line continued on + lines gives every por
     dict get [ivdo::study::subcircuits [list $path]] twoline
 } -result {A0 A1 CLK VGND X}
 
-test bench-stuck-cell {a cell whose X never rises fails its delay measure} -body {
-    bench_command {} $cell -corner $typical -dir [file join $build stuck] \
-        -netlist [file join $cases char_stuck_cell.spice] -netlist [extracted $driver]
-} -match glob -result {1 {*meas tran tp_a0*failed*}}
+# A cell whose X never rises: every delay is its window's bound and the
+# UNA difference stays negative up to VDD, each a measured result that
+# fails its row, so the bench ends with exit 0. This is a whole session
+# of the bench, on two clock buffers and the stand-in's two resistors.
+test bench-stuck-cell {a cell whose X never rises prints bounded delays and the top of the UNA bracket} -body {
+    set folder [file join $build stuck]
+    set figures [bench_figures $cell -corner $typical -dir $folder \
+        -netlist [file join $cases char_stuck_cell.spice] -netlist [extracted $driver]]
+    set bounds [regexp -all -line {^(tp|tclk|tpre) \{[^\}]+\} \S+ bound$} [slurp [file join $folder values.txt]]]
+    list [expr {[dict get $figures tp_ps] > 1500 && [dict get $figures tp_ps] < 2000}] \
+        [expr {[dict get $figures tclk_ps] > 1500}] \
+        $bounds [dict exists $figures una_mv] [expr {[dict get $figures una_top_mv] < 0}]
+} -result {1 1 18 0 1}
 
 # ==========================================================================
 #  cross-checks, each at one point

@@ -82,9 +82,9 @@ test dfd-schematic-noop {an edit that changes nothing is an error} -body {
         edits {{{^XNONE } {XOTHER }}} vref 1.0 note {}]
 } -returnCodes error -match glob -result {*edit '^XNONE ' changes nothing in ivdo__dfd_or8_1}
 
-test dfd-schematic-form {a form that is no study form is an error} -body {
+test dfd-schematic-form {a form that is no dfd form is an error} -body {
     ivdo::dfd::schematic [dict create form ivdo__fd_or8_1 sizes {} edits {} vref 1.0 note {}]
-} -returnCodes error -match glob -result {*ivdo__fd_or8_1 is no study form of the size file}
+} -returnCodes error -match glob -result {*ivdo__fd_or8_1 is no dfd form of the size file}
 
 test dfd-schematic-kind {a size change to an unknown kind is an error and leaves the size file's size} -body {
     set failed [catch {ivdo::dfd::schematic [dict create form ivdo__dfd_or8_1 \
@@ -136,6 +136,10 @@ test dfd-verdict-ratio-past {tp_ratio just past three times fd's misses} -body {
 test dfd-verdict-absent {a figure the run did not print has no verdict} -body {
     ivdo::dfd::verdict {tp_ps 300} hold_x_pct
 } -result -
+
+test dfd-verdict-una-top {una_mv missing beside una_top_mv misses, missing alone has no verdict} -body {
+    list [ivdo::dfd::verdict {una_top_mv -67.8} una_mv] [ivdo::dfd::verdict {tp_ps 300} una_mv]
+} -result {miss -}
 
 test dfd-verdict-unknown {a figure with no limit is an error} -body {
     ivdo::dfd::verdict {tp_ps 300} tp_ps
@@ -221,6 +225,13 @@ test dfd-table {a miss is marked and counted, a failed run keeps its figures and
     list [lindex [lindex $lines 0] 5] [lindex [lindex $lines 0] end] \
         [lindex [lindex $lines 1] 5] [string match "*0 error: UNA bracket fails" [lindex $lines 1]]
 } -result {12* 1 1 1}
+
+test dfd-table-una-top {a run whose UNA difference stays negative up to VDD misses una_mv} -body {
+    set variants [dict create a {vref vdd}]
+    set results [dict create {a ss_100C_1v60} {tp_ps 1500 tp_ratio 4.8 una_top_mv -67.8}]
+    set line [lindex [split [ivdo::dfd::table $variants $results {ss_100C_1v60}] \n] end]
+    lrange $line end-2 end
+} -result {-* -67.8 2}
 
 test dfd-option-unknown {an unknown option stops the study} -body {
     ivdo::dfd::main {-out x -speed 2}
