@@ -224,9 +224,13 @@ amplitude in the UNA search.
 The session log and each input's and state's own value are kept in the
 run folder (session/session.log and values.txt). A failed measure, an
 ngspice error or warning of the kinds listed in sim/session.tcl, a value
-that is not a finite number, a subcircuit defined twice, or a supply that
-differs from the corner's stops the bench with a non-zero exit, and
-signoff then counts the run as failed. Every energy window must begin and
+that is not a finite number, a subcircuit defined twice, a probed net
+missing from the cell's netlist, or a supply that differs from the
+corner's stops the bench with a non-zero exit, and signoff then counts
+the run as failed. A delay whose X does not cross inside its window and
+a UNA difference still negative at VDD are measured results, not
+failures (sections 2.2 and 2.3): the bench prints them and ends with exit
+0 when every simulation ran. Every energy window must begin and
 end with X within 1 % of a rail. The windows start 1.8 ns into a
 precharge phase, after the kit tree's slow fall at ss (X crosses 50 %
 1.14 ns into the next cycle) and before the clock's next edge.
@@ -289,16 +293,18 @@ inputs or states, values.txt holds each one.
      - ps
      - slowest of A0 to A7 rising to X rising, CLK high and the other
        inputs low (kit tree: the slower of tp_rise_ps and tp_fall_ps,
-       each the slowest input)
+       each the slowest input); each read inside its own evaluation, see
+       below
    * - tclk_ps
      - ps
      - slowest of the inputs of CLK rising to X rising, that input high
-       and the others low
+       and the others low, each inside its own evaluation
    * - tpre_ps
      - ps
      - CLK falling to X falling after an evaluation, the slower of A0
        alone and every input high through the edge, so that it bounds the
-       fall that x_prehigh_pct leaves out
+       fall that x_prehigh_pct leaves out; read inside the precharge
+       phase that follows
    * - cclk_ff
      - fF
      - charge from VCLK less VCLK0 from 0.5 ns before to 1 ns after the
@@ -343,6 +349,29 @@ inputs or states, values.txt holds each one.
    * - una_mv
      - mV
      - unity noise average (section 2.3)
+   * - una_top_mv
+     - mV
+     - in place of una_mv where the UNA difference is still negative at
+       VDD: the difference at an amplitude of VDD (section 2.3)
+
+Each delay is read inside a window of its own cycle, so that no delay is
+ever read from a later cycle's edge. With a clock, X rising (tp_ps,
+tclk_ps) is read up to CLK's 50 % fall at the cell, the end of that
+evaluation, and X falling (tpre_ps) from CLK's fall to its next 50 % rise
+at the cell. Without a clock (kit tree), X rising is read from 1.8 ns
+into the cycle to the start of the input's fall, and X falling from
+there to 1.8 ns into the next cycle. Where X crosses inside its window,
+the delay is read from the same two crossings as before the windows.
+Where X is not on the near side of 50 % at the edge, or does not cross
+by the window's end, the delay is printed as the bound, the time from
+its edge to the window's end, and values.txt marks that value "bound".
+The bound is a lower bound of the real delay, so it fails any maximum
+under it. For tp_ps it is 1.5 ns plus the buffer's fall delay, about
+1.6 ns at tt_025C_1v80 and 1.7 ns at ss_100C_1v60 on the extracted
+clkbuf_4, and for tclk_ps about 2 ns, above three times fd_or8's delay
+at both corners.
+x_high_pct is read while the clock source is high, which ends before CLK
+falls at the cell and leaves that edge's feedthrough on X out.
 
 Static power is the sum over the supplies and the input drivers of
 voltage times current, averaged over the last 5 % of a state held for
@@ -374,8 +403,16 @@ corner's VDD, so that one row holds at every corner.
 The diode-footed forms add a long evaluation run and a kick run, and
 print dyn_low_mv, x_high_long_pct, x_kick_ns, x_kick_peak_pct,
 kg_restore_pct and kg_kick_pct as well (Ivdo circuit study, section 1.2).
-With ``-from schematic`` the bench measures a cell's schematic in cells/,
-and ``-vref`` sets the VREF rule of such a form.
+They probe DYN and KG inside the cell as v(xdut.dyn) and v(xdut.kg). The
+schematic names both, and the extracted netlist that signoff passes
+names those the layout labels, so the bench checks that the cell's own
+lines in the netlist hold both nets before it simulates. With ``-from
+schematic`` the bench measures a cell's schematic in cells/, and
+``-vref`` sets the VREF rule of such a form. Where char/cells.tcl
+describes a dfd form too, its pins and bias stand, and they must agree
+with the bench's own table on the clock, data and output pins and on
+every bias pin both name; the bench's table adds VREF where the
+description has no such bias pin, and the probes and the two added runs.
 
 
 2.3 Unity noise average
@@ -389,8 +426,12 @@ top, starting 100 ps after the clock source reaches VDD. Both averages are
 taken between the clock source's 50 % rise and 50 % fall. The difference
 (X less the pulse) is positive at 0 V from X's own offset, so the search
 runs by bisection from 50 mV to VDD and ends within 1 mV. The difference
-must be negative at 50 mV and positive at VDD, and any other bracket stops
-the bench with an error. A search takes 13 transients.
+must be negative at 50 mV, or the bench prints its other figures and
+stops with an error. Where it is still negative at VDD, X's average has
+not reached the pulse's at any amplitude up to VDD: the bench prints
+una_top_mv, the difference at VDD in mV, and no una_mv, so that a binding
+una_mv row fails as missing. A difference of zero or more at VDD is
+bisected. A search takes 13 transients, or 2 when it ends at the top.
 
 
 2.4 Kit reference
@@ -750,8 +791,13 @@ clock's whole energy from its own buffer.
 5. Liberty figures
 ==================
 
-The figures below come from run C3 of the Ivdo CI stage costs (section 1),
-the ``make lib`` run whose Liberty files equal those committed in lib/. Delays and slews are read at 0.1225 ns and 9.15 fF.
+The figures below come from run C4 (section 6.6), the ``make lib`` run
+whose Liberty files are those committed in lib/. Delays and slews are read
+at 0.1225 ns and 9.15 fF. Each edge's energy is the supply's over its
+window less the static power before the input's ramp over the guard, the
+lesser of the two states' over the ramp and the settled state's after
+it. Against run C3, which took the static power before the edge over the
+whole window, that moved only the CLK fall energy, by 0.6 % to 0.8 %.
 
 .. list-table::
    :header-rows: 1
@@ -794,9 +840,9 @@ the ``make lib`` run whose Liberty files equal those committed in lib/. Delays a
      - 13.76
      - 20.60
    * - internal energy of X from CLK rise, fall (fJ)
-     - 14.90, 33.90
-     - 12.30, 26.93
-     - 17.22, 39.09
+     - 14.90, 33.69
+     - 12.30, 26.70
+     - 17.22, 38.92
    * - leakage, CLK high, inputs low (pW)
      - 3.12
      - 10.47
@@ -821,3 +867,861 @@ capacitances, the four leakage states and each pin's energy within its
 factor of 1.35. tests/char.test compares the A0 to X delay at 0.07 ns and
 20 fF, between grid points, with a second ngspice run (within 5 %), and
 the CLK capacitance with the gate area on CLK (within 25 %).
+
+
+6. ivdo__dfd_or8_1
+==================
+
+ivdo__dfd_or8_1 is the diode-footed domino OR of eight inputs, after
+Asyaei, in the library form that the Ivdo circuit study settled
+(section 2.2), with X = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7).
+While CLK is low DYN precharges, KG is restored to VREF and X is held
+low. While CLK is high the cell evaluates: an input that rises pulls DYN
+down through its leg and the diode-connected footer M2, FOOT rises, KG
+falls, MN lets go of X and MP raises it. Inputs must be low while CLK is
+low and may rise at most once while CLK is high. An input high while CLK
+is low draws a static current through MPRE, its leg and M2 (236 uW at tt
+with one input high, 278 uW with all eight), by design; the input
+protocol excludes that state, and signoff/ivdo.toml states it as
+``legal = "CLK | !(A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7)"``.
+
+The cell departs from the paper's circuit in the ways the circuit study
+states with their costs (Ivdo circuit study, sections 2.2 to 2.7):
+
+* KG comes from a NOR of FOOT and X supplied from VREF, and MKGR, gated
+  by CLKB, restores KG to VREF in every precharge;
+* DYN is kept by three pfet_01v8_hvt of 0.42/0.30 in series whose gates
+  are on X;
+* M2 and M3 are nfet_01v8_lvt, MP is a pfet_01v8 of 0.64 um;
+* VREF is 1.1 V at every corner.
+
+The cell is 17.02 um wide and 2.72 um tall (37 sites of unithd), an area
+of 46.29 um2: 2.64 times fd_or8's 17.52 um2 and 2.18 times the 21.27 um2
+of the kit's OR8 tree (two sky130_fd_sc_hd__or4_1 into a
+sky130_fd_sc_hd__or2_1). The pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Pin
+     - Direction
+     - Use
+   * - A0 to A7
+     - input
+     - data, which may only rise while CLK is high
+   * - CLK
+     - input
+     - clock sink, with ``clock : true`` in the Liberty file
+   * - VREF
+     - input
+     - reference of the KG NOR and of MKGR, held at 1.1 V; a signal pin in
+       every view: Liberty ``pin`` with direction input and a capacitance
+       and no timing arc, an input port of the Verilog model, and a LEF
+       pin with USE SIGNAL on met2
+   * - X
+     - output
+     - data, launched on both edges of CLK
+   * - VPWR
+     - inout
+     - power supply
+   * - VGND
+     - inout
+     - ground
+   * - VPB
+     - inout
+     - n-well, body of the PMOS devices
+   * - VNB
+     - inout
+     - p-well, body of the NMOS devices
+
+
+6.1 Layout
+----------
+
+layout/dfd_or.tcl paints the cell from cells/sizes.tcl on the primitives
+of layout/lib. Its devices, left to right, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Strip
+     - Devices
+   * - n, left
+     - M5 in two fingers of 0.63 um on X, MN, the clock inverter's MCKN;
+       its diffusion stands at 0.26 um, so that the NSDM band keeps the
+       kit's top of 1.015 um at both side edges
+   * - n, middle
+     - M3X and MKGR, with VREF's n contact
+   * - n, right
+     - M3 in twelve fingers and M2 in four, all nfet_01v8_lvt of 0.50 um
+       under one LVTN region; M1 and the eight legs. The strip stands at
+       0.37 um, so that LVTN (0.18 um past the diffusion) lies half of
+       its 0.38 um spacing above the bottom edge and any cell flipped
+       below it stands a full spacing off
+   * - p
+     - MCKP over MCKN; M4X and M4 between VREF's p contact and KG, M4 on
+       M3's first gate column, whose poly carries FOOT; MPRE and the
+       three DYN keepers; MP, a pfet_01v8 under a hole in the HVTP band,
+       0.18 um around its gate
+
+Every p diffusion ends at or below 2.485 um, so that no poly end comes
+within 0.21 um of a neighbour's across the top edge. The HVTP band is
+lifted to 1.43 um over the LVTN region, 0.38 um above it.
+
+KG, FOOT, X, DYN, CLK and the keepers' series nodes run on li1 rows
+between the strips, with met1 only in short stubs: DYN's drain contacts
+onto its li1 row, the KG p contact, and a hop of DYN over MP's drain.
+CLKB is the exception. It reaches M5 at the left edge, MKGR, MCKP, MCKN
+and M1 beside the legs, across li1 rows that carry X, KG, FOOT and CLK,
+so it runs as one met1 wire low over the n strips, 0.23 um wide, from M5
+to M1, lifted round VREF's via. VREF's pin is a met2 column of 0.26 um
+over its n and p contacts, inside the outline, centred on the kit's met2
+track at x = 4.37 um, so that it blocks that one track. Every li1 signal pin has
+part of its shape clear of that column by a via1 landing and a met2
+spacing, so the router can take it up beside VREF (tests/layout.test,
+layout-dfd-vref-own-track). DYN, FOOT and KG are labelled on li1 and CLKB
+on met1.
+
+In run L1 (section 6.6) the cell passes drc, abutment, lvs, pex and lef
+beside fd_or8. LVS compares the 39 devices of the
+extraction, whose fingers of M3, M2 and M5 it merges, with the 24 of
+cells/ivdo__dfd_or8_1.spice.
+
+
+6.2 Figures
+-----------
+
+The study bench (section 2) measured the extracted cell at tt_025C_1v80
+and ss_100C_1v60 with VREF at 1.1 V, the same stimulus and 5 fF load as
+fd_or8, as the spec check of run L1 (section 6.6). Its figures are listed
+below beside fd_or8's and the kit tree's of run B1, with the limits of
+the cell's rows in signoff/ivdo.toml. The dfd figures past a limit are
+the delay at both corners, and x_high_pct and UNA at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 9 9 9 9 9 9
+
+   * - Figure
+     - Limit
+     - dfd_or8, tt
+     - dfd_or8, ss
+     - fd_or8, tt
+     - fd_or8, ss
+     - kit OR8, tt
+     - kit OR8, ss
+   * - tp_ps, input rising to X rising (ps)
+     - at most 571 (tt), 936 (ss)
+     - 643.1
+     - 1456
+     - 190.4
+     - 311.9
+     - 205.5
+     - 318.2
+   * - tclk_ps (ps)
+     - 
+     - 243.5
+     - 397.1
+     - 193.3
+     - 326.2
+     - n/a
+     - n/a
+   * - tpre_ps (ps)
+     - 
+     - 148.5
+     - 220.2
+     - 249.3
+     - 386.8
+     - n/a
+     - n/a
+   * - cclk_ff (fF)
+     - 
+     - 3.44
+     - 3.4
+     - 1.84
+     - 1.8
+     - n/a
+     - n/a
+   * - eclk_fj (fJ)
+     - 
+     - 38.95
+     - 31.07
+     - 6.55
+     - 5.08
+     - n/a
+     - n/a
+   * - ecycle_fj (fJ)
+     - 
+     - 124.5
+     - 95.50
+     - 57.84
+     - 46.86
+     - n/a
+     - n/a
+   * - power_uw (uW)
+     - 
+     - 20.43
+     - 15.81
+     - 8.05
+     - 6.49
+     - 8.53
+     - 6.77
+   * - leak_eval_nw (nW); kit tree: every input low
+     - at most 100
+     - 0.205
+     - 1.5
+     - 3.1e-03
+     - 0.0105
+     - 8.7e-03
+     - 0.0193
+   * - leak_pre_nw (nW)
+     - at most 100
+     - 0.202
+     - 1.5
+     - 2.7e-03
+     - 0.0103
+     - n/a
+     - n/a
+   * - leak_evaluated_nw (nW); kit tree: A0 high
+     - at most 100
+     - 7.6e-03
+     - 0.0279
+     - 5.2e-03
+     - 6.1e-03
+     - 3.6e-03
+     - 0.0275
+   * - leak_prehigh_nw (nW), all inputs high
+     - 
+     - 278063
+     - 146984
+     - 2.9e-03
+     - 0.0202
+     - n/a
+     - n/a
+   * - x_prehigh_pct (% of VDD)
+     - at most 10
+     - 3.59
+     - 4.47
+     - 8.9e-05
+     - 3.2e-04
+     - n/a
+     - n/a
+   * - hold_x_pct (% of VDD)
+     - at most 10
+     - 1.2e-03
+     - 5.1e-04
+     - 1.2e-06
+     - 4.1e-06
+     - n/a
+     - n/a
+   * - x_high_pct (% of VDD)
+     - at least 90
+     - 99.75
+     - 52.55
+     - 100.0
+     - 100.0
+     - n/a
+     - n/a
+   * - x_high_long_pct (% of VDD)
+     - at least 90
+     - 99.92
+     - 98.83
+     - -
+     - -
+     - -
+     - -
+   * - dyn_low_mv (mV)
+     - 520 to 585 (tt), 575 to 690 (ss)
+     - 551.8
+     - 634.7
+     - -
+     - -
+     - -
+     - -
+   * - x_kick_ns (ns)
+     - at most 0.5
+     - 0.0733
+     - 0
+     - -
+     - -
+     - -
+     - -
+   * - x_kick_peak_pct (% of VDD)
+     - 
+     - 11.87
+     - 9.93
+     - -
+     - -
+     - -
+     - -
+   * - kg_restore_pct (% of VREF)
+     - 
+     - 95.11
+     - 98.92
+     - -
+     - -
+     - -
+     - -
+   * - kg_kick_pct (% of KG before the kick)
+     - 
+     - 94.00
+     - 93.92
+     - -
+     - -
+     - -
+     - -
+   * - una_mv (mV)
+     - at least 600
+     - 1486
+     - none; -194 at VDD
+     - 843.4
+     - 851.1
+     - 720.3
+     - 733.8
+   * - area (um2)
+     -
+     - 46.29
+     - 46.29
+     - 17.52
+     - 17.52
+     - 21.27
+     - 21.27
+
+At tt the drawn cell's X rises 643 ps after an input, 3.38 times fd_or8's
+190 ps, against the bound of three times (571 ps). At ss it rises after
+1456 ps, 4.67 times fd_or8's, and at the end of the evaluation X has
+reached only 53 % of VDD, so x_high_pct fails too; X is high later, as
+x_high_long_pct shows. At ss no UNA pulse up to VDD flips X within its
+evaluation: the difference at VDD is -194 mV, so the bench prints
+una_top_mv and no una_mv, and the una row fails as a row (design review
+table, section 13, finding 19). That is the cell's slowness, not a
+weakness to noise: a pulse of the stimulus's width does not take X across
+half of VDD even at full swing. Every static, hold, precharge, kick and
+swing figure holds at both corners. The clock energy of an idle cycle is
+5.9 to 6.1 times fd_or8's, and the static power with CLK high and inputs
+low 66 to 143 times fd_or8's, still more than 60 times under the bound.
+With an input high while CLK is low, outside the protocol, the cell draws
+236 uW at tt through one leg and 278 uW with all eight (leak_prehigh_nw).
+
+
+6.3 What the extraction changed
+-------------------------------
+
+The circuit study measured the library form on its schematic, whose
+devices carry no drain or source area and whose nets carry no wiring.
+The same bench on the schematic (run X2) and on the extracted cell (run
+L1) gives the figures below; the ratio is extracted over schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 8 12 12 8
+
+   * - Figure
+     - schematic, tt
+     - extracted, tt
+     - ratio
+     - schematic, ss
+     - extracted, ss
+     - ratio
+   * - tp_ps, input rising to X rising (ps)
+     - 428.9
+     - 643.1
+     - 1.50
+     - 816.1
+     - 1456
+     - 1.78
+   * - tclk_ps (ps)
+     - 176.2
+     - 243.5
+     - 1.38
+     - 250.0
+     - 397.1
+     - 1.59
+   * - tpre_ps (ps)
+     - 72.31
+     - 148.5
+     - 2.05
+     - 108.4
+     - 220.2
+     - 2.03
+   * - cclk_ff (fF)
+     - 2.04
+     - 3.44
+     - 1.68
+     - 1.99
+     - 3.4
+     - 1.71
+   * - eclk_fj (fJ)
+     - 17.23
+     - 38.95
+     - 2.26
+     - 13.35
+     - 31.07
+     - 2.33
+   * - ecycle_fj (fJ)
+     - 77.06
+     - 124.5
+     - 1.62
+     - 68.02
+     - 95.50
+     - 1.40
+   * - power_uw (uW)
+     - 11.79
+     - 20.43
+     - 1.73
+     - 10.17
+     - 15.81
+     - 1.55
+   * - leak_eval_nw (nW); kit tree: every input low
+     - 0.222
+     - 0.205
+     - 0.92
+     - 1.67
+     - 1.5
+     - 0.90
+   * - leak_pre_nw (nW)
+     - 0.216
+     - 0.202
+     - 0.93
+     - 1.66
+     - 1.5
+     - 0.90
+   * - leak_evaluated_nw (nW); kit tree: A0 high
+     - 8.2e-03
+     - 7.6e-03
+     - 0.92
+     - 0.0101
+     - 0.0279
+     - 2.75
+   * - leak_prehigh_nw (nW), all inputs high
+     - 278460
+     - 278063
+     - 1.00
+     - 147222
+     - 146984
+     - 1.00
+   * - x_prehigh_pct (% of VDD)
+     - 3.05
+     - 3.59
+     - 1.18
+     - 3.53
+     - 4.47
+     - 1.26
+   * - hold_x_pct (% of VDD)
+     - 2.2e-04
+     - 1.2e-03
+     - 5.60
+     - 6.8e-04
+     - 5.1e-04
+     - 0.76
+   * - x_high_pct (% of VDD)
+     - 99.97
+     - 99.75
+     - 1.00
+     - 99.70
+     - 52.55
+     - 0.53
+   * - x_high_long_pct (% of VDD)
+     - 99.98
+     - 99.92
+     - 1.00
+     - 99.98
+     - 98.83
+     - 0.99
+   * - dyn_low_mv (mV)
+     - 468.8
+     - 551.8
+     - 1.18
+     - 415.4
+     - 634.7
+     - 1.53
+   * - x_kick_ns (ns)
+     - 0.0874
+     - 0.0733
+     - 0.84
+     - 0.123
+     - 0
+     - 0.00
+   * - x_kick_peak_pct (% of VDD)
+     - 13.67
+     - 11.87
+     - 0.87
+     - 16.19
+     - 9.93
+     - 0.61
+   * - kg_restore_pct (% of VREF)
+     - 93.11
+     - 95.11
+     - 1.02
+     - 100.4
+     - 98.92
+     - 0.98
+   * - kg_kick_pct (% of KG before the kick)
+     - 100.1
+     - 94.00
+     - 0.94
+     - 94.78
+     - 93.92
+     - 0.99
+   * - una_mv (mV)
+     - 1411
+     - 1486
+     - 1.05
+     - 1338
+     - none; -194 at VDD
+     - -
+
+The study allowed for wiring only on DYN (1.79 fF, fd_or8's DYN), and its
+delay at ss was 2.62 times fd_or8's with 13 % of margin. The drawn cell's
+nets carry the wiring capacitance and the drain and source areas below,
+summed from the extracted netlist; fd_or8's are given where it has the
+same net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 22 22 22
+
+   * - Net
+     - Wiring (fF)
+     - Drain and source area (um2)
+     - Drain and source perimeter (um)
+     - fd_or8: wiring, area, perimeter
+   * - DYN
+     - 2.64
+     - 0.691
+     - 7.49
+     - 1.79 fF, 0.767, 8.03
+   * - FOOT
+     - 3.38
+     - 1.016
+     - 10.8
+     - 1.34 fF, 0.748, 7.94
+   * - KG
+     - 2.51
+     - 1.321
+     - 13.5
+     - n/a
+   * - X
+     - 2.78
+     - 0.660
+     - 6.06
+     - 0.59 fF, 0.517, 4.16
+   * - CLKB
+     - 4.59
+     - 0.391
+     - 3.76
+     - n/a
+
+To see which part costs what, the bench ran at ss on two edited copies of
+the extracted netlist (run X3): one with every wiring capacitor removed,
+which keeps the junctions, and one with every drain and source area and
+perimeter removed, which keeps the wiring. Each part alone takes the delay
+from 816 ps to over the bound of 936 ps and fails x_high_pct, and the
+wiring alone also leaves the UNA difference negative at VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure at ss_100C_1v60
+     - schematic
+     - junctions only
+     - wires only
+     - extracted
+   * - tp_ps (ps)
+     - 816.1
+     - 1193
+     - 1349
+     - 1456
+   * - x_high_pct (% of VDD)
+     - 99.70
+     - 81.94
+     - 60.33
+     - 52.55
+   * - dyn_low_mv (mV)
+     - 415.4
+     - 580.3
+     - 622.2
+     - 634.7
+   * - tclk_ps (ps)
+     - 250.0
+     - 301.5
+     - 341.8
+     - 397.1
+   * - cclk_ff (fF)
+     - 1.99
+     - 1.99
+     - 3.4
+     - 3.4
+   * - una_mv (mV)
+     - 1338
+     - 1454
+     - none; -149 at VDD
+     - none; -194 at VDD
+
+The cell is slow where the study's margin was thin: FOOT, KG and X each
+carry 2.5 fF to 3.4 fF of wiring and about 1 um2 of junction, on a path
+of four stages (DYN, FOOT, KG, X) whose middle stages swing from the
+diode level and VREF, not from VDD. A slow input edge adds to it. With
+CLK high and A0 rising over 2.5 ns (the grid's 1.5 ns transition) into
+167.6 fF, X reaches 99 % of VDD 134 ns after the edge at ss, against
+29 ns with a 58 ps edge (run P1). The keeper on X stays fully on until X
+rises, and a slow edge leaves the leg and the keeper near balance for
+longer (design review table, section 12, R1). X rose in every case
+tried.
+
+Meeting the delay rows on the drawn cell needs new sizes, a circuit step
+with a review of its own (signoff/pending,
+``plan:study:dfd_or8_extracted_sizing``).
+
+
+6.4 Liberty figures
+-------------------
+
+The Liberty files give the cell the timing groups of fd_or8 (section 3):
+a ``combinational`` rise arc from each of A0 to A7, a ``rising_edge`` and
+a ``falling_edge`` arc from CLK, and ``clock : true`` on CLK. VREF is a
+``pin`` with direction input and its capacitance, no timing group and no
+function term; it is no pg_pin and has no voltage_map. The figures below
+come from run C4, at 0.1225 ns and 9.15 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - A0 to X rise delay (ps)
+     - 796.2
+     - 1753.6
+     - 467.7
+   * - CLK to X rise delay (ps)
+     - 279.2
+     - 394.5
+     - 211.0
+   * - CLK to X fall delay (ps)
+     - 205.3
+     - 285.3
+     - 163.4
+   * - X rise slew (ps)
+     - 645.0
+     - 1176.9
+     - 409.7
+   * - X fall slew (ps)
+     - 66.5
+     - 99.7
+     - 51.2
+   * - CLK capacitance (fF)
+     - 3.334
+     - 3.272
+     - 3.380
+   * - A0 capacitance (fF)
+     - 0.841
+     - 0.832
+     - 0.845
+   * - VREF capacitance at 1.1 V (fF)
+     - 10.98
+     - 11.43
+     - 10.68
+   * - internal energy of X from A0 rise (fJ)
+     - 33.60
+     - 36.06
+     - 32.88
+   * - internal energy of X from CLK rise, fall (fJ)
+     - 69.89, 31.87
+     - 52.77, 21.61
+     - 89.14, 42.99
+   * - A0's own energy, rise and fall, CLK and A1 high (fJ)
+     - -0.44, 0.44
+     - -0.34, 0.34
+     - -0.53, 0.54
+   * - leakage, CLK high, inputs low (pW)
+     - 206.5
+     - 1501.8
+     - 44.4
+   * - leakage, CLK low, inputs low (pW)
+     - 202.2
+     - 1497.0
+     - 35.5
+   * - leakage, CLK high, A0 high (pW)
+     - 7.5
+     - 27.9
+     - 14.9
+
+The A0 to X delay at this point is 3.0 times fd_or8's at tt and 4.3 times
+at ss; the bench's tp_ps of section 6.2, at 5 fF and 50 ps edges, gives
+3.4 and 4.7. VREF's capacitance is taken by a 100 mV step about 1.1 V in
+precharge with every input low; the schematic gave 6.07 fF at tt by an AC
+run (Ivdo circuit study, section 2.3), and the wiring and junctions of
+the drawn cell add the rest.
+
+The cell's protocol keeps inputs low while CLK is low, and signoff/ivdo.toml
+states it as ``legal``. The Liberty follows it in three ways. The leakage
+states are the three the cell can sit in; an input high with CLK low
+(236 uW at tt) is none of them. A data input's own energy is taken in
+evaluation, with CLK and another input high and X held high, where no
+static path is on; the rise and fall there are -0.44 fJ and 0.44 fJ at
+tt, the charge that A0's gate couples into DYN and back. The clock's own
+energy is taken with every input low. The arcs from CLK to X are those of
+fd_or8, for the same timing model, although the rising edge of CLK
+launches X high only from a state outside the protocol: the table is that
+of the slowest single input, picked at the middle point. At ff_n40C_1v95,
+0.1225 ns and 167.6 fF, five inputs high are 8.5 % slower than one (run
+P2), so that corner of the table reads low; signoff, under the protocol,
+does not judge the arc, and the block's inputs rise after CLK.
+
+In run L1 the logic, liberty and arcs checks passed at all three corners
+for both cells. Under the protocol signoff did not simulate the data
+inputs' energies and the CLK arcs' energies of the dfd cell, so
+tests/char.test compares A0's rise and fall energy at tt with a deck of
+its own (char-dfd-pin-energy, within 0.15 fJ), and the energy definition
+with hand figures (the char-energy cases). Each vector of signoff's runs
+lasts 150 ns for this cell (``step_ns``), because at ss the slowest grid
+point takes X to 99 % of VDD 134 ns after the edge.
+
+
+6.5 Rows and faults
+-------------------
+
+signoff/ivdo.toml gives the cell the rows below at tt_025C_1v80 and
+ss_100C_1v60; their limits are those of the circuit study, section 1.1,
+with fd_or8's where the two share a figure. The delay row is one per CI
+corner, at three times fd_or8's extracted delay there, until t_eq is set
+(design review table, section 13, finding 18).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Row
+     - Limit
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - dfd_or8_hold_x_pct
+     - at most 10 % of VDD
+     - passes
+     - passes
+   * - dfd_or8_x_prehigh_pct
+     - at most 10 % of VDD
+     - passes
+     - passes
+   * - dfd_or8_x_high_pct
+     - at least 90 % of VDD
+     - passes
+     - fails, 52.6 %
+   * - dfd_or8_x_high_long_pct
+     - at least 90 % of VDD
+     - passes
+     - passes
+   * - dfd_or8_una_mv
+     - at least 600 mV
+     - passes
+     - fails, no UNA up to VDD
+   * - dfd_or8_leak_eval_nw, _leak_pre_nw, _leak_evaluated_nw
+     - at most 100 nW
+     - pass
+     - pass
+   * - dfd_or8_x_kick_ns
+     - at most 0.5 ns
+     - passes
+     - passes
+   * - dfd_or8_tp_ps_tt, dfd_or8_tp_ps_ss
+     - at most 571 ps at tt, 936 ps at ss
+     - fails, 643 ps
+     - fails, 1456 ps
+   * - dfd_or8_dyn_low_mv_tt, dfd_or8_dyn_low_mv_ss
+     - 520 mV to 585 mV at tt, 575 mV to 690 mV at ss
+     - passes
+     - passes
+
+The four failing rows stand in signoff/pending under ivdo:spec, with
+their figures, and ``plan:study:dfd_or8_extracted_sizing`` holds the
+step that is to meet them. No limit was moved.
+
+The swing row's windows hold the drawn cell's readings over its eight
+inputs and the VREF window of 1.0 V to 1.2 V (550.8 mV to 553.1 mV at tt,
+606.5 mV to 658.8 mV at ss, run X4), widened on each side by the 30 mV
+of the figure's cross-check against M2's DC curve (plan section 7.5).
+At ss the figure is read while X is still rising and DYN still falling
+(design review table, section 14, D2), so the ss window holds that
+reading and not the settled swing. Whether a window catches the opened
+footer tie is the next step's question.
+
+The four layout-form faults of plan section 10 are [[fault]] entries,
+each a patch in tests/faults/ that the faults check applies to a copy
+and that must fail lvs. Each did in run L1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Fault
+     - What the patch changes in layout/dfd_or.tcl
+   * - dfd_or8_keeper_cut_layout
+     - MN's poly pad on R1 is left out, so MN's gate floats off KG
+   * - dfd_or8_dyn_keeper_cut_layout
+     - the pad that takes the gate bar of MKEEP1 to MKEEP3 onto X is left
+       out, so the three gates float
+   * - dfd_or8_footer_tie_layout
+     - the poly contact of the footer comb to FOOT is left out, so M2's
+       gates float off their drain, and M3's and M4's with them, since
+       the comb is one poly net (design review table, section 14, D3)
+   * - dfd_or8_vref_on_vpwr_layout
+     - the li1 strap of VREF's p contact runs up into the VPWR rail, so
+       VREF, M4X's source and MKGR's source sit on VPWR
+
+
+6.6 Runs
+--------
+
+The figures of this section come from the runs below, all made on
+2026-12-20 on the cell as it lands (37 sites, VREF on the met2 track at
+4.37 um).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Run
+     - What was run
+   * - L1
+     - ``signoff run signoff/ivdo.toml`` on 8 cores after ``make``: drc,
+       abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs
+       and faults passed for both cells, spec failed only on the four
+       dfd rows listed in signoff/pending, routed is open; the dfd
+       figures of section 6.2 are those of build/signoff/ivdo/spec/values.csv
+       and of the bench's log (una_mv, una_top_mv)
+   * - X2
+     - ``tclsh bench/study.tcl ivdo__dfd_or8_1 -corner C -from schematic``
+       at tt_025C_1v80 and ss_100C_1v60, on cells/ivdo__dfd_or8_1.spice
+   * - X3
+     - the bench at ss_100C_1v60 with ``-netlist`` on two copies of
+       build/extracted/ivdo__dfd_or8_1.spice, one without its wiring
+       capacitors and one without its drain and source areas and
+       perimeters
+   * - X4
+     - the bench on build/extracted with ``-vref 1.0`` and ``-vref 1.2``
+       at tt_025C_1v80 and ss_100C_1v60: dyn_low_mv 550.8 mV and
+       553.1 mV at tt, 606.5 mV and 658.8 mV at ss, beside 551.8 mV and
+       634.7 mV at 1.1 V in run L1, each the highest over the eight
+       inputs, which differ by under 1 mV at tt and by up to 14 mV at ss
+       (values.txt of each run)
+   * - P1
+     - ngspice decks on build/extracted at ss_100C_1v60 with CLK high and
+       A0 ramped from 0 V to VDD at 1.26 ns, 5 ps step, 400 ns: over
+       58 ps into 167.6 fF, X crosses 99 % of VDD 29.1 ns after the ramp
+       starts; over 2.5 ns into 167.6 fF, 134.1 ns; over 2.5 ns into
+       39.2 fF, 36.4 ns
+   * - P2
+     - ngspice decks on build/extracted at ff_n40C_1v95 with 1, 5 and 8
+       inputs high while CLK is low, CLK rising over 0.204 ns into
+       167.6 fF: X crosses half of VDD 3.06 ns, 3.32 ns and 2.98 ns
+       after CLK's midpoint
+   * - C4
+     - ``make lib`` on 8 cores for both cells at tt_025C_1v80,
+       ss_100C_1v60 and ff_n40C_1v95, six ngspice sessions; the Liberty
+       files of lib/

@@ -1271,3 +1271,154 @@ fd_or8 wiring at tt 380 ps (wire_tt), 150 ps edges at ss 846 ps
 (ramp150_ss) and 300 ps edges at tt 515 ps (ramp300_tt). The kick's
 charge check integrates the kick source's own current, so it shows that
 the stated charge was driven, not that it stayed on X.
+
+
+13. Findings of the plan's third round
+======================================
+
+The plan's third round of review, on the drawn dfd cell and the block
+moved ahead of the ccd cell, made five findings (17 to 21 in the plan's
+review). Findings 17 to 19 are met by the drawn ivdo__dfd_or8_1 as listed
+below; findings 20 and 21 belong to the tag-compare block and stay in
+signoff/pending under its rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Finding
+     - What was built
+     - Covered by
+   * - 17
+     - VREF is a signal input in every view: char/cells.tcl holds it at
+       1.1 V as a ``held`` pin, the Liberty writes ``pin (VREF)`` with
+       direction input, a capacitance taken by a 100 mV step about 1.1 V
+       and no timing group; the Verilog model has it as an input port; the
+       LEF pin is USE SIGNAL on met2. signoff/ivdo.toml keeps
+       ``bias = {VREF = "1.1"}``, and signoff's liberty check reads the
+       pin as a signal input with no complaint.
+     - tests/views.test, views-committed-liberty, views-committed-lef and
+       views-committed-verilog on the committed files, with failing cases
+       for a pg_pin, a voltage_map, an output, a missing capacitance, a
+       timing group, USE POWER, met1, a missing port and garbled files;
+       tests/char.test, char-held-capacitance and char-vref-capacitance,
+       which compares VREF's capacitance with an AC run (within 5 %); tests/layout.test, layout-dfd-vref-pin; the
+       liberty check of ``signoff run``
+   * - 18
+     - The dfd delay rows are per CI corner at three times fd_or8's
+       extracted delay (dfd_or8_tp_ps_tt at 571 ps, dfd_or8_tp_ps_ss at
+       936 ps). Each tp measure ends with its own evaluation, and an
+       evaluation in which X never crosses prints the bound to the
+       window's end as a failing figure.
+     - signoff/ivdo.toml, the two rows; tests/bench.test,
+       bench-window-rise-past, bench-window-far-side, bench-window-end-past
+       and the other bench-window cases. The drawn cell itself fails both
+       rows (datasheet, section 6.2), so the VREF-on-VPWR fault's catch
+       by these rows waits for new sizes
+       (``plan:study:dfd_or8_extracted_sizing``)
+   * - 19
+     - A UNA difference still negative at VDD prints as una_top_mv, with
+       no una_mv, and the bench exits 0; a bracket not negative at 50 mV
+       and a simulator failure stay errors.
+     - tests/bench.test, bench-una-top-figure, bench-una-top-inside,
+       bench-una-top-past, bench-una-high-past and bench-una-low-past. The
+       drawn cell at ss_100C_1v60 is such a case: una_top_mv -191 mV, and
+       the dfd_or8_una_mv row fails as a row (run X1 of the datasheet,
+       section 6.6)
+
+
+14. Review of the drawn dfd cell
+================================
+
+The drawn ivdo__dfd_or8_1 had a design review of its own before it
+landed, made apart from the work, from the issue's requirements, a draft
+of the datasheet's section 6, the dfd rows of signoff/ivdo.toml, the dfd
+description of the characteriser and its energy definition. Each finding
+was shown by a run on the extracted cell, kept under the folder named in
+the table. The findings, what was changed and what covers each are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With each edge's energy taken less the settled state's static
+       power over its whole window, the A0 pin point with CLK low read
+       -447.5 fJ on the rise and +193.4 fJ on the fall at a 1.5 ns
+       transition at tt, and the CLK falling arc with A0 high -382.1 fJ,
+       because an input high with CLK low draws 235.8 uW that builds up
+       only during the ramp (E1_energy). The earlier definition, static
+       power before the edge, was wrong the other way.
+     - high
+     - Each edge now takes the static power before the ramp over the
+       guard, the lesser of the two states' over the ramp and the settled
+       state's after it. The dfd data inputs' energies are taken in
+       evaluation, beside another input high, so that X stays high and no
+       static path is on (``pin_side evaluated``), and signoff/ivdo.toml
+       states the protocol (``legal``), so that no energy is judged in a
+       state with an input high while CLK is low. The CLK arcs of the
+       dfd still start or end in such a state; their energies are listed
+       in the datasheet, section 6.4, with what they hold.
+     - tests/char.test, char-energy-into-static, char-energy-out-of-static,
+       char-energy-ramp-lesser, char-energy-window-short,
+       char-energy-pin-edges, char-energy-arc-edges and
+       char-pin-high-dfd; the Liberty figures of run C4
+   * - D2
+     - The dyn_low_mv window of the draft was grounded on schematic
+       figures and a 15 % spread that signoff's notes give for delays, not
+       node voltages. At ss the figure is read while X is at 33 % of VDD
+       and DYN still falls by about 10 mV every 100 ps, 634 mV at the read
+       and 528 mV at 5 ns (S1_dyn_low).
+     - medium
+     - Each window now holds the drawn cell's readings over its inputs and
+       the VREF window of 1.0 V to 1.2 V, widened by the 30 mV of the
+       figure's cross-check against M2's DC curve (plan section 7.5). The
+       read point is unchanged: at ss it is mid-swing, which x_high_pct
+       fails on its own row.
+     - signoff/ivdo.toml, dfd_or8_dyn_low_mv_tt and _ss; run X4;
+       ``review:bench:dfd_dyn_low_read`` for a read after X has crossed
+       90 %
+   * - D3
+     - The layout-form footer-tie fault leaves M2's, M3's and M4's gates
+       floating together, because the footer comb is one poly net with one
+       contact to FOOT (F1_footer_tie). It is not the layout twin of the
+       design-form fault, which opens M2's tie alone.
+     - medium
+     - Not changed. Over M3 the li1 row R1 carries KG, so M3's comb cannot
+       reach FOOT by a contact of its own without a met1 hop across the
+       comb; the fault's first lines say what it cuts. The design-form
+       fault of the next step is the case that opens M2's tie alone.
+     - the faults check (the fault fails lvs);
+       ``plan:fault:dfd_or8_footer_tie_design``
+   * - D4
+     - x_high_long_pct took ngspice's minimum from the begin point of a
+       run with a 1 us maximum step, whose first sample falls after that
+       point: X at 89.8 % of VDD at the begin point read as 94.4 % (H1_long).
+     - low
+     - The figure is now the lesser of X at the begin point and the
+       minimum.
+     - tests/bench.test, bench-long-least-begin, bench-long-least-minimum
+       and bench-long-least-garbled
+   * - D5
+     - kg_kick_pct was given in % of VREF, but the bench divides by KG
+       before the kick; and the draft gave 278 uW for one input high with
+       CLK low, which is the figure for all eight (235.8 uW for one).
+     - low
+     - The unit is now % of KG before the kick; the datasheet gives both
+       static figures.
+     - signoff/ivdo.toml, dfd_or8_kg_kick_pct; the datasheet, section 6
+
+The review also noted, past its five findings, that VREF's met2 column
+(x 3.98 um to 4.24 um) stood between the kit's met2 tracks at 3.91 um and
+4.37 um and blocked both. The column is now centred on the track at
+4.37 um (tests/layout.test, layout-dfd-vref-on-track). It found no settle
+time of the characteriser that cuts a measurement short: at 16 grid
+points each of the A0 arc at ss and ff and the CLK-rise arc at ss, X
+reached 99 % of VDD before the deck's stop, the least margin 1.15 ns
+(T1_settle).

@@ -2907,6 +2907,16 @@ VREF on VPWR fails the delay at tt, ss, fs and sf (4.24 times fd's at tt,
 and at ss X reaches only 30 % of VDD), and leak_eval_nw at ff_100C_1v95
 (106 nW).
 
+The ratio of 390 at ss in the table above is that of run S2, whose delay
+measure had no end and read X's crossing in a later cycle, 121 ns on.
+Each delay measure now ends with its own evaluation, and an evaluation in
+which X never crosses prints the time to the window's end as a bound
+(design review table, section 13, finding 18). Run S3, the same variant
+at ss_100C_1v60 with that bench (``tclsh bench/dfd_study.tcl -jobs 1
+-only vref_vpwr -corners ss_100C_1v60``), reads 1689 ps, 5.42 times
+fd_or8's, with x_high_pct 30.4 %, and no UNA up to VDD (a difference of
+-67.8 mV there).
+
 2.9 Not covered
 ---------------
 
@@ -2943,3 +2953,7 @@ bench as committed with it.
      - ``tclsh bench/dfd_study.tcl -out build/study2 -only
        lib_cdyn_v11,m2_narrow_cdyn,m3_narrow_cdyn,drive_dyn_cdyn`` at the
        same five corners. Its table is doc/dfd_study_S2.txt.
+   * - S3
+     - ``tclsh bench/dfd_study.tcl -out DIR -jobs 1 -only vref_vpwr
+       -corners ss_100C_1v60`` on 2026-12-20, with the bench of the step
+       that drew ivdo__dfd_or8_1 (section 2.8)

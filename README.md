@@ -7,12 +7,16 @@ a PMOS keeper (fd), the diode-footed domino with an NMOS keeper and a
 VREF-supplied inverter (dfd), and the current-comparison domino with a
 diode footer and a mirror (ccd). The library measures, after extraction,
 how the three compare in delay, clock cost, power, leakage and noise
-immunity. One cell is built today, the footed OR8 ivdo__fd_or8_1, with
-its study bench beside the kit's OR8 tree. The diode-footed OR8 has had
-its circuit study (Ivdo circuit study, section 2): its published form and the library
-form stand as schematics in cells/, measured by the same bench, and the
-library form is drawn in a later step. signoff/pending lists every cell,
-bench and figure not yet built.
+immunity. Two cells are drawn today, the footed OR8 ivdo__fd_or8_1 and
+the diode-footed OR8 ivdo__dfd_or8_1, each with its study bench beside
+the kit's OR8 tree. The dfd cell's circuit study (Ivdo circuit study,
+section 2) settled its library form, and the paper's published form
+stands beside it as a schematic in cells/, measured by the same bench.
+The dfd cell has a VREF input, held at 1.1 V, which is a signal pin in
+every view (met2 in the LEF, an input pin in the Liberty and the Verilog
+model). Drawn and extracted, it misses its delay rows at both CI corners
+(datasheet, section 6). signoff/pending lists every cell, bench and
+figure not yet built or not met.
 
 Layout is painted by Magic Tcl generators in layout/ from the size file
 cells/sizes.tcl, which also writes the schematics. Every rule value the
