@@ -217,7 +217,73 @@ below. They run side by side, so the times overlap.
      - the keeper-cut replays: the design form fails fd_or8_hold_x_pct at two corners, the layout form fails lvs
 
 
-2. Six cells on 2 cores
+2. Two drawn cells
+==================
+
+With ivdo__dfd_or8_1 drawn beside ivdo__fd_or8_1, ``.ci/run`` on a fresh
+clone with an empty HOME under ``taskset -c 0,1`` (run K5, 2026-12-20)
+passed in 1457 s, 24.3 minutes, with 486 unit cases passed and the run
+ending in SIGNOFF OPEN. Its stages took the times below; the CPU time of
+each stage comes from the separate runs named beside it, on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - Stage
+     - 2 cores (s)
+     - Core-minutes
+     - Run for the CPU time
+   * - tools, schematic, Verilog models
+     - 0.2
+     - 0
+     - run K5
+   * - layout, LEF and GDS
+     - 2.0
+     - 0.03
+     - run K5
+   * - signoff extract, two cells and three kit cells
+     - 13.7
+     - 0.2
+     - run K5
+   * - characterisation at tt, ss and ff_n40C_1v95
+     - 1004
+     - 27.4
+     - run C4: ``make lib`` on 8 cores, 502 s of wall time and 1647 s of
+       CPU time for six sessions
+   * - unit tests
+     - 226.6
+     - 4.5
+     - run L5: ``tclsh tests/run.tcl`` on 8 cores, 211 s of wall time and
+       273 s of CPU time for 486 cases; each file run alone,
+       tests/bench.test took 126 s of CPU time, tests/modelbin.test 110 s,
+       tests/char.test 53 s and the others 8 s together
+   * - signoff run, whole
+     - 209.8
+     - 5.7
+     - run L1 of the datasheet, section 6.6: 104 s of wall time and 342 s
+       of CPU time on 8 cores
+   * - total of .ci/run
+     - 1457
+     - 38.1
+     - run K5: 2287 s of CPU time in all
+
+The characterisation of the dfd cell takes 25.3 core-minutes of the 27.4,
+against about 2.1 for fd_or8 (run C3). Its output settles slowly: at ss the
+windows run to 209 ns at the slowest grid point, and a point with a fast
+input edge keeps the 5 ps step over the whole window. On 2 cores the stage
+ends on the dfd session at ss alone, so it takes 16.7 minutes of wall
+time. The stage's budget of the plan is 22 core-minutes for six cells.
+With the 16-input cells at 1.8 times their 8-input cells and the ccd
+cells between fd_or8 and dfd_or8, six cells come to 80 to 147
+core-minutes, four to seven times the budget, and CI on 2 cores would pass
+60 minutes. The stage stays listed in signoff/pending
+(``review:ci:stage_budgets``). Ways to bring it down, none of them built:
+a settling time per corner, a time step that follows the output's edge in
+the window's tail, and fewer points at the heaviest load for the dfd cell.
+
+
+3. Six cells on 2 cores
 =======================
 
 A throwaway copy of the project listed six cells (ivdo__fd_or8_1 under
@@ -229,8 +295,11 @@ dfd and ccd cells have more devices than fd, so their drc and lvs will take
 somewhat longer than these copies did.
 
 
-3. Projection
-=============
+4. Projection before the dfd cell
+=================================
+
+This projection was made before the dfd cell was drawn, and section 2
+replaces its characterisation row.
 
 The projection below is for six cells and the block on 2 cores, against
 the recounted budgets of the plan. The 16-input cells have 18 timed arcs

@@ -1574,8 +1574,9 @@ of the slowest single input, picked at the middle point. At ff_n40C_1v95,
 P2), so that corner of the table reads low; signoff, under the protocol,
 does not judge the arc, and the block's inputs rise after CLK.
 
-In run L1 the logic, liberty and arcs checks passed at all three corners
-for both cells. Under the protocol signoff did not simulate the data
+In run L1, and again in run K5 of the Ivdo CI stage costs (section 2) on
+the Liberty files committed in lib/, the logic, liberty and arcs checks
+passed at all three corners for both cells. Under the protocol signoff did not simulate the data
 inputs' energies and the CLK arcs' energies of the dfd cell, so
 tests/char.test compares A0's rise and fall energy at tt with a deck of
 its own (char-dfd-pin-energy, within 0.15 fJ), and the energy definition
