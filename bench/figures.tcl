@@ -41,9 +41,8 @@ proc ivdo::figures::pick {values sense} {
 # Lowest X over the long hold: the lesser of X at the hold's begin point
 # and the run's minimum, whose coarse step starts past that point
 proc ivdo::figures::long_least {at_begin least} {
-    number "X at the long hold's begin" $at_begin
-    number "least X over the long hold" $least
-    return [expr {min($at_begin, $least)}]
+    return [lindex [pick [dict create "X at the long hold's begin" $at_begin \
+        "least X over the long hold" $least] least] 1]
 }
 
 # share of the supply, %

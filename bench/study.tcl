@@ -166,20 +166,24 @@ proc ivdo::study::probe {subject role} {
     return "xdut.[string tolower [dict get $subject probes $role]]"
 }
 
+# lines of a netlist file, continuation lines joined to the line before
+proc ivdo::study::netlist_lines {path} {
+    if {![file readable $path]} {
+        error "study: netlist $path not found"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    return [split $text \n]
+}
+
 # .subckt ports of every subcircuit in some netlist files
 proc ivdo::study::subcircuits {files} {
     set found [dict create]
     set where [dict create]
     foreach path $files {
-        if {![file readable $path]} {
-            error "study: netlist $path not found"
-        }
-        set handle [open $path r]
-        set text [read $handle]
-        close $handle
-        # continuation lines joined to the line before
-        regsub -all {\n\+} $text { } text
-        foreach line [split $text \n] {
+        foreach line [netlist_lines $path] {
             if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line - name ports]} {
                 set key [string tolower $name]
                 if {[dict exists $where $key]} {
@@ -201,14 +205,8 @@ proc ivdo::study::probed_nets {subject files} {
     set nets {}
     set inside 0
     foreach path $files {
-        if {![file readable $path]} {
-            error "study: netlist $path not found"
-        }
-        set handle [open $path r]
-        set text [read $handle]
-        close $handle
-        regsub -all {\n\+} $text { } text
-        foreach line [split [string tolower $text] \n] {
+        foreach line [netlist_lines $path] {
+            set line [string tolower $line]
             if {[regexp {^\s*\.subckt\s+(\S+)} $line - name]} {
                 set inside [expr {$name eq $cell}]
             } elseif {[regexp {^\s*\.ends} $line]} {

@@ -102,17 +102,11 @@ proc ivdo::dfd::run {name x1 x2} {
     ivdo::draw::rect locali [expr {min($x1, $x2) - $half}] $low [expr {max($x1, $x2) + $half}] $high
 }
 
-# vertical li1 at x
-proc ivdo::dfd::rise {x y1 y2} {
-    ivdo::draw::li_strap $x $y1 $y2
-}
-
 # Poly contact on a gate's poly at x, centred on y, with its riser from
 # the gate's end. The shape names the li1 and poly pads: side (both wide),
 # end (both tall), narrow (tall li1, wide poly) or flat (wide li1, tall poly).
 proc ivdo::dfd::pad {gate x y {shape side}} {
     lassign $gate gx1 gy1 gx2 gy2
-    set half 0.085
     switch -- $shape {
         side   { set li {0.165 0.085}; set pl {0.165 0.135} }
         end    { set li {0.085 0.165}; set pl {0.135 0.165} }
@@ -136,11 +130,6 @@ proc ivdo::dfd::pad {gate x y {shape side}} {
     }
 }
 
-# li1 to met1 cut with a square-ish landing
-proc ivdo::dfd::via {x y {dir v}} {
-    ivdo::draw::mcon $x $y $dir
-}
-
 # met1 box
 proc ivdo::dfd::metal {x1 y1 x2 y2} {
     ivdo::draw::rect metal1 [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
@@ -149,8 +138,8 @@ proc ivdo::dfd::metal {x1 y1 x2 y2} {
 
 # vertical met1 stub between two li1 points on one x, cut at each end
 proc ivdo::dfd::stub {x y1 y2} {
-    via $x $y1 h
-    via $x $y2 h
+    ivdo::draw::mcon $x $y1 h
+    ivdo::draw::mcon $x $y2 h
     set half 0.115
     metal [expr {$x - $half}] [expr {min($y1, $y2) - 0.115}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.115}]
 }
@@ -515,8 +504,8 @@ proc ivdo::dfd::route {fanin x xp s1 s2 s3 pa p3 pk pm width} {
     # over MP's drain on met1, then on to the keeper's DYN contact
     set xdyn [lindex $col(p,DYN) 0]
     set west [expr {$xdrop - 0.34}]
-    via $xmpad $r3h h
-    via $west $r3h h
+    ivdo::draw::mcon $xmpad $r3h h
+    ivdo::draw::mcon $west $r3h h
     metal [expr {$west - 0.145}] [expr {$r3h - 0.115}] [expr {$xmpad + 0.145}] [expr {$r3h + 0.115}]
     ivdo::draw::rect locali [expr {$xdyn - 0.085}] $r3h_low [expr {$west + 0.085}] $r3h_high
     strap p $xdyn $r3h_low ""
@@ -528,10 +517,10 @@ proc ivdo::dfd::route {fanin x xp s1 s2 s3 pa p3 pk pm width} {
     set xcn [lindex $col(n,CLKB) 0]
     set xcp [lindex $col(p,CLKB) 0]
     strap n $xcn
-    via $xcn [expr {max([low_cut n $xcn], ($spine_low + $spine_high) / 2.0)}] h
+    ivdo::draw::mcon $xcn [expr {max([low_cut n $xcn], ($spine_low + $spine_high) / 2.0)}] h
     strap p $xcp
     set cp [low_cut p $xcp]
-    via $xcp $cp h
+    ivdo::draw::mcon $xcp $cp h
     metal [expr {$xcp - 0.115}] $spine_low [expr {$xcp + 0.115}] [expr {$cp + 0.115}]
     # output pull-downs: both fingers on one bar, a pad on R2
     lassign $gate(M5_0) m5_left - - m5_top
@@ -540,7 +529,7 @@ proc ivdo::dfd::route {fanin x xp s1 s2 s3 pa p3 pk pm width} {
     set xm5 [dict get $x M5_0]
     pad $gate(M5_0) $xm5 $r2 side
     ivdo::draw::rect polysilicon [expr {$xm5 - 0.165}] [expr {$m5_top + 0.095}] [expr {$xm5 + 0.165}] [expr {$r2 - 0.135}]
-    via $xm5 $r2 v
+    ivdo::draw::mcon $xm5 $r2 v
     metal [expr {$xm5 - 0.115}] $spine_low [expr {$xm5 + 0.115}] [expr {$r2 + 0.145}]
     # MKGR: pad on R4 west of the VREF pull-ups' strip
     set xkgr [dict get $x MKGR]
@@ -552,12 +541,12 @@ proc ivdo::dfd::route {fanin x xp s1 s2 s3 pa p3 pk pm width} {
     ivdo::draw::rect polysilicon [expr {$xkgr_pad - 0.165}] [expr {$r4 - 0.135}] $kx2 [expr {$r4 + 0.135}]
     ivdo::draw::rect locali [expr {$xkgr_pad - 0.165}] [expr {$r4 - 0.085}] [expr {$xkgr_pad + 0.165}] [expr {$r4 + 0.085}]
     ivdo::draw::cut polycont $xkgr_pad $r4
-    via $xkgr_pad $r4 v
+    ivdo::draw::mcon $xkgr_pad $r4 v
     metal [expr {$xkgr_pad - 0.115}] $spine_low [expr {$xkgr_pad + 0.115}] [expr {$r4 + 0.145}]
     # M1: pad above DYN's row
     set xm1 [dict get $x M1]
     pad $gate(M1) $xm1 $r4h side
-    via $xm1 $r4h v
+    ivdo::draw::mcon $xm1 $r4h v
     metal [expr {$xm1 - 0.115}] $spine_low [expr {$xm1 + 0.115}] [expr {$r4h + 0.145}]
     # the wire: low over the n strips, lifted to R2's height around VREF's cut
     set xvref [lindex $col(n,VREF) 0]
@@ -573,9 +562,9 @@ proc ivdo::dfd::route {fanin x xp s1 s2 s3 pa p3 pk pm width} {
     set xvp [lindex $col(p,VREF) 0]
     strap n $xvref
     strap p $xvp
-    via $xvref [low_cut n $xvref] h
+    ivdo::draw::mcon $xvref [low_cut n $xvref] h
     set vp [low_cut p $xvp]
-    via $xvp $vp h
+    ivdo::draw::mcon $xvp $vp h
     via2 $xvref [expr {[low_cut n $xvref] + 0.045}]
     via2 $xvp [expr {$vp - 0.215}]
     metal [expr {$xvp - 0.13}] [expr {$vp - 0.375}] [expr {$xvp + 0.13}] [expr {$vp + 0.115}]

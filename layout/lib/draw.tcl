@@ -95,9 +95,10 @@ proc ivdo::draw::channel {kind flavour} {
 # A diffusion strip: a row of gates and contact columns sharing one diffusion.
 # kind is n or p; edge is the diffusion's bottom (n) or top (p) in um.
 # items is a list of {contact X NET ?YLO YHI?} and {gate X NAME W L ?VT?}
-# in increasing X; two gates side by side are in series on one diffusion. VT is the threshold flavour of the kit's device: hvt
-# (the p default), svt (the n default) or lvt. Returns a dict with, for
-# every contact column, its cut centres, and for every gate its poly extent.
+# in increasing X; two gates side by side are in series on one diffusion.
+# VT is the threshold flavour of the kit's device: hvt (the p default), svt
+# (the n default) or lvt. Returns a dict with, for every contact column,
+# its cut centres, and for every gate its poly extent.
 proc ivdo::draw::strip {kind edge items} {
     set enclose [ivdo::rules::get diff_enclose]
     set cut     [ivdo::rules::get licon]
