@@ -92,8 +92,10 @@ views: all
 unit:
 	@$(call timed,unit tests,tclsh tests/run.tcl)
 
+# fom of dfd_or8 against fd_or8 from the figures that signoff printed
 signoff: all
 	@$(call timed,signoff run,signoff run signoff/ivdo.toml)
+	@tclsh bench/fom.tcl build/signoff/ivdo/spec/values.csv
 
 # The unit tests come after characterisation, because two of them check
 # the built Liberty against ngspice.

@@ -3,7 +3,8 @@
 # ==========================================================================
 # Waveforms have unit height; the bench scales each run's set by a
 # selector source. Every edge is centred on its time and is a straight
-# ramp of 50 ps from 20 % to 80 %.
+# ramp of 50 ps from 20 % to 80 %, but the data inputs' edges outside the
+# UNA run, whose length the bench's -edge sets.
 
 source [file join [file dirname [file normalize [info script]]] .. sim ngspice.tcl]
 
@@ -11,6 +12,10 @@ namespace eval ivdo::stimulus {
     # times in s
     variable period  4e-9
     variable ramp    [expr {50e-12 / 0.6}]
+
+    # data inputs' ramp, set by input_edge; the clock, the UNA pulses and
+    # the kick keep ramp
+    variable input_ramp $ramp
 
     # input edges against the clock source's edges
     variable after_clock   0.5e-9
@@ -84,8 +89,8 @@ proc ivdo::stimulus::precharge_end {k} {
 proc ivdo::stimulus::window {kind k} {
     variable quiet
     variable before_fall
-    variable ramp
-    set falling [expr {[clock_fall $k] - $before_fall - $ramp / 2.0}]
+    variable input_ramp
+    set falling [expr {[clock_fall $k] - $before_fall - $input_ramp / 2.0}]
     switch -- $kind {
         evaluation { return [list [precharge_end $k] [clock_fall $k]] }
         precharge  { return [list [clock_fall $k] [clock_rise [expr {$k + 1}]]] }
@@ -95,9 +100,30 @@ proc ivdo::stimulus::window {kind k} {
     }
 }
 
-# pwl pairs of a unit waveform from edges {time level}, starting low
-proc ivdo::stimulus::pwl {edges} {
+# Data inputs' ramp from its 20 % to 80 % time in ps. An input's fall must
+# end before the clock source starts to fall, so that no input is still
+# high in the precharge after an evaluation; that bounds the edge at
+# 250 ps.
+proc ivdo::stimulus::input_edge {ps} {
     variable ramp
+    variable input_ramp
+    variable before_fall
+    set longest [expr {1e12 * 0.6 * 2.0 * ($before_fall - $ramp / 2.0)}]
+    if {![ivdo::ngspice::finite $ps] || $ps <= 0 || $ps > $longest * (1 + 1e-9)} {
+        error [format "stimulus: an input edge is a 20 %% to 80 %% time above 0 ps and up to %.4g ps, not '%s'" \
+            $longest $ps]
+    }
+    set input_ramp [expr {1e-12 * $ps / 0.6}]
+    return $input_ramp
+}
+
+# pwl pairs of a unit waveform from edges {time level}, starting low, each
+# edge a ramp of length s (the clock's ramp if none is given)
+proc ivdo::stimulus::pwl {edges {length {}}} {
+    variable ramp
+    if {$length eq ""} {
+        set length $ramp
+    }
     foreach edge $edges {
         lassign $edge time next
         if {[llength $edge] != 2 || ![ivdo::ngspice::finite $time] || $next ni {0 1}} {
@@ -112,13 +138,13 @@ proc ivdo::stimulus::pwl {edges} {
         if {$next == $level} {
             error "stimulus: edge at $time to $next leaves the level unchanged"
         }
-        set begin [expr {$time - $ramp / 2.0}]
+        set begin [expr {$time - $length / 2.0}]
         if {$begin < $last} {
             error "stimulus: edge at $time overlaps the one before"
         }
-        lappend points [format %.12g $begin] $level [format %.12g [expr {$time + $ramp / 2.0}]] $next
+        lappend points [format %.12g $begin] $level [format %.12g [expr {$time + $length / 2.0}]] $next
         set level $next
-        set last [expr {$time + $ramp / 2.0}]
+        set last [expr {$time + $length / 2.0}]
     }
     return $points
 }
@@ -298,14 +324,14 @@ proc ivdo::stimulus::hold_plan {data} {
     variable hold_delay
     variable hold_time
     variable hold_guard
-    variable ramp
+    variable input_ramp
     set rise  [clock_rise 0]
     set input [expr {$rise + $hold_delay}]
     set edges [dict create]
     foreach pin $data {
         dict set edges $pin [list [list $input 1]]
     }
-    set from [expr {$input + $ramp / 2.0 + $hold_guard}]
+    set from [expr {$input + $input_ramp / 2.0 + $hold_guard}]
     return [list [list [list $rise 1]] $edges $from [expr {$input + $hold_time}]]
 }
 

@@ -3,14 +3,18 @@
 # ==========================================================================
 # usage: tclsh bench/study.tcl SUBJECT [-corner C] [-netlist FILE]... [-dir D]
 #            [-from extracted|schematic] [-vref RULE] [-sweep STEP_V]
+#            [-edge PS]
 #
 # Outside signoff the subject's netlist is build/extracted/SUBJECT.spice,
 # or cells/SUBJECT.spice with -from schematic; the kit cells are always
 # the extracted ones. -vref sets the VREF rule, a value or an expression
-# of vdd.
+# of vdd. -edge sets the data inputs' edges, 20 % to 80 % in ps, in every
+# run but UNA's; the default is 50 ps, as for the clock and UNA pulses.
 # Under signoff the corner, netlist, header and folder come from its
-# SIGNOFF_ variables. Figures go to stdout as 'name = value'; the session
-# log and the per-input values go to the run folder.
+# SIGNOFF_ variables, and -from schematic adds cells/SUBJECT.spice to its
+# netlist. Figures go to stdout as 'name = value'; the session log and the
+# per-input values go to the run folder. A subject that probes DYN also
+# has its stuck operating point, a second ngspice run.
 
 namespace eval ivdo::study {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -35,6 +39,17 @@ namespace eval ivdo::study {
 
     # kick run: charge put on X per volt of VDD, C/V
     variable kick_charge 3e-15
+
+    # The kick's charge check: the charge that reached X over the pulse,
+    # X's rise on its capacitance plus what the channels from X to ground
+    # took meanwhile, must be the stated one within this share. X's
+    # capacitance is read at kick_frequency, near the pulse's own rate. At
+    # tt and ss_100C_1v60 on the extracted cell the reading is 0.3 % low
+    # and 0.1 % high. X's capacitance moves 3 % between 0.3 and 3 GHz, and
+    # it is read with X low, while X rises by a quarter volt under the
+    # pulse here and further in weaker forms of the study.
+    variable kick_tolerance 0.10
+    variable kick_frequency 1e9
 
     # Forms of the diode-footed OR8: the published reference form, a
     # schematic only, and the library form, measured on its schematic with
@@ -197,12 +212,10 @@ proc ivdo::study::subcircuits {files} {
     return $found
 }
 
-# Every net a subject probes must be a net of its cell in the netlists: a
-# schematic names them all, an extracted cell only those labelled in its
-# layout. Words of the cell's device lines, lower case.
-proc ivdo::study::probed_nets {subject files} {
+# device lines of the subject's cell in the netlists, lower case
+proc ivdo::study::cell_lines {subject files} {
     set cell [string tolower [dict get $subject cell]]
-    set nets {}
+    set found {}
     set inside 0
     foreach path $files {
         foreach line [netlist_lines $path] {
@@ -212,11 +225,22 @@ proc ivdo::study::probed_nets {subject files} {
             } elseif {[regexp {^\s*\.ends} $line]} {
                 set inside 0
             } elseif {$inside && ![regexp {^\s*[*.]} $line]} {
-                foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
-                    if {[string first = $word] < 0} {
-                        lappend nets $word
-                    }
-                }
+                lappend found $line
+            }
+        }
+    }
+    return $found
+}
+
+# Every net a subject probes must be a net of its cell in the netlists: a
+# schematic names them all, an extracted cell only those labelled in its
+# layout. Words of the cell's device lines, lower case.
+proc ivdo::study::probed_nets {subject files} {
+    set nets {}
+    foreach line [cell_lines $subject $files] {
+        foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+            if {[string first = $word] < 0} {
+                lappend nets $word
             }
         }
     }
@@ -276,6 +300,16 @@ proc ivdo::study::pwl_source {name node points} {
     }
     lappend lines "+ )"
     return $lines
+}
+
+# Ramp of one run's waveform on a pin group: the data inputs take the
+# input edge, but the UNA pulses keep the 50 ps edges of plan section 7.3,
+# and the clock keeps its own, since it drives a clkbuf_4
+proc ivdo::study::ramp {run group} {
+    if {$group eq "in" && $run ne "u"} {
+        return $ivdo::stimulus::input_ramp
+    }
+    return $ivdo::stimulus::ramp
 }
 
 # The whole deck. Runs are t (timing), s (static), h (hold) and u (UNA);
@@ -340,7 +374,7 @@ proc ivdo::study::deck {subject header files vdd waves} {
         foreach run $runs {
             set wave [string tolower "w_${run}_$pin"]
             lappend lines {*}[pwl_source V[string toupper $wave] $wave \
-                [ivdo::stimulus::pwl [dict get $waves $run $pin]]]
+                [ivdo::stimulus::pwl [dict get $waves $run $pin] [ramp $run $group]]]
             lappend terms "v(sel_${run}_$group)*v($wave)"
         }
         lappend lines "B[string toupper $node] $node 0 V = [join $terms { + }]"
@@ -366,12 +400,16 @@ proc ivdo::study::deck {subject header files vdd waves} {
     lappend lines [instance XDUT $cell $ports $map]
     lappend lines "CLOAD [string tolower $output] 0 $load_farads"
 
-    # kick: a current into X, the unit pulse times the selector in A
+    # kick: a current into X, the unit pulse times the selector in A. IKICK
+    # puts 1 A of AC on X for its capacitance, and RKICK holds X low at that
+    # operating point; elsewhere it is 1e18 ohm, a thousandth of gmin.
     if {"k" in $runs} {
         lappend lines {*}[pwl_source VW_KICK w_kick [ivdo::stimulus::pwl [dict get $waves kick]]]
         lappend lines "VSEL_K_KICK sel_k_kick 0 0"
         lappend lines "BKICK 0 kick I = v(sel_k_kick)*v(w_kick)"
         lappend lines "VKICK kick [string tolower $output] 0"
+        lappend lines "IKICK 0 kick dc 0 ac 1"
+        lappend lines "RKICK kick 0 1e18"
     }
     lappend lines ".end" ""
     return [join $lines \n]
@@ -476,7 +514,7 @@ proc ivdo::study::timing {session subject vdd sources roles cycles} {
         if {[dict exists $subject probes dyn]} {
             # DYN just before the input starts to fall
             set end [expr {[ivdo::stimulus::clock_fall $k] - $ivdo::stimulus::before_fall \
-                - $ivdo::stimulus::ramp / 2.0}]
+                - $ivdo::stimulus::input_ramp / 2.0}]
             dict set found dyn_low $pin [measure $session dl_$node \
                 "find v([probe $subject dyn]) at=[fmt $end]"]
         }
@@ -637,22 +675,30 @@ proc ivdo::study::long {session subject vdd input to delay} {
 
 # Kick run: inputs low in the evaluation after one with A0 high, a charge
 # of kick_charge times VDD put on X by a current pulse. Returns a dict:
-# charge (C that reached X), peak (highest X), kg_before (KG just before
-# the kick), kg_low (lowest KG from then on, to show that the NOR did not
-# trip), and above (s that X spends above 10 % of VDD).
-proc ivdo::study::kick {session subject vdd begin end window} {
+# charge (C that reached X), capacitance (X's, F), peak (highest X),
+# kg_before (KG just before the kick), kg_low (lowest KG from then on, to
+# show that the NOR did not trip), and above (s that X spends above 10 %
+# of VDD).
+proc ivdo::study::kick {session subject files vdd begin end window} {
     variable fine_step
     variable kick_charge
-    set out    [string tolower [dict get $subject output]]
-    set kg     [probe $subject kg]
-    set stated [expr {$kick_charge * $vdd}]
-    set level  [fmt [expr {0.1 * $vdd}]]
+    set out      [string tolower [dict get $subject output]]
+    set kg       [probe $subject kg]
+    set stated   [expr {$kick_charge * $vdd}]
+    set level    [fmt [expr {0.1 * $vdd}]]
+    set channels [ground_channels $subject $files]
+    if {[llength $channels] > 0} {
+        ivdo::session::command $session "save all [join $channels]"
+    }
+
+    # the same run without the kick first, for the charge check
+    select $session $subject k $vdd $vdd 0
+    ivdo::session::command $session "tran 1p [fmt $window] 0 [fmt $fine_step]"
+    set quiet [kick_account $session $subject $channels $begin $end]
     select $session $subject k $vdd $vdd [expr {$stated / ($end - $begin)}]
     ivdo::session::command $session "tran 1p [fmt $window] 0 [fmt $fine_step]"
     set found [dict create]
     set before [fmt [expr {$begin - $ivdo::stimulus::ramp}]]
-    dict set found charge [kick_charge [measure $session q_kick \
-        "integ i(vkick) from=$before to=[fmt $window]"] $stated]
     dict set found kg_before [measure $session kg_before "find v($kg) at=$before"]
     dict set found kg_low [measure $session kg_low "min v($kg) from=$before to=[fmt $window]"]
     dict set found peak [measure $session x_peak "max v($out) from=$before to=[fmt $window]"]
@@ -666,14 +712,98 @@ proc ivdo::study::kick {session subject vdd begin end window} {
         }
     }
     dict set found above [kick_above [dict get $found peak] $rise $down $last $window $vdd]
+
+    # the kick's account less the quiet run's, on X's capacitance
+    lassign [kick_account $session $subject $channels $begin $end] swing removed
+    set capacitance [kick_capacitance $session $subject]
+    dict set found capacitance $capacitance
+    dict set found charge [kick_charge [expr {$capacitance * ($swing - [lindex $quiet 0]) \
+        + $removed - [lindex $quiet 1]}] $stated]
     return $found
 }
 
-# the charge that reached X must be the stated one, within 1 %
+# Over the pulse, from its start to its end: X's rise, V, and the charge
+# the channels to ground took, C. The charge that reached X is the rise
+# on X's capacitance plus that charge, each less its value in a run
+# without the kick, which takes out CLKB's fall: it ends near the pulse
+# at tt and overlaps it at ss, and couples into X through the X-CLKB
+# capacitance. ngspice gives a kit transistor's drain current in the
+# channel's own direction, positive either way, so it leaves X while X is
+# above VGND's 0 V.
+proc ivdo::study::kick_account {session subject channels begin end} {
+    set out  [string tolower [dict get $subject output]]
+    set from [fmt [expr {$begin - $ivdo::stimulus::ramp / 2.0}]]
+    set to   [fmt [expr {$end + $ivdo::stimulus::ramp / 2.0}]]
+    set removed 0.0
+    if {[llength $channels] > 0} {
+        ivdo::session::command $session \
+            "let kick_out = ([join $channels { + }]) * (2 * (v($out) gt 0) - 1)"
+        set removed [measure $session q_removed "integ kick_out from=$from to=$to"]
+    }
+    set swing [expr {[measure $session x_end "find v($out) at=$to"] \
+        - [measure $session x_start "find v($out) at=$from"]}]
+    return [list $swing $removed]
+}
+
+# Drain current vectors of the nfets whose channel joins X and VGND in the
+# cell's netlist (MN and M5 in the dfd forms). A kit transistor is a
+# subcircuit around one device named m and its model. Any other element
+# there is not counted, so the charge it takes reads as lost.
+proc ivdo::study::ground_channels {subject files} {
+    if {![dict exists $subject bias VGND]} {
+        error "study: [dict get $subject cell] has no VGND pin"
+    }
+    set cell [string tolower [dict get $subject cell]]
+    set ends [lsort [list [string tolower [dict get $subject output]] vgnd]]
+    set vectors {}
+    set inside 0
+    foreach path $files {
+        foreach line [netlist_lines $path] {
+            set line [string tolower $line]
+            if {[regexp {^\s*\.subckt\s+(\S+)} $line - name]} {
+                set inside [expr {$name eq $cell}]
+            } elseif {[regexp {^\s*\.ends} $line]} {
+                set inside 0
+            } elseif {$inside && [regexp {^\s*(x\S*)\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+(\S+)} \
+                    $line - device drain source model]} {
+                if {[lsort [list $drain $source]] ne $ends} continue
+                if {![string match *nfet* $model]} {
+                    error "study: $device joins X and VGND but is no nfet, whose current the kick check reads"
+                }
+                lappend vectors "@m.xdut.$device.m$model\[id\]"
+            }
+        }
+    }
+    return $vectors
+}
+
+# X's capacitance, F: the imaginary part of X's admittance at
+# kick_frequency, at the operating point of the kick's evaluation (CLK
+# high, inputs low) with X held at 0 V through 1 ohm, since a form with
+# MN cut has nothing that holds X there. The clock wave's DC value, which
+# only an operating point reads, is set for it and back to 0.
+proc ivdo::study::kick_capacitance {session subject} {
+    variable kick_frequency
+    set out   [string tolower [dict get $subject output]]
+    set clock "@vw_k_[string tolower [dict get $subject clock]]\[dc\]"
+    set frequency [fmt $kick_frequency]
+    ivdo::session::command $session "alter $clock = 1\nalter @rkick\[resistance\] = 1
+ac lin 1 $frequency $frequency\nalter $clock = 0\nalter @rkick\[resistance\] = 1e18"
+    ivdo::session::command $session "let kick_c = imag(1 / v($out)) / (2 * pi * real(frequency))"
+    set capacitance [ivdo::session::value [ivdo::session::command $session "print kick_c"] kick_c]
+    if {!($capacitance > 0)} {
+        error "study: X's capacitance reads $capacitance F, not positive"
+    }
+    return $capacitance
+}
+
+# the charge that reached X must be the stated one, within kick_tolerance
 proc ivdo::study::kick_charge {charge stated} {
+    variable kick_tolerance
     ivdo::figures::number "kick charge" $charge
-    if {abs($charge - $stated) > 0.01 * abs($stated)} {
-        error [format "study: the kick put %.4g C on X, not the stated %.4g C" $charge $stated]
+    if {abs($charge - $stated) > $kick_tolerance * abs($stated)} {
+        error [format "study: the kick put %.4g C on X, not the stated %.4g C within %g %%" \
+            $charge $stated [expr {100 * $kick_tolerance}]]
     }
     return $charge
 }
@@ -714,6 +844,171 @@ proc ivdo::study::una_probe {session subject vdd from to amplitude} {
 }
 
 # ==========================================================================
+#  stuck operating point
+# ==========================================================================
+
+namespace eval ivdo::study {
+    # MP's trip point: the level of DYN at which MP drives into X held at
+    # 0 V the current that takes X's own capacitance and the load to half
+    # VDD within this time, from the input's edge to the clock source's
+    # fall in an evaluation of the timing run
+    variable trip_window [expr {$ivdo::stimulus::period / 2.0 - $ivdo::stimulus::after_clock}]
+
+    # X's capacitance is the imaginary part of its admittance at this
+    # frequency, Hz
+    variable trip_frequency 1e9
+
+    # DC step of DYN in the trip sweep, V; a 2 mV step moves the trip
+    # point by under 0.2 mV at tt and ss
+    variable trip_step 0.01
+}
+
+# W/L of MP: the pfets of the cell with their gate on DYN and a drain or
+# source on the output, in parallel, all of one length
+proc ivdo::study::mp_squares {subject files} {
+    set cell   [dict get $subject cell]
+    set dyn    [string tolower [dict get $subject probes dyn]]
+    set output [string tolower [dict get $subject output]]
+    set width  0.0
+    set length {}
+    foreach line [cell_lines $subject $files] {
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words name drain gate source - model
+        if {![string match {[xm]*} $name] || ![string match *pfet* $model]} continue
+        if {$gate ne $dyn || $output ni [list $drain $source]} continue
+        set parameters [dict create]
+        foreach word [lrange $words 6 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word - key value]} {
+                dict set parameters $key $value
+            }
+        }
+        foreach key {m mult nf} {
+            if {[dict exists $parameters $key] && [dict get $parameters $key] ne "1"} {
+                error "study: MP of $cell sets $key=[dict get $parameters $key], which the bench does not read ($line)"
+            }
+        }
+        foreach key {w l} {
+            if {![dict exists $parameters $key]} {
+                error "study: MP of $cell has no $key ($line)"
+            }
+            set $key [ivdo::figures::number "MP's $key" [dict get $parameters $key]]
+            if {[set $key] <= 0} {
+                error "study: MP of $cell has $key=[set $key], not above 0"
+            }
+        }
+        if {$length ne "" && abs($l - $length) > 1e-9 * $length} {
+            error "study: MP of $cell has lengths $length and $l"
+        }
+        set width  [expr {$width + $w}]
+        set length $l
+    }
+    if {$width == 0} {
+        error "study: $cell has no pfet with its gate on $dyn and a drain or source on $output"
+    }
+    return [expr {$width / $length}]
+}
+
+# Stuck operating point, an ngspice run of its own in folder/stuck. One
+# copy of the cell has CLK and the first input high and X held at 0 V, so
+# the keeper on DYN is fully on against one leg and the footer; DYN is
+# read there, with MP's current into X and KG. A second copy, inputs low
+# and X held at 0 V, gives X's capacitance by an AC point with DYN at VDD,
+# and then has DYN driven from VDD down to find MP's trip point, where MP
+# drives the current that takes that capacitance and the load to half VDD
+# within trip_window. With a leg on, FOOT rises and the NOR takes KG low,
+# so only leakage holds X down and MP lifts X once it conducts. Where KG
+# stays up instead, as the reference form's inverter keeps it with FOOT
+# low, MN holds X as well and this trip point leaves it out; kg shows
+# which. Returns a dict of dyn, current, kg and trip (V, A),
+# capacitance (F, X's own) and trip_current (A).
+proc ivdo::study::stuck_op {subject header files vdd folder} {
+    variable trip_window
+    variable trip_frequency
+    variable trip_step
+    variable load_farads
+    set cell   [dict get $subject cell]
+    set clock  [dict get $subject clock]
+    set data   [dict get $subject data]
+    set output [dict get $subject output]
+    foreach role {dyn kg} {
+        probe $subject $role
+        set $role [string tolower [dict get $subject probes $role]]
+    }
+
+    set known [subcircuits $files]
+    if {![dict exists $known [string tolower $cell]]} {
+        error "study: no netlist holds $cell (read: $files)"
+    }
+    probed_nets $subject $files
+    set ports [dict get $known [string tolower $cell]]
+    # the trip point is MP's, so the cell must have one MP
+    mp_squares $subject $files
+    lassign [supplies $subject $vdd] nodes sources
+
+    set lines [list "* stuck operating point of $cell" {*}$header ".option gmin=1e-15 abstol=1e-15"]
+    foreach path $files {
+        lappend lines ".include \"[file normalize $path]\""
+    }
+    dict for {node volts} $sources {
+        lappend lines "[source_name $node] $node 0 [expr {$node eq "vpwr" ? "{vdd}" : $volts}]"
+    }
+    lappend lines "VHIGH high 0 {vdd}"
+    foreach {instance x first} {XSTUCK x_stuck high XTRIP x_trip 0} {
+        set map [dict create]
+        foreach port $ports {
+            if {$port eq $clock} {
+                dict set map $port high
+            } elseif {$port eq [lindex $data 0]} {
+                dict set map $port $first
+            } elseif {$port in $data} {
+                dict set map $port 0
+            } elseif {$port eq $output} {
+                dict set map $port $x
+            } elseif {[dict exists $nodes $port]} {
+                dict set map $port [dict get $nodes $port]
+            }
+        }
+        lappend lines "V[string toupper $x] $x 0 dc 0 ac 1" [instance $instance $cell $ports $map]
+    }
+
+    # A top-level node named as an inner net of an instance is that net
+    # in ngspice's flattened circuit, so this source drives XTRIP's DYN.
+    lappend lines "VDYN xtrip.$dyn 0 {vdd}" \
+        ".control" \
+        "op" \
+        "let dyn_stuck = v(xstuck.$dyn)" \
+        "let mp_stuck = i(vx_stuck)" \
+        "let kg_stuck = v(xstuck.$kg)" \
+        "print dyn_stuck mp_stuck kg_stuck" \
+        "ac lin 1 [fmt $trip_frequency] [fmt $trip_frequency]" \
+        "let x_farads = -imag(i(vx_trip)) / (2 * pi * [fmt $trip_frequency])" \
+        "let trip_amps = (x_farads + [fmt $load_farads]) * [fmt [expr {$vdd / 2.0}]] / [fmt $trip_window]" \
+        "print x_farads trip_amps" \
+        "dc vdyn [fmt $vdd] 0 -[fmt $trip_step]" \
+        "let excess = i(vx_trip) - ac1.trip_amps" \
+        "meas dc dyn_trip when excess=0 cross=1" \
+        ".endc" ".end" ""
+    set measures [ivdo::ngspice::run $folder stuck [join $lines \n] \
+        {dyn_stuck mp_stuck kg_stuck x_farads trip_amps dyn_trip}]
+    set farads [ivdo::figures::number "X's capacitance" [dict get $measures x_farads]]
+    if {$farads <= 0} {
+        error "study: X's capacitance in the stuck run is $farads F, not above 0"
+    }
+    return [dict create dyn [dict get $measures dyn_stuck] current [dict get $measures mp_stuck] \
+        kg [dict get $measures kg_stuck] trip [dict get $measures dyn_trip] \
+        capacitance $farads trip_current [dict get $measures trip_amps]]
+}
+
+# Figures of the stuck operating point, % of VDD: DYN with the keeper
+# fully on, MP's trip point, and the margin of the first under the second
+proc ivdo::study::stuck_figures {dyn trip vdd} {
+    set stuck   [ivdo::figures::percent $dyn $vdd]
+    set tripped [ivdo::figures::percent $trip $vdd]
+    return [dict create dyn_stuck_pct $stuck mp_trip_pct $tripped \
+        stuck_margin_pct [expr {$tripped - $stuck}]]
+}
+
+# ==========================================================================
 #  figures
 # ==========================================================================
 
@@ -736,6 +1031,11 @@ proc ivdo::study::run {name header files vdd folder {options {}}} {
     set clocked [expr {[dict get $subject clock] ne ""}]
     set data    [dict get $subject data]
     set clock   [dict get $subject clock]
+    if {[dict exists $options edge]} {
+        ivdo::stimulus::input_edge [dict get $options edge]
+    } else {
+        set ivdo::stimulus::input_ramp $ivdo::stimulus::ramp
+    }
 
     # waveforms of every run
     lassign [ivdo::stimulus::timing_plan $data $clocked] plan roles
@@ -782,7 +1082,7 @@ proc ivdo::study::run {name header files vdd folder {options {}}} {
                 [dict get $timing tp [lindex $data 0]]]
         }
         if {"k" in $runs} {
-            set kicked [kick $session $subject $vdd $kick_begin $kick_end $kick_window]
+            set kicked [kick $session $subject $files $vdd $kick_begin $kick_end $kick_window]
             dict set kicked vref [ivdo::char::cells::volts [dict get $subject cell] \
                 "bias of pin VREF" [dict get $subject bias VREF] $vdd]
         }
@@ -811,6 +1111,9 @@ proc ivdo::study::run {name header files vdd folder {options {}}} {
     if {$una_failed} {
         set probes "-"
     }
+    if {[dict exists $subject probes dyn]} {
+        set stuck [stuck_op $subject $header $files $vdd $folder]
+    }
 
     # per-input values to the run folder; a delay that is its window's
     # bound is marked so
@@ -835,6 +1138,11 @@ proc ivdo::study::run {name header files vdd folder {options {}}} {
     if {[info exists kicked]} {
         dict for {key value} $kicked {
             lappend lines "kick $key $value"
+        }
+    }
+    if {[info exists stuck]} {
+        dict for {key value} $stuck {
+            lappend lines "stuck $key $value"
         }
     }
     lappend lines "una_probes $probes"
@@ -864,6 +1172,9 @@ proc ivdo::study::run {name header files vdd folder {options {}}} {
     }
     if {[info exists swept]} {
         dict set measured una_sweep $swept
+    }
+    if {[info exists stuck]} {
+        dict set measured stuck $stuck
     }
     set figures [assemble $measured $vdd $clocked]
     if {$una_failed} {
@@ -915,6 +1226,11 @@ proc ivdo::study::assemble {measured vdd clocked} {
             # the highest over the inputs: the least drive of MP
             set dyn [ivdo::figures::pick [dict get $timing dyn_low] greatest]
             dict set figures dyn_low_mv [expr {1e3 * [lindex $dyn 1]}]
+        }
+        if {[dict exists $measured stuck]} {
+            set stuck [dict get $measured stuck]
+            set figures [dict merge $figures \
+                [stuck_figures [dict get $stuck dyn] [dict get $stuck trip] $vdd]]
         }
         if {[dict exists $measured long_x]} {
             dict set figures x_high_long_pct [ivdo::figures::percent [dict get $measured long_x] $vdd]
@@ -988,7 +1304,7 @@ proc ivdo::study::supply_agrees {header corner vdd} {
 proc ivdo::study::main {argv} {
     variable root
     if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} {
-        error "usage: study.tcl SUBJECT \[-corner C\] \[-netlist FILE\]... \[-dir D\] \[-from extracted|schematic\] \[-vref RULE\] \[-sweep STEP_V\]"
+        error "usage: study.tcl SUBJECT \[-corner C\] \[-netlist FILE\]... \[-dir D\] \[-from extracted|schematic\] \[-vref RULE\] \[-sweep STEP_V\] \[-edge PS\]"
     }
     set name [lindex $argv 0]
     set corner {}
@@ -1012,6 +1328,10 @@ proc ivdo::study::main {argv} {
             }
             -vref    { dict set options vref $value }
             -sweep   { dict set options sweep [ivdo::figures::number "sweep step" $value] }
+            -edge    {
+                ivdo::stimulus::input_edge $value
+                dict set options edge $value
+            }
             default  { error "study: unknown option '$option'" }
         }
     }
@@ -1024,7 +1344,12 @@ proc ivdo::study::main {argv} {
                 error "study: SIGNOFF_NETLIST is set but $variable is not"
             }
         }
+        # a form that is only a schematic comes from cells/, the kit cells
+        # from signoff's netlist
         set files [list $::env(SIGNOFF_NETLIST)]
+        if {$from eq "schematic"} {
+            lappend files [file join $root cells [dict get $subject cell].spice]
+        }
         set header [list ".include \"$::env(SIGNOFF_HEADER)\""]
         set vdd [ivdo::figures::number SIGNOFF_VDD $::env(SIGNOFF_VDD)]
         set folder $::env(SIGNOFF_DIR)
