@@ -51,12 +51,27 @@ proc ivdo::modelbin::points {sizes} {
     return $points
 }
 
-# operating point deck: one saturated instance per point
-proc ivdo::modelbin::deck {points corner} {
-    set lines [concat [list "* modelbin $corner"] \
-        [ivdo::corners::deck_lines $corner] \
+# Corners that share a model section and a supply, in table order. Each
+# group is one deck and one model load, with an operating point at each
+# corner's temperature.
+proc ivdo::modelbin::groups {corners} {
+    set groups [dict create]
+    foreach corner $corners {
+        set key [list [ivdo::corners::field $corner process] [ivdo::corners::field $corner vdd]]
+        dict lappend groups $key $corner
+    }
+    return [dict values $groups]
+}
+
+# Operating point deck: one saturated instance per point, and an operating
+# point at the temperature of each corner of a group. Corners after the
+# first set their temperature with 'option temp', which the models take
+# up at the next operating point as they would a .temp line; the kit's
+# BSIM4 parameter check runs again there, its warnings once for each.
+proc ivdo::modelbin::deck {points corners} {
+    set lines [concat [list "* modelbin [join $corners {, }]"] \
+        [ivdo::corners::deck_lines [lindex $corners 0]] \
         [list "Vsupply supply 0 {vdd}"]]
-    set prints {}
     set index 0
     foreach point $points {
         lassign $point model w l
@@ -71,20 +86,48 @@ proc ivdo::modelbin::deck {points corner} {
             lappend lines "Vdrain$index drain$index 0 {vdd}" \
                 "X$index drain$index supply 0 0 $model w=$w l=$l"
         }
-        lappend prints "let current_$index = -i(Vdrain$index)" \
-            "echo \"current_$index = \$&current_$index\""
     }
-    lappend lines ".control" "op" {*}$prints ".endc" ".end"
+
+    lappend lines ".control"
+    set position 0
+    foreach corner $corners {
+        if {$position > 0} {
+            lappend lines "option temp=[ivdo::corners::field $corner temp]"
+        }
+        lappend lines "op"
+        for {set index 1} {$index <= [llength $points]} {incr index} {
+            set name [name $position $index]
+            lappend lines "let $name = -i(Vdrain$index)" "echo \"$name = \$&$name\""
+        }
+        incr position
+    }
+    lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
-# measure names of a deck of count points
-proc ivdo::modelbin::expected {count} {
+# measure name of a point at the corner in a position of its deck
+proc ivdo::modelbin::name {position index} {
+    return [expr {$position == 0 ? "current_$index" : "current_${index}_at_$position"}]
+}
+
+# measure names of a deck of count points at some corners
+proc ivdo::modelbin::expected {count {corners 1}} {
     set names {}
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend names current_$index
+    for {set position 0} {$position < $corners} {incr position} {
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend names [name $position $index]
+        }
     }
     return $names
+}
+
+# measures of one corner of a deck under the names of a deck of its own
+proc ivdo::modelbin::corner_measures {measures position count} {
+    set own [dict create]
+    for {set index 1} {$index <= $count} {incr index} {
+        dict set own current_$index [dict get $measures [name $position $index]]
+    }
+    return $own
 }
 
 # Steps of a current sequence where the current does not fall, each as
@@ -147,19 +190,65 @@ proc ivdo::modelbin::weakening {size corner points measures} {
 # Check one size file at every corner. Returns the failures, each a dict
 # {model w l corner message}; an empty list is a pass.
 proc ivdo::modelbin::check {path root {corners {}}} {
+    return [check_files [list $path] $root $corners]
+}
+
+# Check the sizes of several size files together, in one deck a group of
+# corners, so the models load once for all of them. A size in more than
+# one file is checked once. Returns the failures as check does.
+proc ivdo::modelbin::check_files {paths root {corners {}}} {
     if {$corners eq ""} {
         set corners [ivdo::corners::names]
     }
-    ivdo::sizes::load $path
-    set sizes  [dict keys [ivdo::sizes::distinct]]
+    set sizes {}
+    foreach path $paths {
+        ivdo::sizes::load $path
+        foreach size [dict keys [ivdo::sizes::distinct]] {
+            if {$size ni $sizes} {
+                lappend sizes $size
+            }
+        }
+    }
     set points [points $sizes]
 
-    # one deck per corner
+    # one deck per group of corners
+    set count  [llength $points]
+    set groups [groups $corners]
     set runs {}
-    foreach corner $corners {
-        lappend runs [list $corner [deck $points $corner] [expected [llength $points]]]
+    foreach group $groups {
+        lappend runs [list [join $group +] [deck $points $group] [expected $count [llength $group]]]
     }
-    set outcomes [ivdo::ngspice::parallel $root $runs]
+    set together [ivdo::ngspice::parallel $root $runs]
+
+    # Outcome of each corner. A group deck that fails runs again corner by
+    # corner, so that each corner's outcome is that of its own deck.
+    set singles {}
+    set split [dict create]
+    foreach group $groups {
+        set outcome [dict get $together [join $group +]]
+        if {![dict get $outcome ok] && [llength $group] > 1} {
+            foreach corner $group {
+                lappend singles [list $corner [deck $points [list $corner]] [expected $count]]
+            }
+            continue
+        }
+        set position 0
+        foreach corner $group {
+            set own $outcome
+            if {[dict get $outcome ok]} {
+                dict set own measures [corner_measures [dict get $outcome measures] $position $count]
+            }
+            dict set split $corner $own
+            incr position
+        }
+    }
+    if {[llength $singles] > 0} {
+        set split [dict merge $split [ivdo::ngspice::parallel $root $singles]]
+    }
+    set outcomes [dict create]
+    foreach corner $corners {
+        dict set outcomes $corner [dict get $split $corner]
+    }
 
     # length steps of the passing decks
     set failures {}

@@ -625,6 +625,51 @@ test char-offgrid-delay {Liberty delay off the grid is within 5 % of ngspice} -b
     expr {$error <= 0.05 ? "within" : "off by [format %.1f [expr {100 * $error}]] %"}
 } -result within
 
+# One batch run at tt on the extracted dfd netlist gives the two energy
+# decks below one after the other, so the models load once: the A0 pin
+# deck first, then the A0 to X deck on the same circuit with its sources
+# altered. A constant source is a flat pwl that the second deck alters,
+# and A1, tied to ground in a deck of its own, is a source at 0 V there.
+# Against the two decks run apart, every measure agreed to the six digits
+# that ngspice prints.
+proc dfd_energy_run {} {
+    if {[info exists ::dfd_energy]} {
+        return $::dfd_energy
+    }
+    set vdd [ivdo::corners::field $::typical vdd]
+    set ramp [ivdo::char::grid::ramp 0.1225e-9]
+    set netlist [built [file join $::root build extracted $::dfd.spice]]
+    set pin_a0 "pwl(0 0 1n 0 [expr {1e9 + $ramp * 1e18}]e-18 $vdd 4n $vdd [expr {4e9 + $ramp * 1e18}]e-18 0)"
+    set arc_a0 "0 0 1.2e-9 0 [format %.17g [expr {1.2e-9 + $ramp}]] $vdd"
+    set arc_clk "0 0 0.2e-9 0 [format %.17g [expr {0.2e-9 + $ramp}]] $vdd"
+    set power "let p = -($vdd * i(vvdd) + 1.1 * i(vvref))"
+    set lines [list "* dfd A0 energy and A0 to X energy, second decks" \
+        {*}[ivdo::corners::deck_lines $::typical] \
+        ".include \"$netlist\"" \
+        "xdut a0 a1 0 0 0 0 0 0 clk 0 0 vdd vdd vref x $::dfd" \
+        "vvdd vdd 0 $vdd" "vvref vref 0 1.1" "vclk clk 0 pwl(0 $vdd 1 $vdd)" \
+        "va1 a1 0 pwl(0 $vdd 1 $vdd)" "va0 a0 0 $pin_a0" "cx x 0 5f" ".control"]
+
+    # A0 pin: CLK and A1 high, A0 rising at 1 ns and falling at 4 ns
+    lappend lines "tran 1p 7n 0 5p" $power \
+        "meas tran e_rise integ p from=0.99n to=3.99n" \
+        "meas tran e_fall integ p from=3.99n to=6.99n" \
+        "meas tran p_before find p at=0.95n" \
+        "meas tran p_mid find p at=3.95n"
+
+    # A0 to X: A1 low, CLK rising at 0.2 ns and A0 at 1.2 ns, 9.15 fF
+    lappend lines "alter @vclk\[pwl\] = \[ $arc_clk \]" \
+        "alter @va1\[pwl\] = \[ 0 0 1 0 \]" \
+        "alter @va0\[pwl\] = \[ $arc_a0 \]" \
+        "alter cx = 9.15f" \
+        "tran 1p 21.2n 0 5p" $power \
+        "meas tran e_all integ p from=1.19n to=21.19n" \
+        "meas tran x_end find v(x) at=21.19n" ".endc" ".end"
+    set ::dfd_energy [ivdo::ngspice::run [file join $::build dfd_energy] dfd_energy \
+        [join $lines \n] {e_rise e_fall p_before p_mid e_all x_end}]
+    return $::dfd_energy
+}
+
 # dfd data-input energy, which signoff does not simulate again: the
 # Liberty's rise and fall power of A0 at 0.1225 ns against a deck written
 # here, with CLK and A1 high, A0 rising at 1 ns and falling at 4 ns, each
@@ -641,22 +686,7 @@ test char-dfd-pin-energy {dfd A0 energy is within 0.15 fJ of a deck of its own} 
         set table [ivdo::liberty::table [lindex [ivdo::liberty::groups $power $edge] 0] $library]
         lappend liberty [expr {1e3 * [lindex [dict get $table values] 0 2]}]
     }
-    set vdd [ivdo::corners::field $typical vdd]
-    set ramp [ivdo::char::grid::ramp 0.1225e-9]
-    set netlist [built [file join $root build extracted $dfd.spice]]
-    set lines [list "* dfd A0 energy, second deck" {*}[ivdo::corners::deck_lines $typical] \
-        ".include \"$netlist\"" \
-        "xdut a0 a1 0 0 0 0 0 0 clk 0 0 vdd vdd vref x $dfd" \
-        "vvdd vdd 0 $vdd" "vvref vref 0 1.1" "vclk clk 0 $vdd" "va1 a1 0 $vdd" \
-        "va0 a0 0 pwl(0 0 1n 0 [expr {1e9 + $ramp * 1e18}]e-18 $vdd 4n $vdd [expr {4e9 + $ramp * 1e18}]e-18 0)" \
-        "cx x 0 5f" ".tran 1p 7n 0 5p" ".control" "run" \
-        "let p = -($vdd * i(vvdd) + 1.1 * i(vvref))" \
-        "meas tran e_rise integ p from=0.99n to=3.99n" \
-        "meas tran e_fall integ p from=3.99n to=6.99n" \
-        "meas tran p_before find p at=0.95n" \
-        "meas tran p_mid find p at=3.95n" ".endc" ".end"]
-    set measures [ivdo::ngspice::run [file join $build pin_energy] pin_energy [join $lines \n] \
-        {e_rise e_fall p_before p_mid}]
+    set measures [dfd_energy_run]
     set deck_energy [list \
         [expr {1e15 * ([dict get $measures e_rise] - [dict get $measures p_before] * 3e-9)}] \
         [expr {1e15 * ([dict get $measures e_fall] - [dict get $measures p_mid] * 3e-9)}]]
@@ -690,20 +720,7 @@ test char-dfd-arc-energy {dfd A0 to X energy is within 10 % of a deck of its own
         error "no A0 energy of X in the Liberty"
     }
     set vdd [ivdo::corners::field $typical vdd]
-    set ramp [ivdo::char::grid::ramp 0.1225e-9]
-    set netlist [built [file join $root build extracted $dfd.spice]]
-    set a0 "pwl(0 0 1.2n 0 [expr {1.2e9 + $ramp * 1e18}]e-18 $vdd)"
-    set clk "pwl(0 0 0.2n 0 [expr {0.2e9 + $ramp * 1e18}]e-18 $vdd)"
-    set lines [list "* dfd A0 to X energy, second deck" {*}[ivdo::corners::deck_lines $typical] \
-        ".include \"$netlist\"" \
-        "xdut a0 0 0 0 0 0 0 0 clk 0 0 vdd vdd vref x $dfd" \
-        "vvdd vdd 0 $vdd" "vvref vref 0 1.1" "vclk clk 0 $clk" "va0 a0 0 $a0" \
-        "cx x 0 9.15f" ".tran 1p 21.2n 0 5p" ".control" "run" \
-        "let p = -($vdd * i(vvdd) + 1.1 * i(vvref))" \
-        "meas tran e_all integ p from=1.19n to=21.19n" \
-        "meas tran x_end find v(x) at=21.19n" ".endc" ".end"]
-    set measures [ivdo::ngspice::run [file join $build arc_energy] arc_energy [join $lines \n] \
-        {e_all x_end}]
+    set measures [dfd_energy_run]
     if {[dict get $measures x_end] < 0.99 * $vdd} {
         error "X at [dict get $measures x_end] V at the window's end, not settled"
     }

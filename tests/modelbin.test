@@ -45,8 +45,9 @@ proc steps {failures} {
 }
 
 # Stand-in for the ngspice driver: currents fall as 1/l, doubled at the
-# lengths in stub(rises); a deck matching stub(reject) fails.
-array set stub {reject {} rises {}}
+# lengths in stub(rises) at the corner positions of a deck in stub(at),
+# or at every one where that is empty; a deck matching stub(reject) fails.
+array set stub {reject {} rises {} at {}}
 proc stub_parallel {root list {jobs {}}} {
     set outcomes [dict create]
     foreach run $list {
@@ -55,13 +56,16 @@ proc stub_parallel {root list {jobs {}}} {
             dict set outcomes $name [dict create ok 0 error "stub: $name rejected" folder {}]
             continue
         }
+        set positions [expr {1 + [regexp -all -line {^option temp=} $text]}]
         set measures [dict create]
-        foreach {- index l} [regexp -all -inline -line {^X(\d+) .* l=(\S+)$} $text] {
-            set current [expr {-1e-6 / $l}]
-            if {$l in $::stub(rises)} {
-                set current [expr {2 * $current}]
+        for {set position 0} {$position < $positions} {incr position} {
+            foreach {- index l} [regexp -all -inline -line {^X(\d+) .* l=(\S+)$} $text] {
+                set current [expr {-1e-6 / $l}]
+                if {$l in $::stub(rises) && ($::stub(at) eq "" || $position in $::stub(at))} {
+                    set current [expr {2 * $current}]
+                }
+                dict set measures [ivdo::modelbin::name $position $index] $current
             }
-            dict set measures current_$index $current
         }
         dict set outcomes $name [dict create ok 1 measures $measures folder {}]
     }
@@ -69,8 +73,8 @@ proc stub_parallel {root list {jobs {}}} {
 }
 
 # stand-in swapped in and out
-proc stub_on {reject rises} {
-    array set ::stub [list reject $reject rises $rises]
+proc stub_on {reject rises {at {}}} {
+    array set ::stub [list reject $reject rises $rises at $at]
     rename ::ivdo::ngspice::parallel ::ivdo::ngspice::parallel_kept
     rename ::stub_parallel ::ivdo::ngspice::parallel
 }
@@ -312,10 +316,100 @@ test modelbin-rerun-steps {sizes that pass alone still have their steps judged} 
     stub_off
 } -result {{{sky130_fd_pr__pfet_01v8_hvt 0.42 0.30 tt_025C_1v80} {sky130_fd_pr__pfet_01v8_hvt 0.64 0.25 tt_025C_1v80}} {{0.15 0.20}}}
 
+# corners that share a deck
+
+test modelbin-groups {corners of one model section and supply share a deck} -body {
+    ivdo::modelbin::groups [ivdo::corners::names]
+} -result {{tt_025C_1v80 tt_110C_1v80} ss_100C_1v60 {ff_n40C_1v95 ff_100C_1v95} sf_025C_1v80 fs_025C_1v80}
+
+test modelbin-group-deck {the second corner of a deck sets its temperature before its own point} -body {
+    set text [ivdo::modelbin::deck {{sky130_fd_pr__nfet_01v8 0.42 0.15}} {ff_n40C_1v95 ff_100C_1v95}]
+    list [regexp -all -line {^\.temp -40$} $text] \
+        [regexp {\nop\n.*\noption temp=100\nop\nlet current_1_at_1 = } $text]
+} -result {1 1}
+
+test modelbin-group-first {a rise at the first corner of a deck fails that corner alone} -setup {
+    stub_on {} {0.20} 0
+} -body {
+    named [ivdo::modelbin::check [file join $cases sizes_rerun.tcl] $build/stub \
+        {tt_025C_1v80 tt_110C_1v80}]
+} -cleanup {
+    stub_off
+} -result {{sky130_fd_pr__pfet_01v8_hvt 0.42 0.30 tt_025C_1v80} {sky130_fd_pr__pfet_01v8_hvt 0.64 0.25 tt_025C_1v80}}
+
+test modelbin-group-second {a rise at the second corner of a deck fails that corner alone} -setup {
+    stub_on {} {0.20} 1
+} -body {
+    named [ivdo::modelbin::check [file join $cases sizes_rerun.tcl] $build/stub \
+        {tt_025C_1v80 tt_110C_1v80}]
+} -cleanup {
+    stub_off
+} -result {{sky130_fd_pr__pfet_01v8_hvt 0.42 0.30 tt_110C_1v80} {sky130_fd_pr__pfet_01v8_hvt 0.64 0.25 tt_110C_1v80}}
+
+# Where the shared deck fails and each corner's own deck passes, no
+# corner fails: a failure of the shared deck is no failure of a corner.
+test modelbin-group-rerun {a deck of two corners that fails runs again corner by corner} -setup {
+    stub_on {*option temp=*} {}
+} -body {
+    named [ivdo::modelbin::check [file join $cases sizes_rerun.tcl] $build/stub \
+        {tt_025C_1v80 tt_110C_1v80}]
+} -cleanup {
+    stub_off
+} -result {}
+
+test modelbin-files-both {the sizes of two files are judged together} -setup {
+    stub_on {} {0.20 0.35}
+} -body {
+    named [ivdo::modelbin::check_files [list [file join $cases sizes_rerun.tcl] \
+        [file join $cases sizes_keeper_rise.tcl]] $build/stub tt_025C_1v80]
+} -cleanup {
+    stub_off
+} -result {{sky130_fd_pr__pfet_01v8_hvt 0.42 0.30 tt_025C_1v80} {sky130_fd_pr__pfet_01v8_hvt 0.64 0.25 tt_025C_1v80} {sky130_fd_pr__pfet_01v8_hvt 0.42 0.40 tt_025C_1v80} {sky130_fd_pr__pfet_01v8_hvt 0.42 0.40 tt_025C_1v80}}
+
+test modelbin-files-twice {a size in two files is judged once} -setup {
+    stub_on {} {0.20}
+} -body {
+    named [ivdo::modelbin::check_files [list [file join $cases sizes_rerun.tcl] \
+        [file join $cases sizes_rerun.tcl]] $build/stub tt_025C_1v80]
+} -cleanup {
+    stub_off
+} -result {{sky130_fd_pr__pfet_01v8_hvt 0.42 0.30 tt_025C_1v80} {sky130_fd_pr__pfet_01v8_hvt 0.64 0.25 tt_025C_1v80}}
+
+test modelbin-files-missing {a missing second size file fails} -body {
+    ivdo::modelbin::check_files [list [file join $cases sizes_rerun.tcl] \
+        [file join $cases no_such_sizes.tcl]] $build/missing tt_025C_1v80
+} -returnCodes error -match glob -result {sizes: cannot read *no_such_sizes.tcl}
+
 # model bins
 
+# The cell sizes and the keeper case below share their decks at all seven
+# corners, so the keeper case loads no models of its own. Each case reads
+# the failures of its own sizes at its own corners; a failure that names
+# no size counts against both.
+proc shared_check {} {
+    if {![info exists ::shared]} {
+        set ::shared [ivdo::modelbin::check_files [list [file join $::root cells sizes.tcl] \
+            [file join $::cases sizes_keeper_rise.tcl]] $::build/cells]
+    }
+    return $::shared
+}
+
+proc failures_of {failures path corners} {
+    ivdo::sizes::load $path
+    set sizes [dict keys [ivdo::sizes::distinct]]
+    set found {}
+    foreach failure $failures {
+        set size [list [dict get $failure model] [dict get $failure w] [dict get $failure l]]
+        if {[dict get $failure corner] in $corners
+                && ($size in $sizes || [dict get $failure model] eq "")} {
+            lappend found $failure
+        }
+    }
+    return $found
+}
+
 test modelbin-cell-sizes {every cell size runs at all seven corners} -body {
-    named [ivdo::modelbin::check [file join $root cells sizes.tcl] $build/cells]
+    named [failures_of [shared_check] [file join $root cells sizes.tcl] [ivdo::corners::names]]
 } -result {}
 
 # The past-limit size runs at tt, where the kit accepts it, and at ss,
@@ -334,11 +428,11 @@ test modelbin-past-limit-message {failure quotes the BSIM4 parameter check} -bod
     }
 } -match glob -result {*Fatal*BSIM4*parameter checking*}
 
-# The keeper case runs at the two corners of the plan's table: at ss the
-# current rises from 0.30 on, at tt it falls at every step.
+# The keeper case is judged at the two corners of the plan's table: at ss
+# the current rises from 0.30 on, at tt it falls at every step.
 test modelbin-keeper-rise {hvt pfet 0.42/0.40 grows stronger at ss_100C_1v60 only} -body {
-    set ::rise [ivdo::modelbin::check [file join $cases sizes_keeper_rise.tcl] \
-        $build/keeper_rise {tt_025C_1v80 ss_100C_1v60}]
+    set ::rise [failures_of [shared_check] [file join $cases sizes_keeper_rise.tcl] \
+        {tt_025C_1v80 ss_100C_1v60}]
     named $::rise
 } -result {{sky130_fd_pr__pfet_01v8_hvt 0.42 0.40 ss_100C_1v60} {sky130_fd_pr__pfet_01v8_hvt 0.42 0.40 ss_100C_1v60}}
 
