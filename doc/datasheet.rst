@@ -413,6 +413,13 @@ describes a dfd form too, its pins and bias stand, and they must agree
 with the bench's own table on the clock, data and output pins and on
 every bias pin both name; the bench's table adds VREF where the
 description has no such bias pin, and the probes and the two added runs.
+A form that probes DYN also has a stuck operating point, an ngspice run
+of its own that prints dyn_stuck_pct, mp_trip_pct and stuck_margin_pct
+(section 6.10). Under signoff, ``-from schematic`` adds the form's
+schematic in cells/ to the netlist that signoff passes, which is how the
+reference form runs as a bench (section 6.8). ``-edge`` sets the data
+inputs' 20 % to 80 % time in ps, 50 ps unless given, in every run but
+UNA's (section 6.11).
 
 
 2.3 Unity noise average
@@ -1592,7 +1599,12 @@ signoff/ivdo.toml gives the cell the rows below at tt_025C_1v80 and
 ss_100C_1v60; their limits are those of the circuit study, section 1.1,
 with fd_or8's where the two share a figure. The delay row is one per CI
 corner, at three times fd_or8's extracted delay there, until t_eq is set
-(design review table, section 13, finding 18).
+(design review table, section 13, finding 18). The X level and UNA rows
+are one per CI corner with the same limit at both, because the cell
+misses them at ss: signoff's faults check takes no row that fails without
+the fault, and the VREF-on-VPWR fault shows at tt; and signoff writes no
+figure of a row that a corner leaves without one, where fom needs UNA at
+tt (section 6.9).
 
 .. list-table::
    :header-rows: 1
@@ -1610,7 +1622,7 @@ corner, at three times fd_or8's extracted delay there, until t_eq is set
      - at most 10 % of VDD
      - passes
      - passes
-   * - dfd_or8_x_high_pct
+   * - dfd_or8_x_high_pct_tt, dfd_or8_x_high_pct_ss
      - at least 90 % of VDD
      - passes
      - fails, 52.6 %
@@ -1618,7 +1630,7 @@ corner, at three times fd_or8's extracted delay there, until t_eq is set
      - at least 90 % of VDD
      - passes
      - passes
-   * - dfd_or8_una_mv
+   * - dfd_or8_una_mv_tt, dfd_or8_una_mv_ss
      - at least 600 mV
      - passes
      - fails, no UNA up to VDD
@@ -1638,8 +1650,12 @@ corner, at three times fd_or8's extracted delay there, until t_eq is set
      - 520 mV to 585 mV at tt, 575 mV to 690 mV at ss
      - passes
      - passes
+   * - dfd_or8_stuck_margin_pct
+     - at least 0 % of VDD
+     - passes, 28.6 %
+     - fails, -7.4 %
 
-The four failing rows stand in signoff/pending under ivdo:spec, with
+The five failing rows stand in signoff/pending under ivdo:spec, with
 their figures, and ``plan:study:dfd_or8_extracted_sizing`` holds the
 step that is to meet them. No limit was moved.
 
@@ -1649,12 +1665,16 @@ inputs and the VREF window of 1.0 V to 1.2 V (550.8 mV to 553.1 mV at tt,
 of the figure's cross-check against M2's DC curve (plan section 7.5).
 At ss the figure is read while X is still rising and DYN still falling
 (design review table, section 14, D2), so the ss window holds that
-reading and not the settled swing. Whether a window catches the opened
-footer tie is the next step's question.
+reading and not the settled swing. Both windows catch the opened footer
+tie (section 6.7).
 
-The four layout-form faults of plan section 10 are [[fault]] entries,
-each a patch in tests/faults/ that the faults check applies to a copy
-and that must fail lvs. Each did in run L1.
+The four faults of plan section 10 have a layout form and a design form,
+each a [[fault]] entry with a patch in tests/faults/ that the faults check
+applies to a copy. A layout form changes the layout alone and must fail
+lvs. A design form changes the schematic writer, the committed schematic,
+the layout generator and the LEF alike, so that drc, lvs and lef pass,
+and must fail a row. Each layout form failed lvs and each design form
+failed its row in run L2.
 
 .. list-table::
    :header-rows: 1
@@ -1668,12 +1688,45 @@ and that must fail lvs. Each did in run L1.
      - the pad that takes the gate bar of MKEEP1 to MKEEP3 onto X is left
        out, so the three gates float
    * - dfd_or8_footer_tie_layout
-     - the poly contact of the footer comb to FOOT is left out, so M2's
-       gates float off their drain, and M3's and M4's with them, since
-       the comb is one poly net (design review table, section 14, D3)
+     - the footer comb covers M3 alone and reaches FOOT by a poly contact
+       after M3's last finger; M2's gates join on a poly bar under the
+       strip that nothing contacts, so they float off their drain, and
+       M2's fingers move 0.22 um east, which widens the cell to 38 sites
    * - dfd_or8_vref_on_vpwr_layout
      - the li1 strap of VREF's p contact runs up into the VPWR rail, so
        VREF, M4X's source and MKGR's source sit on VPWR
+
+The design forms are listed below with the row each must fail and the
+figure it gave there in run L2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 18 18
+
+   * - Fault
+     - What the patch changes
+     - Row
+     - Figure
+   * - dfd_or8_keeper_cut_design
+     - MN's gate on VGND: its pad on R1 runs on li1 to the VGND contact
+       east of MN, and KG's R1 row starts past the clock inverter
+     - dfd_or8_x_kick_ns
+     - 1.64 ns at tt
+   * - dfd_or8_dyn_keeper_cut_design
+     - MKEEP1 to MKEEP3's gates on VPWR: the keeper bar's pad rises on
+       met1 into the rail, and X's R2 row hops over it on met2
+     - dfd_or8_hold_x_pct
+     - 100.4 % at ss
+   * - dfd_or8_footer_tie_design
+     - M2's gates on VGND: the comb as in the layout form, and M2's bar
+       with a poly contact into the VGND rail; 38 sites
+     - dfd_or8_dyn_low_mv_tt
+     - 688.8 mV at tt
+   * - dfd_or8_vref_on_vpwr_design
+     - M4X's source and MKGR's drain on VPWR: VREF's p contact runs into
+       the rail, and the VREF pin stands alone on the next met2 track
+     - dfd_or8_x_high_pct_tt
+     - 86.7 % at tt
 
 
 6.6 Runs
@@ -1726,3 +1779,494 @@ The figures of this section come from the runs below, all made on
      - ``make lib`` on 8 cores for both cells at tt_025C_1v80,
        ss_100C_1v60 and ff_n40C_1v95, six ngspice sessions; the Liberty
        files of lib/
+   * - L2
+     - ``signoff run signoff/ivdo.toml`` on 8 cores after ``make`` with
+       the design-form faults, the reference form's bench, the stuck
+       operating point and the rows per CI corner in; its
+       spec/values.csv gives the figures of sections 6.5, 6.8 and 6.9,
+       and the faults check the caught rows of section 6.5
+   * - F1
+     - ``make layout`` and ``make extract`` on a copy of the project with
+       each design-form patch applied, then ``tclsh bench/study.tcl
+       ivdo__dfd_or8_1 -corner C -netlist EXTRACTED -netlist
+       build/extracted/sky130_fd_sc_hd__clkbuf_4.spice`` at
+       tt_025C_1v80 and ss_100C_1v60 (section 6.7)
+   * - U1
+     - ``tclsh tests/xcheck.test`` on 8 cores: one bench session of the
+       extracted cell at tt and one session of second methods; the pairs
+       of section 6.9 are build/test/xcheck/pairs.txt
+   * - G1
+     - the stuck operating point alone (``ivdo::study::stuck_op``) on
+       build/extracted at tt_025C_1v80, ss_100C_1v60, fs_025C_1v80 and
+       ff_n40C_1v95, on the two schematics at tt and ss, and on copies of
+       build/extracted with the three keepers' widths 2, 2.5 and 2.75
+       times as large at tt; the bench on those copies at tt for X's level
+       and the delay (the twice-wide copy in this step, the others in the
+       design review's runs, section 15)
+   * - E1
+     - the bench on build/extracted with ``-edge 150`` at fs_025C_1v80,
+       tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and with 50 ps at
+       fs; doc/dfd_edges_E1.txt gives every figure and the commands
+       (sections 6.10 and 6.11)
+
+
+6.7 Design-form faults
+----------------------
+
+Each design-form fault was extracted from its own patched layout and put
+through the bench at tt_025C_1v80 and ss_100C_1v60 (run F1). The table
+below gives the rows that bear on the faults beside the cell's own
+figures of run L2; a figure past its row's limit is marked with an
+asterisk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Form, corner
+     - x_kick_ns
+     - hold_x_pct
+     - x_high_pct
+     - x_high_long_pct
+     - dyn_low_mv
+     - tp_ps
+   * - cell, tt
+     - 0.073
+     - 0.0012
+     - 99.75
+     - 99.92
+     - 551.8
+     - 643 *
+   * - cell, ss
+     - 0
+     - 0.0005
+     - 52.6 *
+     - 98.83
+     - 634.7
+     - 1456 *
+   * - MN's gate cut, tt
+     - 1.64 *
+     - 100.0 *
+     - 99.84
+     - 99.91
+     - 553.3
+     - 578 *
+   * - MN's gate cut, ss
+     - 1.63 *
+     - 100.0 *
+     - 84.9 *
+     - 99.17
+     - 568.7
+     - 1018 *
+   * - DYN keeper cut, tt
+     - 0.106
+     - 100.2 *
+     - 81.4 *
+     - 99.99
+     - 489.1 *
+     - 1309 *
+   * - DYN keeper cut, ss
+     - 0.064
+     - 100.4 *
+     - 31.0 *
+     - 46.0 *
+     - 443.1 *
+     - 1695 *
+   * - footer tie opened, tt
+     - 0.073
+     - 0.0012
+     - 98.52
+     - 99.31
+     - 688.8 *
+     - 674 *
+   * - footer tie opened, ss
+     - 0
+     - 0.0005
+     - 44.6 *
+     - 95.90
+     - 710.2 *
+     - 1616 *
+   * - VREF on VPWR, tt
+     - 0
+     - 0.00003
+     - 86.7 *
+     - 99.99
+     - 600.8 *
+     - 1170 *
+   * - VREF on VPWR, ss
+     - 0
+     - 0.0003
+     - 4.6 *
+     - 45.3 *
+     - 718.8 *
+     - 1695 *
+
+Every fault fails the row that plan section 10 names for it at a corner
+where the cell itself passes that row: x_kick_ns for MN's gate, hold_x_pct
+for the DYN keeper, dyn_low_mv for the footer tie and x_high_pct at tt for
+VREF on VPWR. The delay rows cannot tell any fault apart while the cell
+misses them.
+
+The opened footer tie, which met every limit on the schematic (Ivdo
+circuit study, section 2.8), is caught on the extracted cell by the swing
+windows of section 6.5 at both corners, 104 mV above the tt window and
+20 mV above the ss window. With M2 off, FOOT has no path to VGND in
+evaluation, so DYN falls only as far as its charge shares with FOOT's,
+and the extracted FOOT carries wiring and junctions that the schematic
+did not. The windows were
+set before the fault was measured and were not narrowed. A figure
+referred to M2's DC curve was not needed to separate the fault; the
+curve is the swing figure's cross-check (section 6.9).
+
+MN's gate cut also fails hold_x_pct: with M5 off in evaluation and MN off,
+nothing holds X low through the 1 ms hold. VREF on VPWR brings KG to
+VPWR in precharge (kg_restore_pct reads 160 % of VREF at tt just after
+CLK rises), so MN fights the
+evaluation and X reaches 86.7 % of VDD at tt and 4.6 % at ss.
+
+
+6.8 Reference form
+------------------
+
+The published form ivdo__dfd_or8_ref, VREF at 1.0 V, is a [[bench]] of
+signoff/ivdo.toml on its schematic with stretch rows only, so that every
+landing prints it beside the library form. Its figures of run L2 are
+listed below with the library form's, extracted, at the same corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - reference, tt
+     - library, tt
+     - reference, ss
+     - library, ss
+   * - tp_ps
+     - 365.2
+     - 643.1
+     - 861.5
+     - 1455.6
+   * - hold_x_pct (limit 10)
+     - 66.9
+     - 0.0012
+     - 96.3
+     - 0.0005
+   * - x_prehigh_pct (limit 10)
+     - 55.8
+     - 3.59
+     - 69.3
+     - 4.47
+   * - x_high_pct (limit 90)
+     - 100.0
+     - 99.75
+     - 99.7
+     - 52.6
+   * - x_high_long_pct (limit 90)
+     - 94.6
+     - 99.92
+     - 94.5
+     - 98.83
+   * - dyn_low_mv
+     - 619.5
+     - 551.8
+     - 621.5
+     - 634.7
+   * - x_kick_ns (limit 0.5)
+     - 0.190
+     - 0.073
+     - 0.263
+     - 0
+   * - una_mv (floor 600)
+     - 1555.2
+     - 1486
+     - none, -103.1 at VDD
+     - none, -194 at VDD
+   * - power_uw
+     - 6.88
+     - 20.43
+     - 5.41
+     - 15.81
+   * - leak_evaluated_nw (limit 100)
+     - 59471
+     - 0.0076
+     - 32049
+     - 0.028
+
+The reference form is faster and cheaper, and it fails hold_x_pct,
+x_prehigh_pct and leak_evaluated_nw at both corners: DYN floats with no
+keeper, and in evaluation after A0 rises the VREF inverter and MP draw a
+static current of 59 uW at tt. The library form holds every one of those
+rows and misses the delay rows, and x_high_pct and UNA at ss, which is the
+cost of its departures (Ivdo circuit study, section 2.3) after extraction.
+
+
+6.9 Cross-checks and figure of merit
+------------------------------------
+
+Each figure that signoff does not simulate again is compared at
+tt_025C_1v80, at one point, with a second method (plan section 7.5), in
+tests/xcheck.test, which shares one bench session on the extracted cell
+among its cases (run U1). The pairs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 38 20
+
+   * - Figure
+     - Bench
+     - Second
+     - Second method
+     - Tolerance
+   * - dyn_low_mv
+     - 551.8
+     - 534.5
+     - the leg in series with a copy of M2, a DC curve read at the
+       discharge current, (C_DYN + C_FOOT) from the extracted netlist
+       times DYN's mean slope over the 100 ps before the read
+     - 30 mV
+   * - x_kick_ns, at twice the stated charge
+     - 0.261
+     - 0.280
+     - X as one node of its netlist capacitance, discharged by MN's DC
+       curve at KG's level
+     - 25 %
+   * - x_kick_peak_pct
+     - 11.87
+     - 10.89
+     - the same one-node model over the 0.1 ns pulse
+     - 20 %
+   * - x_high_long_pct
+     - 99.92
+     - 100.0
+     - operating point with CLK and A0 high
+     - 0.5 % of VDD
+   * - kg_restore_pct
+     - 95.11
+     - 95.45
+     - KG's level at an operating point in precharge, less the dip
+       that CLKB's fall up to the read couples onto KG: CLKB's swing
+       times the extracted CLKB-KG capacitance and MKGR's overlap
+       (0.519 fF) over KG's capacitance from the netlist (8.20 fF)
+     - 25 % of the dip
+   * - X's capacitance in the stuck run (fF)
+     - 8.96
+     - 9.86
+     - X's wiring, gates and junctions from the extracted netlist
+     - 15 %
+
+x_kick_ns is compared at twice the stated charge, because at the stated
+charge X peaks at 11.9 % of VDD, just past the 10 % level, where the time
+above it turns on a few millivolts. kg_restore_pct is read 0.17 ns after
+CLK rises at the cell, where CLKB's fall has already pulled KG down by
+4.9 % of VREF; its second method models that dip (4.5 %), so that a read
+just before CLK rises (98.7 %, a dip of 1.3 %) fails the check, as do the
+dip doubled and halved. The model leaves out CLK's own coupling, which
+lifts KG by about 21 mV, and X's and FOOT's dips and KG's last 13 mV of
+settling, which act the other way.
+
+The dyn_low_mv check holds the figure to within 30 mV of the second
+method: the figure halved or doubled, or DYN read in precharge at VDD,
+fails it. It does not resolve the discharge current itself, since M2's
+DC curve moves by about 32 mV for a factor of 2 in current (design review
+table, section 15, G3).
+
+The bench's kick now checks the charge that reached X rather than the
+charge its source delivered: X's rise times X's capacitance, the latter
+read in the same session as the imaginary part of X's admittance at
+1 GHz, plus the charge that MN and M5 carried away, each less the same
+quantity in a run without the kick, so that CLKB's edge coupling into X
+is not counted. It must lie within 10 % of the stated 3 fF times VDD: it
+reads 5.383 fC at tt (-0.3 %) and 4.806 fC at ss (+0.1 %). A test deck
+with 20 kOhm from X to VGND loses 19.6 % of the charge and fails
+(tests/bench.test).
+
+The figure of merit of plan section 7.2 is bench/fom.tcl applied to the
+figures of spec/values.csv, printed by ``make signoff`` after the signoff
+run. fom is not defined at a corner where dfd_or8 printed una_top_mv in
+place of una_mv, and any other missing figure, or a figure not taken on
+the extracted netlist, stops the script. The table below gives it for
+run L2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Quantity
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - UNA over fd_or8's
+     - 1486.0 / 843.4
+     - none: no pulse up to VDD flips X
+   * - power over fd_or8's
+     - 20.43 / 8.046
+     - 15.81 / 6.489
+   * - tp over fd_or8's
+     - 643.1 / 190.4
+     - 1455.6 / 311.9
+   * - fom of dfd_or8
+     - 0.0608
+     - not defined
+
+tests/fom.test applies the formula by hand to a values.csv of a signoff
+run and holds the script's figure to it within 0.1 %.
+
+
+6.10 Stuck operating point
+--------------------------
+
+With the DYN keeper fully on and one leg through the diode footer, DYN
+must stay below MP's trip point, or X rises only by winning a race (design
+review table, section 12, R1). The bench reads this in an ngspice run of
+its own. An operating point with CLK and A0 high and X held at 0 V gives
+DYN (dyn_stuck_pct). A second copy of the cell, inputs low and X held at
+0 V, gives X's own capacitance by an AC point at 1 GHz with DYN at VDD,
+and then a DC sweep of DYN gives the level at which MP drives into X the
+current that takes that capacitance and the 5 fF load to half VDD in
+1.5 ns, the time from the input's edge to the clock source's fall
+(mp_trip_pct). The rows dfd_or8_stuck_margin_pct_tt and _ss bind the
+difference, trip less DYN, to at least 0, one row per CI corner. The
+figures below come from run G1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Form, corner
+     - dyn_stuck_pct
+     - mp_trip_pct
+     - stuck_margin_pct
+     - X's capacitance (fF)
+   * - drawn cell, tt_025C_1v80
+     - 40.8
+     - 53.1
+     - 12.3
+     - 8.96
+   * - drawn cell, ss_100C_1v60
+     - 77.1
+     - 49.3
+     - -27.8
+     - 9.13
+   * - drawn cell, fs_025C_1v80
+     - 84.4
+     - 59.0
+     - -25.4
+     - 9.31
+   * - drawn cell, ff_n40C_1v95
+     - 35.8
+     - 57.2
+     - 21.4
+     - 8.77
+   * - drawn cell, keepers twice as wide, tt
+     - 48.8
+     - 51.3
+     - 2.5
+     - 12.0
+   * - drawn cell, keepers 2.5 times as wide, tt
+     - 62.3
+     - 50.4
+     - -11.9
+     - 13.6
+   * - drawn cell, keepers 2.75 times as wide, tt
+     - 68.1
+     - 50.0
+     - -18.0
+     - 14.3
+   * - library form, schematic, tt
+     - 39.0
+     - 55.4
+     - 16.4
+     - 5.54
+   * - library form, schematic, ss
+     - 63.4
+     - 52.3
+     - -11.1
+     - 5.58
+   * - reference form, schematic, tt
+     - 7.4
+     - 52.4
+     - 45.0
+     - 1.00
+   * - reference form, schematic, ss
+     - 2.0
+     - 50.3
+     - 48.3
+     - 1.07
+
+At tt the row's edge falls where the cell stops evaluating in time: with
+its keepers twice as wide the drawn cell still takes X to 98.0 % of VDD
+(tp 809 ps), and 2.5 times as wide X reaches 86.7 % and fails
+dfd_or8_x_high_pct_tt; 2.75 times as wide X reaches 19.4 % and the delay
+is the window's bound. An earlier trip point at 100 nA per square of MP
+passed that last keeper at +1.4 % (design review table, section 15, G1).
+
+The drawn cell fails the row at ss and at fs. Its schematic fails it at
+ss as well (-11.1 %), though it evaluates there with tp 816 ps: X rises
+because the keeper lets go as X rises, which is the race that R1 asked
+the sizes not to rest on. On the extracted cell the stuck level rises
+from 63.4 % to 77.1 % at ss. The extracted M2 is four fingers of 0.5 um,
+whose model bin sinks less current than the schematic's one device of
+2.00 um: a copy of the schematic with M2 split into those four fingers
+gives the extracted DYN of 1.2335 V at ss. The same cause bears on the
+delay and x_high_pct misses at ss, and ``plan:study:dfd_or8_extracted_sizing``
+holds it. The reference form has no DYN keeper and holds KG at VREF in
+this state, so its margin leaves MN out.
+
+tests/bench.test holds DYN and the trip point to a second method, the
+keeper chain against one leg and the footer and MP alone, each swept
+apart from the cell at the bench's trip current (within 0.25 % of VDD),
+and tests/xcheck.test holds X's capacitance to the netlist's (section
+6.9). A copy of the schematic with the three keepers four times as wide
+and a copy of the extracted cell with them 2.75 times as wide fail the
+row.
+
+
+6.11 Slow input edges
+---------------------
+
+``-edge`` sets the data inputs' 20 % to 80 % time of the bench; the clock
+and the UNA pulses keep 50 ps. The drawn cell was run with 150 ps edges
+at fs_025C_1v80 and the CI corners, and with 50 ps at fs (run E1, whose
+table is doc/dfd_edges_E1.txt). The figures that move are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner, edge
+     - tp_ps
+     - x_high_pct
+     - x_high_long_pct
+     - dyn_low_mv
+   * - fs_025C_1v80, 150 ps
+     - 1207
+     - 71.8
+     - 99.98
+     - 845
+   * - fs_025C_1v80, 50 ps
+     - 1059
+     - 91.2
+     - 99.99
+     - 731
+   * - tt_025C_1v80, 150 ps
+     - 681
+     - 99.66
+     - 99.90
+     - 559
+   * - ss_100C_1v60, 150 ps
+     - 1553
+     - 46.9
+     - 99.02
+     - 650
+   * - ff_n40C_1v95, 150 ps
+     - 404
+     - 99.98
+     - 99.99
+     - 546
+
+X evaluated at every corner: none stuck, and x_high_long_pct held above
+99 %. At fs the slower edges leave X at 71.8 % of VDD at the end of the
+evaluation, under the 90 % floor, where the stuck margin is -25.4 %; at ss
+the figure falls from 52.6 % to 46.9 %. The review row
+``review:study:dfd_slow_edges`` stays open with these figures until the
+cell is resized.

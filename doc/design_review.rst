@@ -5,7 +5,8 @@ Ivdo design review table
 This table holds every design finding against the plan of the Ivdo cell
 library. Each row gives the case that fails, its severity, the fix or the
 reason for none, and the test or run that covers it. The findings come
-from three rounds of review of the plan. The first review's ten findings
+from three rounds of review of the plan and from the design reviews of
+the steps that built the dfd cell (sections 11, 12, 14 and 15). The first review's ten findings
 and its note below the bar are entered in section 3. Each of the second
 review's five cases was run as the shortest schematic sketch that could
 show it, and the cases that held are entered in section 4. The plan's own
@@ -44,13 +45,19 @@ that row's key.
    * - study bench of ivdo__fd_or8_1 and the kit's OR8 tree, with its
        rows, cross-checks and the keeper-cut fault in both forms
      - built
-   * - study benches of the dfd and ccd cells on extracted netlists
+   * - study bench of ivdo__dfd_or8_1 on its extracted netlist, with its
+       rows, cross-checks, stuck operating point and the four faults in
+       both forms; the reference form's bench on its schematic
+     - built
+   * - study bench of the ccd cell
      - not built
    * - dfd circuit study, with the reference and library forms measured on
        schematics (circuit study, section 2)
      - built
    * - ivdo__dfd_or8_1 drawn, with the NOR on KG, KG's restore in
-       precharge and the DYN keeper on X, and ivdo__ccd_or8_1
+       precharge and the DYN keeper on X
+     - built
+   * - ivdo__ccd_or8_1
      - not built
    * - tag-compare block and its hold STA
      - not built
@@ -1260,7 +1267,9 @@ are listed below.
        x_high_pct and tp_ps, whose late reading is past its limit. No
        static read was added after the input edge.
      - tests/bench.test, bench-long-delay-garbled and bench-x-high-long;
-       ``plan:bench:dfd_stuck_op`` for the static read
+       the bench's stuck operating point and its row
+       dfd_or8_stuck_margin_pct for the static read (tests/bench.test,
+       bench-stuck-keeper-strong)
 
 The review also tried the directions below and found them sound. At
 sf_025C_1v80 the form met every limit, with x_prehigh_pct 5.70 % (lib_sf).
@@ -1269,8 +1278,10 @@ read x_kick_ns 1.66 ns with X's peak at 27.3 % of VDD and KG unmoved
 (cut_mn_tt). 1.34 fF on FOOT alone at ss gave 726 ps (cfoot_ss), the whole
 fd_or8 wiring at tt 380 ps (wire_tt), 150 ps edges at ss 846 ps
 (ramp150_ss) and 300 ps edges at tt 515 ps (ramp300_tt). The kick's
-charge check integrates the kick source's own current, so it shows that
-the stated charge was driven, not that it stayed on X.
+charge check then integrated the kick source's own current, so it showed
+that the stated charge was driven, not that it stayed on X. It now takes
+the charge that reached X from X's rise and the current of the devices
+that drain it (datasheet, section 6.9).
 
 
 13. Findings of the plan's third round
@@ -1390,12 +1401,16 @@ below.
        contact to FOOT (F1_footer_tie). It is not the layout twin of the
        design-form fault, which opens M2's tie alone.
      - medium
-     - Not changed. Over M3 the li1 row R1 carries KG, so M3's comb cannot
-       reach FOOT by a contact of its own without a met1 hop across the
-       comb; the fault's first lines say what it cuts. The design-form
-       fault of the next step is the case that opens M2's tie alone.
-     - the faults check (the fault fails lvs);
-       ``plan:fault:dfd_or8_footer_tie_design``
+     - Fixed in the step after the cell landed. The layout-form patch now
+       ends the comb after M3's last finger, with a poly contact to FOOT
+       there, and joins M2's gates on a poly bar under the strip that
+       nothing contacts, so M2's gates float alone; M2's fingers move
+       0.22 um east and the patched cell is 38 sites wide. The design
+       form puts a poly contact into the VGND rail on that bar. The cell
+       itself keeps its one comb.
+     - the faults check: dfd_or8_footer_tie_layout fails lvs,
+       dfd_or8_footer_tie_design fails dfd_or8_dyn_low_mv_tt (datasheet,
+       sections 6.5 and 6.7)
    * - D4
      - x_high_long_pct took ngspice's minimum from the begin point of a
        run with a 1 us maximum step, whose first sample falls after that
@@ -1422,3 +1437,95 @@ time of the characteriser that cuts a measurement short: at 16 grid
 points each of the A0 arc at ss and ff and the CLK-rise arc at ss, X
 reached 99 % of VDD before the deck's stop, the least margin 1.15 ns
 (T1_settle).
+
+
+15. Review of the faults, cross-checks and benches of the dfd cell
+==================================================================
+
+The design-form faults, the cross-checks of the dfd figures, the stuck
+operating point, the input edge option, the reference form's bench and
+the figure of merit had a design review of their own before they landed,
+made apart from the work, from the issue's requirements and a summary of
+the changed plan alone. Each finding was shown by a run kept under the
+folder named in the table. The findings, what was changed and what covers
+each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With MP's trip point at 100 nA per square of MP, the extracted
+       cell with its three DYN keepers 2.75 times as wide passed the
+       stuck row at tt (+1.38 % of VDD) while X reached only 19.4 % of
+       VDD by the end of the evaluation and the delay sat at the window's
+       bound; the row failed only at three times (keeper_sweep).
+     - high
+     - The trip current is now the current that takes X's own
+       capacitance, read by an AC point in the same run, and the 5 fF
+       load to half VDD in the 1.5 ns from the input's edge to the clock
+       source's fall (8.4 uA at tt against 0.43 uA). At tt the drawn cell
+       reads +12.3 %, twice-wide keepers +2.5 % with X at 98.0 %, and
+       2.5 and 2.75 times -11.9 % and -18.0 %, where X misses its level.
+       The drawn cell now misses the row at ss by 27.8 points and its
+       schematic by 11.1.
+     - tests/bench.test, bench-stuck-keeper-extracted and
+       bench-stuck-keeper-strong; tests/xcheck.test, the capacitance case;
+       datasheet, section 6.10, run G1
+   * - G2
+     - The stuck row was one row over tt and ss and pending for its ss
+       reading, so a keeper too strong at tt would have stood under the
+       same pending row, and no fault could name the row.
+     - medium
+     - The row is one per CI corner, dfd_or8_stuck_margin_pct_tt and
+       _ss, and only the ss row is pending.
+     - signoff/ivdo.toml; signoff/pending
+   * - G3
+     - M2's DC curve moves by about 32 mV for a factor of 2 in current,
+       so the dyn_low_mv cross-check at 30 mV cannot tell the discharge
+       current within a factor of 2 (xcheck_dynlow).
+     - medium
+     - Not changed in method: the check holds the figure, and the figure
+       halved, doubled or read in precharge fails it. The limit of the
+       method is stated at the test and in the datasheet, section 6.9.
+     - tests/xcheck.test, the three wrong-figure cases of dyn_low_mv
+   * - G4
+     - kg_restore_pct read just before CLK rises (98.6 %) and at the
+       bench's read point (95.1 %) both lay within the 10 % of the
+       operating point's 100 %, so a read on the wrong side of the clock
+       edge passed (xcheck_kg_edge).
+     - low
+     - The second method now takes the dip that CLKB's fall couples onto
+       KG, 4.5 % against the bench's 4.9 %, within 25 % of the dip; the
+       read before the edge and the dip doubled or halved fail.
+     - tests/xcheck.test, xcheck-kg-restore and its three wrong-read
+       cases
+   * - G5
+     - bench/fom.tcl took any missing una_mv of dfd_or8 for 'not
+       defined' and exited 0, its una_top_mv reason could not appear
+       since no row printed that figure, and a schematic figure passed
+       (fom_missing).
+     - low
+     - The dfd_or8_una_top_mv stretch row prints the figure; fom is not
+       defined only where it stands, a missing figure or one not taken on
+       the layout's netlist is an error.
+     - tests/fom.test, fom-no-una-ss, fom-una-both, fom-una-top-zero and
+       the three schematic cases
+
+The review also tried the directions below and found them sound. The
+source that drives DYN in the trip sweep does drive the inner net, and a
+wrong node name fails the run (stuck_trick). ngspice gives an nfet's
+drain current as a positive magnitude in either orientation, so the
+kick's charge check counts MN whichever way its drain was extracted
+(id_sign); the 10 % check catches half the charge and a swapped sign.
+x_kick_ns, x_kick_peak_pct and x_high_long_pct each catch a factor of 2
+under their tolerances. Each design-form patch ties the cut gate to the
+rail that turns its device off, changes the schematic writer, the
+committed schematic, the layout and the LEF alike, and leaves the
+reference form alone. The -edge option takes 250 ps and refuses 250.001,
+0, -5, nan, abc, 0x10, ' 100' and 100ps.

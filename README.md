@@ -15,7 +15,9 @@ stands beside it as a schematic in cells/, measured by the same bench.
 The dfd cell has a VREF input, held at 1.1 V, which is a signal pin in
 every view (met2 in the LEF, an input pin in the Liberty and the Verilog
 model). Drawn and extracted, it misses its delay rows at both CI corners
-(datasheet, section 6). signoff/pending lists every cell, bench and
+and its X level, UNA and stuck-margin rows at ss (datasheet, section 6). Each fault of the plan on the dfd cell has a
+layout form, which lvs fails, and a design form, which a spec row fails
+(datasheet, section 6.7). signoff/pending lists every cell, bench and
 figure not yet built or not met.
 
 Layout is painted by Magic Tcl generators in layout/ from the size file
@@ -46,7 +48,12 @@ of each cell and of the kit's OR8 tree. After `make extract` it also runs
 from the command line, for example `tclsh bench/study.tcl ivdo__fd_or8_1
 -corner tt_025C_1v80`, and prints its figures (datasheet, section 2).
 With `-from schematic` it measures a cell's schematic in cells/ instead,
-and `-vref` sets the VREF rule of a dfd form.
+`-vref` sets the VREF rule of a dfd form and `-edge` the data inputs'
+edge in ps. The published dfd form ivdo__dfd_or8_ref runs under
+`signoff run` too, on its schematic, with figures printed beside the
+library form's and no binding row. `make signoff` ends by printing the
+figure of merit of dfd_or8 against fd_or8 at each CI corner
+(bench/fom.tcl, datasheet, section 6.9).
 
 `make study` runs the dfd circuit study, bench/dfd_study.tcl: every form
 of bench/dfd_variants.tcl on its schematic at tt_025C_1v80, ss_100C_1v60,
