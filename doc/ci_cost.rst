@@ -375,3 +375,104 @@ of 2 (run L4) and stay listed in signoff/pending. The dfd circuit study
 eight sessions at once on the 8-core machine. The models group is well inside
 its share, which leaves room in the 30 core-minutes that it shares with
 the drawn group.
+
+
+5. Faults, cross-checks and the reference bench
+===============================================
+
+With the four design-form faults of the dfd cell, its cross-checks, the
+stuck operating point and the reference form's bench in, ``.ci/run`` on a
+fresh clone with an empty HOME under ``taskset -c 0,1`` (run K6,
+2026-12-20) passed in 1813 s, 30.2 minutes, with 556 unit cases passed
+and the run ending in SIGNOFF OPEN. The same clone's twin under
+``taskset -c 2-7`` (run J6) passed in 993 s. The stages took the times
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Stage
+     - K6, 2 cores (s)
+     - J6, 6 cores (s)
+     - Change against K5 (s)
+   * - tools, schematic, Verilog models
+     - 0.2
+     - 0.1
+     - 0
+   * - layout, LEF and GDS
+     - 1.5
+     - 1.7
+     - -0.5
+   * - signoff extract
+     - 10.6
+     - 11.4
+     - -3.1
+   * - characterisation
+     - 1003.8
+     - 461.1
+     - -0.2
+   * - unit tests
+     - 330.3
+     - 302.2
+     - +103.7
+   * - signoff run, whole
+     - 466.4
+     - 217.0
+     - +256.6
+   * - total
+     - 1813
+     - 993
+     - +356
+
+The signoff run grew by the reference form's bench (two sessions), the
+stuck operating point in every dfd session, the kick's quiet run and AC
+point, and four fault replays of the design form, each a layout, an
+extraction and one or two bench sessions: the faults check took 133 s on
+6 cores in run J6.
+
+The unit tests took 332 s of CPU time, 5.5 core-minutes, against the
+plan's 2, each file run alone in the K6 clone after its CI run with
+build/test emptied first (run L6). The costs of the files are listed
+below, beside run L5 of section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - File
+     - L6, CPU (s)
+     - L5, CPU (s)
+     - Cases
+   * - tests/bench.test
+     - 125.1
+     - 126
+     - 165
+   * - tests/xcheck.test
+     - 89.9
+     - new
+     - 15
+   * - tests/modelbin.test
+     - 67.5
+     - 110
+     - 56
+   * - tests/char.test
+     - 41.3
+     - 53
+     - 77
+   * - the other nine files, tests/sta.test 4.4 s of them
+     - 8.2
+     - 8
+     - 243
+
+The model-bin test now runs corners that share a model section and
+supply in one deck, with one model load for both, and its keeper case
+shares the cell sizes' run, which took it from 110 s to 67.5 s. The
+characteriser's two dfd energy checks share one ngspice run, and the
+bench test's typical run and leakage path run in the test's own process,
+the latter with only the static run simulated. The new work added about
+40 s of stuck operating points to tests/bench.test, one model load each,
+and tests/xcheck.test, whose shared bench session on the extracted dfd
+cell is about 45 s of its 90 s. Each model load costs 6.5 s to 10 s, so
+the files' fifteen loads and four bench sessions hold the stage well
+above 2 core-minutes. ``plan:ci:unit_budget`` stays in signoff/pending.

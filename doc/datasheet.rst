@@ -1716,7 +1716,7 @@ figure it gave there in run L2.
      - MKEEP1 to MKEEP3's gates on VPWR: the keeper bar's pad rises on
        met1 into the rail, and X's R2 row hops over it on met2
      - dfd_or8_hold_x_pct
-     - 100.4 % at ss
+     - 100.3 % at tt
    * - dfd_or8_footer_tie_design
      - M2's gates on VGND: the comb as in the layout form, and M2's bar
        with a poly contact into the VGND rail; 38 sites

@@ -97,8 +97,10 @@ internal node of the schematic (xdut.dyn, xdut.kg).
      - in the evaluation after one with A0 high, inputs low, a current
        pulse of 100 ps puts 3 fF times VDD on X; the time X spends above
        10 % of VDD, 0 when it never gets there, and up to the clock's
-       fall (1.66 ns) when it stays there. The charge that reached X
-       must be the stated one within 1 %, or the run fails.
+       fall (1.66 ns) when it stays there. In runs S1 to S3 the charge
+       that the kick source delivered had to be the stated one within
+       1 %; the bench now takes the charge that reached X from X's rise
+       and the channels to ground, within 10 % (datasheet, section 6.9).
    * - kg_restore_pct, kg_kick_pct
      - KG just before the kick over VREF, and KG's lowest level after the
        kick over its level before it. The second shows that the kick
