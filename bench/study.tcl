@@ -753,26 +753,15 @@ proc ivdo::study::ground_channels {subject files} {
     if {![dict exists $subject bias VGND]} {
         error "study: [dict get $subject cell] has no VGND pin"
     }
-    set cell [string tolower [dict get $subject cell]]
     set ends [lsort [list [string tolower [dict get $subject output]] vgnd]]
     set vectors {}
-    set inside 0
-    foreach path $files {
-        foreach line [netlist_lines $path] {
-            set line [string tolower $line]
-            if {[regexp {^\s*\.subckt\s+(\S+)} $line - name]} {
-                set inside [expr {$name eq $cell}]
-            } elseif {[regexp {^\s*\.ends} $line]} {
-                set inside 0
-            } elseif {$inside && [regexp {^\s*(x\S*)\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+(\S+)} \
-                    $line - device drain source model]} {
-                if {[lsort [list $drain $source]] ne $ends} continue
-                if {![string match *nfet* $model]} {
-                    error "study: $device joins X and VGND but is no nfet, whose current the kick check reads"
-                }
-                lappend vectors "@m.xdut.$device.m$model\[id\]"
-            }
+    foreach line [cell_lines $subject $files] {
+        if {![regexp {^\s*(x\S*)\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+(\S+)} $line - device drain source model]} continue
+        if {[lsort [list $drain $source]] ne $ends} continue
+        if {![string match *nfet* $model]} {
+            error "study: $device joins X and VGND but is no nfet, whose current the kick check reads"
         }
+        lappend vectors "@m.xdut.$device.m$model\[id\]"
     }
     return $vectors
 }

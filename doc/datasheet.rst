@@ -2108,8 +2108,9 @@ run L2.
      - 0.0608
      - not defined
 
-tests/fom.test applies the formula by hand to a values.csv of a signoff
-run and holds the script's figure to it within 0.1 %.
+tests/fom.test computes the formula in its own code, apart from the
+script, from the values.csv of a signoff run, and holds the script's
+figure to it within 0.1 %.
 
 
 6.10 Stuck operating point

@@ -45,7 +45,7 @@ proc figure {path row where} {
 # from the bench's output of the same run and its una_top_mv at ss.
 set with_una [file join $cases fom_una_top.csv]
 
-# plan section 7.2, by hand, at tt
+# plan section 7.2 in the test's own code, apart from the script, at tt
 proc hand_tt {} {
     set tt tt_025C_1v80
     foreach {name row} {una dfd_or8_una_mv_tt una_fd fd_or8_una_mv power dfd_or8_power_uw
@@ -73,7 +73,7 @@ proc printed_tt {path} {
     return $value
 }
 
-test fom-formula-tt {fom at tt is within 0.1 % of the formula by hand} -body {
+test fom-formula-tt {fom at tt is within 0.1 % of the formula in the test's own code} -body {
     within [printed_tt $with_una] [hand_tt] 0.001
 } -result within
 
@@ -94,7 +94,8 @@ test fom-no-una-fixture {the fixture, with no UNA row of dfd_or8 at either corne
 } -result {1 {fom: no dfd_or8_una_mv_tt at tt_025C_1v80, and no dfd_or8_una_top_mv_tt there to say why}}
 
 # The fixture of run L2, whose rows are one a CI corner, is what make
-# signoff reads: fom at tt from the formula by hand, and at ss not defined
+# signoff reads: fom at tt from the formula in the test's own code, and
+# at ss not defined
 set fixture_l2 [file join $here fixtures fom values_L2.csv]
 
 test fom-fixture-l2 {the fixture of run L2 gives fom at tt by the formula and none at ss} -body {

@@ -96,6 +96,16 @@ proc ivdo::hand::stuck_parts {schematic corner current} {
     return [join $lines \n]
 }
 
+# Words of each line of an extracted netlist, lower case, with its
+# continuation lines joined to the line before
+proc ivdo::hand::extracted_words {extracted} {
+    set handle [open $extracted r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    return [lmap line [split [string tolower $text] \n] {regexp -all -inline {\S+} $line}]
+}
+
 # Capacitance of a set of nets of an extracted cell to every other net, F,
 # at zero bias: the extracted wire capacitors with one end in the set, the
 # gate of each device gated from the set (channel and both overlaps), and
@@ -105,15 +115,9 @@ proc ivdo::hand::node_capacitance {extracted nets} {
     variable models
     set oxide [expr {3.9 * 8.854e-12}]
     set nets [string tolower $nets]
-    set handle [open $extracted r]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text { } text
-
     set total 0.0
     set devices 0
-    foreach line [split [string tolower $text] \n] {
-        set words [regexp -all -inline {\S+} $line]
+    foreach words [extracted_words $extracted] {
         if {[regexp {^c} [lindex $words 0]] && [llength $words] == 4} {
             lassign $words - a b farads
             if {($a in $nets) != ($b in $nets)} {
@@ -132,7 +136,7 @@ proc ivdo::hand::node_capacitance {extracted nets} {
         }
         foreach key {w l ad pd as ps} {
             if {![dict exists $size $key]} {
-                error "hand: $line has no $key"
+                error "hand: '[join $words]' has no $key"
             }
         }
         set w [expr {[dict get $size w] * 1e-6}]
@@ -166,15 +170,10 @@ proc ivdo::hand::coupling_capacitance {extracted net other} {
     variable models
     set net   [string tolower $net]
     set other [string tolower $other]
-    set handle [open $extracted r]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text { } text
-
     set total 0.0
     set found 0
-    foreach line [split [string tolower $text] \n] {
-        set words [regexp -all -inline {\S+} $line]
+    foreach words [extracted_words $extracted] {
+        set line [join $words]
         if {[regexp {^c} [lindex $words 0]] && [llength $words] == 4} {
             lassign $words - a b farads
             if {[lsort [list $a $b]] eq [lsort [list $net $other]]} {
