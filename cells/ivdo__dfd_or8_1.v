@@ -4,9 +4,31 @@
 // Generated from build/lib/ivdo__tt_025C_1v80.lib by char/verilog.tcl; do
 // not edit. Each specify delay is the cell_rise or cell_fall entry at the
 // middle input transition and middle load (index_1 entry 2 of 0..4 and
-// index_2 entry 2 of 0..4), converted from time_unit "1ns" to ns.
+// index_2 entry 2 of 0..4), converted from time_unit "1ns" to ns. Liberty
+// lowers X only on CLK's falling edge, so the model holds X: it rises with
+// its function and stays high until CLK falls. A data path to X is taken
+// only while CLK is high, starts at the input's edge and has its cell_rise
+// entry as its one delay.
 
 `timescale 1ns/1ps
+
+`ifndef IVDO__UDP_DOMINO_V
+`define IVDO__UDP_DOMINO_V
+primitive ivdo__udp_domino (Q, C, F);
+    output Q;
+    reg    Q;
+    input  C, F;
+
+    table
+    //  C  F  :  Q  :  Q+
+        0  ?  :  ?  :  0;
+        1  1  :  ?  :  1;
+        1  0  :  ?  :  -;
+        1  x  :  1  :  1;
+        x  0  :  0  :  0;
+    endtable
+endprimitive
+`endif
 
 `celldefine
 module ivdo__dfd_or8_1 (
@@ -34,18 +56,19 @@ module ivdo__dfd_or8_1 (
     input  VREF;
     output X;
 
-    assign X = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7);
+    // X rises with its function and stays high until CLK falls
+    ivdo__udp_domino domino_X (X, CLK, CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7));
 
     specify
-        (A0 +=> X) = (0.796239, 0.796239);
-        (A1 +=> X) = (0.797358, 0.797358);
-        (A2 +=> X) = (0.797091, 0.797091);
-        (A3 +=> X) = (0.797366, 0.797366);
-        (A4 +=> X) = (0.797099, 0.797099);
-        (A5 +=> X) = (0.79737, 0.79737);
-        (A6 +=> X) = (0.797107, 0.797107);
-        (A7 +=> X) = (0.797575, 0.797575);
-        (CLK => X) = (0.279233, 0.205287);
+        if (CLK) (posedge A0 => (X +: A0)) = 0.796239;
+        if (CLK) (posedge A1 => (X +: A1)) = 0.797358;
+        if (CLK) (posedge A2 => (X +: A2)) = 0.797091;
+        if (CLK) (posedge A3 => (X +: A3)) = 0.797366;
+        if (CLK) (posedge A4 => (X +: A4)) = 0.797099;
+        if (CLK) (posedge A5 => (X +: A5)) = 0.79737;
+        if (CLK) (posedge A6 => (X +: A6)) = 0.797107;
+        if (CLK) (posedge A7 => (X +: A7)) = 0.797575;
+        (CLK => X)                         = (0.279233, 0.205287);
     endspecify
 endmodule
 `endcelldefine

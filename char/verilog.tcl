@@ -16,6 +16,28 @@ namespace eval ivdo::verilog {
 
     # table positions used by the model being written
     variable positions {}
+
+    # Domino output Q: low while C is low, high once F is high with C high,
+    # else as it was. Each model file with a domino output carries it.
+    variable udp_domino [join {
+        "`ifndef IVDO__UDP_DOMINO_V"
+        "`define IVDO__UDP_DOMINO_V"
+        "primitive ivdo__udp_domino (Q, C, F);"
+        "    output Q;"
+        "    reg    Q;"
+        "    input  C, F;"
+        ""
+        "    table"
+        "    //  C  F  :  Q  :  Q+"
+        "        0  ?  :  ?  :  0;"
+        "        1  1  :  ?  :  1;"
+        "        1  0  :  ?  :  -;"
+        "        1  x  :  1  :  1;"
+        "        x  0  :  0  :  0;"
+        "    endtable"
+        "endprimitive"
+        "`endif"
+    } \n]
 }
 
 # ==========================================================================
@@ -147,8 +169,8 @@ proc ivdo::verilog::emit {node {nested 0}} {
     return [expr {$nested ? "($text)" : $text}]
 }
 
-# Verilog expression of a Liberty function over the pins INPUTS
-proc ivdo::verilog::translate {function inputs} {
+# parse tree of a Liberty function over the pins INPUTS
+proc ivdo::verilog::parse {function inputs} {
     set tokens [function_tokens $function]
     if {$tokens eq ""} {
         error "function \"$function\" is empty"
@@ -167,7 +189,12 @@ proc ivdo::verilog::translate {function inputs} {
             error "function \"$function\": $text is not an input pin"
         }
     }
-    return [emit $tree]
+    return $tree
+}
+
+# Verilog expression of a Liberty function over the pins INPUTS
+proc ivdo::verilog::translate {function inputs} {
+    return [emit [parse $function $inputs]]
 }
 
 # ==========================================================================
@@ -241,9 +268,42 @@ proc ivdo::verilog::arc_delays {arc factor output} {
 #  Module
 # ==========================================================================
 
+# The pin whose falling edge alone lowers an output, or "" for an output
+# that follows its function. Liberty says so when every arc with a
+# cell_fall table is a falling_edge arc of that one pin: a domino output,
+# which rises with its function and stays high until that pin falls.
+proc ivdo::verilog::release {arcs} {
+    set pins {}
+    foreach arc $arcs {
+        if {![dict exists $arc tables cell_fall]} {
+            continue
+        }
+        if {[dict get $arc timing_type] ne "falling_edge"} {
+            return ""
+        }
+        lappend pins {*}[dict get $arc related_pin]
+    }
+    set pins [lsort -unique $pins]
+    return [expr {[llength $pins] == 1 ? [lindex $pins 0] : ""}]
+}
+
+# A domino output's function must be false while its release pin is low;
+# it is taken so only where it is that pin ANDed with other terms.
+proc ivdo::verilog::check_domino {tree clock where output} {
+    if {$tree eq [list pin $clock]
+            || ([lindex $tree 0] eq "and" && [list pin $clock] in [lrange $tree 1 end])} {
+        return
+    }
+    error "liberty: $where: output $output falls only on $clock's falling edge,\
+        but its function is not $clock ANDed with the rest"
+}
+
 # specify lines of one output, in timing group order; the rising_edge and
-# falling_edge arcs of one related pin become one path
-proc ivdo::verilog::paths {library pin output inputs factor} {
+# falling_edge arcs of one related pin become one path. A domino output's
+# data path is taken only while CLOCK is high and starts at the input's
+# edge, so its one delay is the cell_rise entry, and the clock's path alone
+# lowers the output, even where an input rises as the clock falls.
+proc ivdo::verilog::paths {library pin output inputs factor {clock ""}} {
     set arcs [ivdo::liberty::timings $pin $library]
     if {$arcs eq ""} {
         error "liberty: [ivdo::liberty::where $pin]: output $output has no timing group"
@@ -293,6 +353,18 @@ proc ivdo::verilog::paths {library pin output inputs factor} {
             switch -- $type {
                 combinational {
                     set sense [dict get $arc timing_sense]
+                    if {$clock ne ""} {
+                        switch -- $sense {
+                            positive_unate { set path "if ($clock) (posedge $related => ($output +: $related))" }
+                            negative_unate { set path "if ($clock) (negedge $related => ($output -: $related))" }
+                            default {
+                                error "liberty: [dict get $arc where]: arc $related -> $output is\
+                                    $sense; a domino output's arcs must be unate"
+                            }
+                        }
+                        lappend lines [list $path [lindex [arc_delays $arc $factor $output] 0]]
+                        continue
+                    }
                     switch -- $sense {
                         positive_unate { set operator +=> }
                         negative_unate { set operator -=> }
@@ -398,17 +470,27 @@ proc ivdo::verilog::module {library cell_name source} {
     variable positions {}
     set assigns {}
     set specify {}
+    set domino  {}
     foreach pin $outputs {
         set name [lindex [ivdo::liberty::args $pin] 0]
         set function [ivdo::liberty::attribute $pin function {}]
         if {$function eq ""} {
             error "liberty: [ivdo::liberty::where $pin]: output $name of $cell_name has no function"
         }
-        if {[catch {translate $function $inputs} expression]} {
-            error "liberty: [ivdo::liberty::where $pin]: output $name of $cell_name: $expression"
+        if {[catch {parse $function $inputs} tree]} {
+            error "liberty: [ivdo::liberty::where $pin]: output $name of $cell_name: $tree"
         }
-        lappend assigns "    assign $name = $expression;"
-        lappend specify {*}[paths $library $pin $name $inputs $factor]
+        set clock [release [ivdo::liberty::timings $pin $library]]
+        if {$clock eq ""} {
+            lappend assigns "    assign $name = [emit $tree];"
+        } else {
+            check_domino $tree $clock [ivdo::liberty::where $pin] $name
+            lappend domino $name $clock
+            lappend assigns \
+                "    // $name rises with its function and stays high until $clock falls" \
+                "    ivdo__udp_domino domino_$name ($name, $clock, [emit $tree]);"
+        }
+        lappend specify {*}[paths $library $pin $name $inputs $factor $clock]
     }
 
     # text
@@ -422,11 +504,20 @@ proc ivdo::verilog::module {library cell_name source} {
         Each specify delay is the cell_rise or cell_fall entry at the middle\
         input transition and middle load ([positions_text $positions]),\
         converted from time_unit \"$unit\" to ns."
+    foreach {name clock} $domino {
+        append note " Liberty lowers $name only on $clock's falling edge, so the\
+            model holds $name: it rises with its function and stays high until\
+            $clock falls. A data path to $name is taken only while $clock is\
+            high, starts at the input's edge and has its cell_rise entry as its\
+            one delay."
+    }
     lappend lines {*}[wrap $note "// "]
+    lappend lines "" "`timescale 1ns/1ps" ""
+    if {$domino ne ""} {
+        variable udp_domino
+        lappend lines {*}[split $udp_domino \n] ""
+    }
     lappend lines \
-        "" \
-        "`timescale 1ns/1ps" \
-        "" \
         "`celldefine" \
         "module $cell_name ("
     set names {}
@@ -444,7 +535,11 @@ proc ivdo::verilog::module {library cell_name source} {
     }
     foreach line $specify {
         lassign $line path delays
-        lappend lines [format "        %-*s = (%s);" $width $path [join $delays ", "]]
+        if {[llength $delays] == 1} {
+            lappend lines [format "        %-*s = %s;" $width $path $delays]
+        } else {
+            lappend lines [format "        %-*s = (%s);" $width $path [join $delays ", "]]
+        }
     }
     lappend lines "    endspecify" "endmodule" "`endcelldefine" ""
     return [join $lines \n]

@@ -6,8 +6,9 @@ This table holds every design finding against the plan of the Ivdo cell
 library. Each row gives the case that fails, its severity, the fix or the
 reason for none, and the test or run that covers it. The findings come
 from three rounds of review of the plan and from the design reviews of
-the steps that built the dfd cell (sections 11, 12, 14 and 15). The first review's ten findings
-and its note below the bar are entered in section 3. Each of the second
+the steps that built the dfd cell (sections 11, 12, 14 and 15), with
+one finding filed after landing in section 16. The first review's ten
+findings and its note below the bar are entered in section 3. Each of the second
 review's five cases was run as the shortest schematic sketch that could
 show it, and the cases that held are entered in section 4. The plan's own
 second round, after the dfd cell changed, is entered in section 5 as it
@@ -1529,3 +1530,25 @@ rail that turns its device off, changes the schematic writer, the
 committed schematic, the layout and the LEF alike, and leaves the
 reference form alone. The -edge option takes 250 ps and refuses 250.001,
 0, -5, nan, abc, 0x10, ' 100' and 100ps.
+
+
+16. Findings after landing
+==========================
+
+The finding below was filed against a landed part, after its own review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - An input falling inside the evaluation lowered X in both Verilog
+       models; the cells hold X until CLK falls.
+     - medium
+     - The models hold X until CLK falls.
+     - tests/held.test

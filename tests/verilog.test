@@ -279,14 +279,81 @@ test verilog-held-function {a held input enters neither function nor specify} -b
     list [regexp -line -inline {^ +assign .*$} $text] [specify_lines $text]
 } -result {{{    assign X = CLK & (A0 | A1);}} {{(A0 +=> X) = (1.22, 1.22);} {(A1 +=> X) = (2.22, 3.22);} {(CLK => X) = (4.22, 5.22);}}}
 
-# The committed fd model is written from the committed tt Liberty, as
-# signoff compares it with the rebuilt one.
-test verilog-committed-fd {the committed fd_or8 model is the writer's, byte for byte} -body {
+# The good case as a domino cell: A1 loses its cell_fall, so X falls only
+# on CLK's falling edge. MAP edits the text further.
+proc domino_text {{map {}}} {
+    set text [slurp $::good]
+    if {![regsub {\s*/\* indexes from the template \*/\s*cell_fall \(test_delay_5x5\) \{[^\}]*\}} \
+            $text "" text]} {
+        error "verilog_good.lib has no cell_fall of A1 to take out"
+    }
+    return [string map $map $text]
+}
+
+proc domino_model {{map {}}} {
+    return [ivdo::verilog::module [library_of [domino_text $map]] ivdo__test_or2_1 domino]
+}
+
+test verilog-domino-specify {a domino output: data paths while CLK is high, from the input's rise, rise delay alone} -body {
+    specify_lines [domino_model]
+} -result {{if (CLK) (posedge A0 => (X +: A0)) = 1.22;} {if (CLK) (posedge A1 => (X +: A1)) = 2.22;} {(CLK => X)                         = (4.22, 5.22);}}
+
+test verilog-domino-body {a domino output is the domino primitive on clock and function} -body {
+    set text [domino_model]
+    list [regexp -all -line -inline {^ +(?:assign|ivdo__udp_domino) .*$} $text] \
+        [regexp -all {primitive ivdo__udp_domino \(Q, C, F\);} $text]
+} -result {{{    ivdo__udp_domino domino_X (X, CLK, CLK & (A0 | A1));}} 1}
+
+test verilog-domino-note {the header says the model holds X} -body {
+    set note {}
+    foreach line [lrange [split [domino_model] \n] 3 end] {
+        if {![string match "//*" $line]} {
+            break
+        }
+        lappend note [string range $line 3 end]
+    }
+    string match "*Liberty lowers X only on CLK's falling edge, so the model holds X: it rises with its function and stays high until CLK falls.*" [join $note " "]
+} -result 1
+
+test verilog-domino-static {an A fall arc after or before the clock's fall arc keeps the output static} -body {
+    set library [ivdo::liberty::read $good]
+    set pin [ivdo::liberty::pin [ivdo::liberty::cell $library ivdo__test_or2_1] X]
+    set arcs [ivdo::liberty::timings $pin $library]
+    list [ivdo::verilog::release $arcs] [ivdo::verilog::release [lreverse $arcs]]
+} -result {{} {}}
+
+test verilog-domino-two-clocks {falling_edge arcs of two pins keep the output static} -body {
+    set library [library_of [domino_text]]
+    set pin [ivdo::liberty::pin [ivdo::liberty::cell $library ivdo__test_or2_1] X]
+    set arcs [ivdo::liberty::timings $pin $library]
+    set other [lindex $arcs end]
+    dict set other related_pin A0
+    list [ivdo::verilog::release $arcs] [ivdo::verilog::release [linsert $arcs 0 $other]] \
+        [ivdo::verilog::release [concat $arcs [list $other]]]
+} -result {CLK {} {}}
+
+test verilog-domino-function {a domino output whose function is not CLK ANDed with the rest fails} -body {
+    domino_model {{function : "CLK&(A0|A1)"} {function : "CLK|A0|A1"}}
+} -returnCodes error -match glob \
+    -result {liberty: *: output X falls only on CLK's falling edge, but its function is not CLK ANDed with the rest}
+
+test verilog-domino-function-order {CLK may stand anywhere in the AND} -body {
+    regexp -line -inline {^ +ivdo__udp_domino .*$} [domino_model {{function : "CLK&(A0|A1)"} {function : "(A0|A1)&CLK"}}]
+} -result {{    ivdo__udp_domino domino_X (X, CLK, (A0 | A1) & CLK);}}
+
+test verilog-domino-non-unate {a domino output's non-unate arc fails} -body {
+    domino_model {positive_unate non_unate}
+} -returnCodes error -match glob -result {liberty: *: arc A0 -> X is non_unate; a domino output's arcs must be unate}
+
+# The committed models are written from the committed tt Liberty, as
+# signoff compares them with the rebuilt ones.
+test verilog-committed {the committed models are the writer's, byte for byte} -body {
     set source build/lib/ivdo__tt_025C_1v80.lib
     set library [ivdo::liberty::read [file join $root lib ivdo__tt_025C_1v80.lib]]
-    expr {[ivdo::verilog::module $library ivdo__fd_or8_1 $source]
-        eq [slurp [file join $root cells ivdo__fd_or8_1.v]]}
-} -result 1
+    lmap cell {ivdo__fd_or8_1 ivdo__dfd_or8_1} {
+        expr {[ivdo::verilog::module $library $cell $source] eq [slurp [file join $root cells $cell.v]]}
+    }
+} -result {1 1}
 
 # ==========================================================================
 #  Command line and Icarus
@@ -336,5 +403,44 @@ test verilog-simulate {Icarus applies rise and fall delays in order} -setup {
     set output [exec vvp -n $program 2>@1]
     regexp -all -inline -line {^[0-9.]+ [01x]$} $output
 } -result {{1.220 0} {22.220 1} {35.220 0} {54.220 1}}
+
+# The domino bench prints each change of X: A1's pulse in evaluation raises
+# X 2.22 ns late and CLK's fall lowers it 5.22 ns late, with A1 rising at
+# that fall; X stays low when CLK rises with no input high, and A0's rise
+# raises it 1.22 ns late.
+test verilog-simulate-domino {Icarus holds X from A1's rise until CLK falls} -setup {
+    file delete -force $run
+    file mkdir $run
+    set handle [open [file join $run ivdo__test_or2_1.v] w]
+    puts -nonewline $handle [domino_model]
+    close $handle
+} -body {
+    set program [file join $run domino.vvp]
+    iverilog -g2012 -gspecify -o $program [file join $cases verilog_domino_bench.v] \
+        [file join $run ivdo__test_or2_1.v]
+    set output [exec vvp -n $program 2>@1]
+    regexp -all -inline -line {^[0-9.]+ [01x]$} $output
+} -result {{5.220 0} {22.220 1} {35.220 0} {71.220 1} {85.220 0}}
+
+# The domino primitive alone, through unknown levels: Q low stays low with
+# C unknown and F low, Q high stays high with C high and F unknown, and
+# every other unknown gives x.
+test verilog-udp-domino-unknown {the domino primitive's rows with unknown inputs} -setup {
+    file delete -force $run
+    file mkdir $run
+    set lines [list {*}[split $ivdo::verilog::udp_domino \n] "module udp_bench;" \
+        "    reg c = 0, f = 0;" "    wire q;" "    ivdo__udp_domino u (q, c, f);" "    initial begin"]
+    foreach {c f} {0 0  x 0  1 1  1 x  x 0  0 0  1 x  x 1  0 1} {
+        lappend lines "        #1 c = 1'b$c; f = 1'b$f;" "        #1 \$display(\"%b%b %b\", c, f, q);"
+    }
+    lappend lines "    end" "endmodule" ""
+    set handle [open [file join $run udp_bench.v] w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+} -body {
+    set program [file join $run udp.vvp]
+    iverilog -o $program [file join $run udp_bench.v]
+    regexp -all -inline -line {^[01x]{2} [01x]$} [exec vvp -n $program 2>@1]
+} -result {{00 0} {x0 0} {11 1} {1x 1} {x0 x} {00 0} {1x x} {x1 x} {01 0}}
 
 cleanupTests
