@@ -27,8 +27,8 @@ set edge   50e-12
 # Sequence of one case, in ns from the start: the evaluation's length
 # (the clock source's high and low halves are equal), when A3 rises after
 # the clock source rises, and how long it stays high. dfd_or8 at ss takes
-# a long evaluation and pulse, since X rises there only after about
-# 2 ns with A3 held high.
+# a long evaluation and pulse, since its delay there is 1456 ps
+# (datasheet, section 6.5) and a 0.5 ns pulse leaves X at 45 mV.
 #   name         cell             corner         half  start  width
 set cases {
     fd_tt        ivdo__fd_or8_1   tt_025C_1v80   2.0   0.5    0.5
@@ -44,13 +44,6 @@ proc extracted {name} {
         error "$path not found; run make extract first"
     }
     return $path
-}
-
-proc slurp {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # times in ns of the clock source's edges and of the reads; three cycles,
@@ -194,8 +187,11 @@ proc testbench {cell times} {
     return [join $lines \n]
 }
 
-# levels of X at the reads of the committed model of CELL
-proc model_levels {name cell times} {
+# levels of X at the reads of the model of CELL, by default the committed one
+proc model_levels {name cell times {model ""}} {
+    if {$model eq ""} {
+        set model [file join $::root cells $cell.v]
+    }
     foreach tool {iverilog vvp} {
         if {[auto_execok $tool] eq ""} {
             error "$tool not found on PATH"
@@ -209,7 +205,7 @@ proc model_levels {name cell times} {
     puts -nonewline $handle [testbench $cell $times]
     close $handle
     set image [file join $folder tb.vvp]
-    exec iverilog -gspecify -o $image $bench [file join $::root cells $cell.v] 2>@1
+    exec iverilog -gspecify -o $image $bench $model 2>@1
     set output [exec vvp -n $image]
     set levels {}
     for {set i 0} {$i < 4} {incr i} {
@@ -267,5 +263,13 @@ test held-level-between {X between 10 % and 90 % of VDD is no level} -body {
 test held-missing-netlist {a missing extracted netlist is an error} -body {
     extracted ivdo__nokit_or8_1
 } -returnCodes error -match glob -result {*ivdo__nokit_or8_1.spice not found; run make extract first}
+
+test held-missing-model {a missing model fails in Icarus} -body {
+    model_levels missing ivdo__fd_or8_1 [timeline 2.0 0.5 0.5] [file join $::here cases held_absent.v]
+} -returnCodes error -match glob -result {*held_absent.v*}
+
+test held-model-stops {a model that ends the run before the reads fails} -body {
+    model_levels stops ivdo__fd_or8_1 [timeline 2.0 0.5 0.5] [file join $::here cases held_stops.v]
+} -returnCodes error -match glob -result {held: Icarus printed no read x0:*}
 
 cleanupTests
