@@ -9,9 +9,11 @@ Ivdo datasheet
 ivdo__fd_or8_1 is a footed domino OR of eight inputs, with
 X = CLK & (A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7). While CLK is low the
 dynamic node precharges and X is low. While CLK is high the cell evaluates,
-and X rises once any input is high. Inputs must be low while CLK is low
-and may rise at most once while CLK is high. A PMOS keeper, whose gate is
-on X, holds the dynamic node high through evaluation.
+and X rises once any input is high. Once X has risen, it stays high until
+CLK falls. Inputs must be low while CLK is low and may rise at most once
+while CLK is high. An input that rises must stay high until X has risen.
+A PMOS keeper, whose gate is on X, holds the dynamic node high through
+evaluation.
 
 The cell is 6.44 um wide and 2.72 um tall (14 sites of unithd), an area
 of 17.52 um2. The kit's reference OR8, two sky130_fd_sc_hd__or4_1 feeding a
@@ -742,7 +744,7 @@ which each figure is taken are listed below.
    * - CLK to X fall
      - the inputs of the slowest side state high through evaluation, X settled high
    * - pin capacitance
-     - charge drawn by the pin over one rise and one fall at 0.1225 ns, over VDD; Ai with CLK low, CLK with every input low
+     - charge drawn by the pin over one rise and one fall at 0.1225 ns, over VDD; Ai with CLK low (dfd_or8: CLK and another input high), CLK with every input low
    * - internal energy of X
      - energy from VPWR and VPB over the edge and the settling of X, less the load's C times VDD squared where X rises
    * - internal energy of an input
@@ -885,12 +887,23 @@ Asyaei, in the library form that the Ivdo circuit study settled
 While CLK is low DYN precharges, KG is restored to VREF and X is held
 low. While CLK is high the cell evaluates: an input that rises pulls DYN
 down through its leg and the diode-connected footer M2, FOOT rises, KG
-falls, MN lets go of X and MP raises it. Inputs must be low while CLK is
-low and may rise at most once while CLK is high. An input high while CLK
-is low draws a static current through MPRE, its leg and M2 (236 uW at tt
-with one input high, 278 uW with all eight), by design; the input
-protocol excludes that state, and signoff/ivdo.toml states it as
+falls, MN lets go of X and MP raises it. Once X has risen, it stays high
+until CLK falls. Inputs must be low while CLK is low and may rise at most
+once while CLK is high. An input that rises must stay high until X has
+risen. An input high while CLK is low draws a static current through
+MPRE, its leg and M2 (236 uW at tt with one input high, 278 uW with all
+eight), by design; the input protocol excludes that state, and
+signoff/ivdo.toml states it as
 ``legal = "CLK | !(A0 | A1 | A2 | A3 | A4 | A5 | A6 | A7)"``.
+
+The cells are specified at the seven corners of the plan only
+(tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80, fs_025C_1v80,
+tt_110C_1v80, ff_100C_1v95). ivdo__dfd_or8_1 fails at ss_n40C_1v60,
+where X stays low with an input held high. At fs_025C_1v80, with slow
+input edges or heavy loads, it is several times slower than at
+ss_100C_1v60, so the ss Liberty file does not bound its delay there.
+Both findings come from runs outside the project's benches, which cover
+neither -40 C at 1.6 V nor slow edges with heavy loads at fs.
 
 The cell departs from the paper's circuit in the ways the circuit study
 states with their costs (Ivdo circuit study, sections 2.2 to 2.7):
@@ -1477,7 +1490,7 @@ CLK high and A0 rising over 2.5 ns (the grid's 1.5 ns transition) into
 29 ns with a 58 ps edge (run P1). The keeper on X stays fully on until X
 rises, and a slow edge leaves the leg and the keeper near balance for
 longer (design review table, section 12, R1). X rose in every case
-tried.
+tried, each at a corner of the plan.
 
 Meeting the delay rows on the drawn cell needs new sizes, a circuit step
 with a review of its own (signoff/pending,
@@ -1650,10 +1663,10 @@ tt (section 6.9).
      - 520 mV to 585 mV at tt, 575 mV to 690 mV at ss
      - passes
      - passes
-   * - dfd_or8_stuck_margin_pct
+   * - dfd_or8_stuck_margin_pct_tt, dfd_or8_stuck_margin_pct_ss
      - at least 0 % of VDD
-     - passes, 28.6 %
-     - fails, -7.4 %
+     - passes, 12.3 % (run G1)
+     - fails, -27.8 % (run G1)
 
 The five failing rows stand in signoff/pending under ivdo:spec, with
 their figures, and ``plan:study:dfd_or8_extracted_sizing`` holds the
@@ -2265,9 +2278,9 @@ table is doc/dfd_edges_E1.txt). The figures that move are listed below.
      - 99.99
      - 546
 
-X evaluated at every corner: none stuck, and x_high_long_pct held above
-99 %. At fs the slower edges leave X at 71.8 % of VDD at the end of the
-evaluation, under the 90 % floor, where the stuck margin is -25.4 %; at ss
-the figure falls from 52.6 % to 46.9 %. The review row
-``review:study:dfd_slow_edges`` stays open with these figures until the
-cell is resized.
+X evaluated at each of these corners of the plan: none stuck, and
+x_high_long_pct held above 99 %. At fs the slower edges leave X at
+71.8 % of VDD at the end of the evaluation, under the 90 % floor, where
+the stuck margin is -25.4 %; at ss the figure falls from 52.6 % to
+46.9 %. The review row ``review:study:dfd_slow_edges`` stays open with
+these figures until the cell is resized.

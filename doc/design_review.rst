@@ -7,7 +7,7 @@ library. Each row gives the case that fails, its severity, the fix or the
 reason for none, and the test or run that covers it. The findings come
 from three rounds of review of the plan and from the design reviews of
 the steps that built the dfd cell (sections 11, 12, 14 and 15), with
-one finding filed after landing in section 16. The first review's ten
+the findings filed after landing in section 16. The first review's ten
 findings and its note below the bar are entered in section 3. Each of the second
 review's five cases was run as the shortest schematic sketch that could
 show it, and the cases that held are entered in section 4. The plan's own
@@ -1535,7 +1535,8 @@ reference form alone. The -edge option takes 250 ps and refuses 250.001,
 16. Findings after landing
 ==========================
 
-The finding below was filed against a landed part, after its own review.
+The findings below were filed against landed parts, after their own
+reviews.
 
 .. list-table::
    :header-rows: 1
@@ -1552,3 +1553,9 @@ The finding below was filed against a landed part, after its own review.
      - medium
      - The models hold X until CLK falls.
      - tests/held.test
+   * - H2
+     - The datasheet named no corners, input high time or held X, and gave
+       stale stuck margins and dfd_or8's pin-capacitance state wrongly.
+     - low
+     - Words added; margins from run G1.
+     - datasheet, sections 1, 4 and 6
