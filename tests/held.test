@@ -5,8 +5,10 @@
 # Verilog model runs in Icarus (-gspecify), on one sequence of three
 # evaluations: no input high, then A3 high for a pulse that falls inside
 # the evaluation, then no input high. CLK comes through the extracted
-# clkbuf_4 in ngspice and straight from its source in Icarus; the data
-# inputs have 50 ps edges, X carries 5 fF and VREF is 1.1 V. X is read as
+# clkbuf_4 in ngspice and straight from its source in Icarus. Edges are
+# those of the study bench (ivdo::stimulus::pwl, 50 ps from 20 % to
+# 80 %), X carries 5 fF and each held pin, such as dfd_or8's VREF, is at
+# its voltage of char/cells.tcl (a 1 in Icarus above VDD/2). X is read as
 # a logic level 20 ps before each clock source fall and in the middle of
 # the precharge after the pulse. An ngspice level more than 10 % of VDD
 # from both rails is no level, and fails the case.
@@ -22,7 +24,6 @@ source [file join $root bench study.tcl]
 file mkdir $build
 
 set driver sky130_fd_sc_hd__clkbuf_4
-set edge   50e-12
 
 # Sequence of one case, in ns from the start: the evaluation's length
 # (the clock source's high and low halves are equal), when A3 rises after
@@ -69,15 +70,23 @@ proc timeline {half start width} {
         stop [expr {[lindex $falls 2] + $half / 2.0}]]
 }
 
-# pwl points of a signal low at 0 and high between each pair of EDGES (ns)
+# pwl of a signal at 0 V, then at VOLTS between each pair of EDGES (ns),
+# with the study bench's ramps centred on the edges
 proc pwl_points {edges volts} {
-    set points [list 0 0]
-    set ramp [expr {$::edge * 1e9}]
+    set unit {}
     foreach {up down} $edges {
-        lappend points ${up}n 0 [format %.12gn [expr {$up + $ramp}]] $volts
-        lappend points ${down}n $volts [format %.12gn [expr {$down + $ramp}]] 0
+        lappend unit [list [expr {$up * 1e-9}] 1] [list [expr {$down * 1e-9}] 0]
+    }
+    set points {}
+    foreach {time level} [ivdo::stimulus::pwl $unit] {
+        lappend points $time [expr {$level * $volts}]
     }
     return "pwl([join $points])"
+}
+
+# held pins of CELL and their volts, from char/cells.tcl
+proc held_pins {cell} {
+    return [ivdo::char::cells::held $cell]
 }
 
 # ==========================================================================
@@ -94,7 +103,13 @@ proc deck {cell corner times} {
     foreach path $files {
         lappend lines ".include \"$path\""
     }
-    lappend lines "VPWR vpwr 0 {vdd}" "VREF vref 0 1.1"
+    lappend lines "VPWR vpwr 0 {vdd}"
+    set map [dict create CLK clk A3 a3 X x VPWR vpwr VPB vpwr VGND 0 VNB 0]
+    dict for {pin volts} [held_pins $cell] {
+        set node [string tolower $pin]
+        lappend lines "[ivdo::study::source_name $node] $node 0 $volts"
+        dict set map $pin $node
+    }
     set clock {}
     foreach up [dict get $times rises] down [dict get $times falls] {
         lappend clock $up $down
@@ -103,7 +118,6 @@ proc deck {cell corner times} {
     lappend lines "VA3 a3 0 [pwl_points [dict get $times pulse] $vdd]"
     lappend lines [ivdo::study::instance XDRIVE $::driver [dict get $known $::driver] \
         [dict create A clkin VGND 0 VNB 0 VPB vpwr VPWR vpwr X clk]]
-    set map [dict create CLK clk A3 a3 X x VPWR vpwr VPB vpwr VGND 0 VNB 0 VREF vref]
     foreach pin {A0 A1 A2 A4 A5 A6 A7} {
         dict set map $pin 0
     }
@@ -161,23 +175,22 @@ proc spice_levels {} {
 #  Icarus
 # ==========================================================================
 
-# testbench of one case: the model with its inputs from the same edges
-proc testbench {cell times} {
+# testbench of one case: the model with its inputs switching at the
+# middle of the same edges
+proc testbench {cell corner times} {
     set lines [list "`timescale 1ns/1ps" "module held_tb;" \
         "    reg CLK = 1'b0, A3 = 1'b0;" "    wire X;"]
     set ports {.CLK(CLK), .A0(1'b0), .A1(1'b0), .A2(1'b0), .A3(A3), .A4(1'b0), .A5(1'b0), .A6(1'b0), .A7(1'b0)}
-    if {$cell eq "ivdo__dfd_or8_1"} {
-        append ports {, .VREF(1'b1)}
+    set vdd [ivdo::corners::field $corner vdd]
+    dict for {pin volts} [held_pins $cell] {
+        append ports ", .$pin\(1'b[expr {$volts > $vdd / 2.0}])"
     }
     lappend lines "    $cell dut ($ports, .X(X));"
-    set ramp [expr {$::edge * 1e9 / 2}]
     foreach up [dict get $times rises] down [dict get $times falls] {
-        lappend lines "    initial #[expr {$up + $ramp}] CLK = 1'b1;" \
-            "    initial #[expr {$down + $ramp}] CLK = 1'b0;"
+        lappend lines "    initial #$up CLK = 1'b1;" "    initial #$down CLK = 1'b0;"
     }
     lassign [dict get $times pulse] up down
-    lappend lines "    initial #[expr {$up + $ramp}] A3 = 1'b1;" \
-        "    initial #[expr {$down + $ramp}] A3 = 1'b0;"
+    lappend lines "    initial #$up A3 = 1'b1;" "    initial #$down A3 = 1'b0;"
     set i 0
     foreach read [dict get $times reads] {
         lappend lines "    initial #$read \$display(\"x$i %b\", X);"
@@ -188,7 +201,7 @@ proc testbench {cell times} {
 }
 
 # levels of X at the reads of the model of CELL, by default the committed one
-proc model_levels {name cell times {model ""}} {
+proc model_levels {name cell corner times {model ""}} {
     if {$model eq ""} {
         set model [file join $::root cells $cell.v]
     }
@@ -202,7 +215,7 @@ proc model_levels {name cell times {model ""}} {
     file mkdir $folder
     set bench [file join $folder tb.v]
     set handle [open $bench w]
-    puts -nonewline $handle [testbench $cell $times]
+    puts -nonewline $handle [testbench $cell $corner $times]
     close $handle
     set image [file join $folder tb.vvp]
     exec iverilog -gspecify -o $image $bench $model 2>@1
@@ -225,7 +238,7 @@ proc compare {name} {
     if {$status ne "ok"} {
         error $levels
     }
-    list ngspice $levels model [model_levels $name $cell [timeline $half $start $width]]
+    list ngspice $levels model [model_levels $name $cell $corner [timeline $half $start $width]]
 }
 
 # ==========================================================================
@@ -265,11 +278,11 @@ test held-missing-netlist {a missing extracted netlist is an error} -body {
 } -returnCodes error -match glob -result {*ivdo__nokit_or8_1.spice not found; run make extract first}
 
 test held-missing-model {a missing model fails in Icarus} -body {
-    model_levels missing ivdo__fd_or8_1 [timeline 2.0 0.5 0.5] [file join $::here cases held_absent.v]
+    model_levels missing ivdo__fd_or8_1 tt_025C_1v80 [timeline 2.0 0.5 0.5] [file join $::here cases held_absent.v]
 } -returnCodes error -match glob -result {*held_absent.v*}
 
 test held-model-stops {a model that ends the run before the reads fails} -body {
-    model_levels stops ivdo__fd_or8_1 [timeline 2.0 0.5 0.5] [file join $::here cases held_stops.v]
+    model_levels stops ivdo__fd_or8_1 tt_025C_1v80 [timeline 2.0 0.5 0.5] [file join $::here cases held_stops.v]
 } -returnCodes error -match glob -result {held: Icarus printed no read x0:*}
 
 cleanupTests

@@ -33,6 +33,18 @@ proc good_model {} {
     return [ivdo::verilog::module $library ivdo__test_or2_1 verilog_good.lib]
 }
 
+# the comment lines under a model's banner, joined into one text
+proc header_note {text} {
+    set note {}
+    foreach line [lrange [split $text \n] 3 end] {
+        if {![string match "//*" $line]} {
+            break
+        }
+        lappend note [string range $line 3 end]
+    }
+    return [join $note " "]
+}
+
 # lines between specify and endspecify, trimmed
 proc specify_lines {text} {
     set lines {}
@@ -214,14 +226,7 @@ test verilog-assign {function as continuous assignment} -body {
 
 test verilog-header {banner, source, generator and table entry} -body {
     set lines [split [good_model] \n]
-    set note {}
-    foreach line [lrange $lines 3 end] {
-        if {![string match "//*" $line]} {
-            break
-        }
-        lappend note [string range $line 3 end]
-    }
-    set note [join $note " "]
+    set note [header_note [good_model]]
     list [lindex $lines 1] \
         [string match "Generated from verilog_good.lib by char/verilog.tcl; do not edit.*" $note] \
         [string match "*(index_1 entry 2 of 0..4 and index_2 entry 2 of 0..4)*" $note] \
@@ -305,14 +310,8 @@ test verilog-domino-body {a domino output is the domino primitive on clock and f
 } -result {{{    ivdo__udp_domino domino_X (X, CLK, CLK & (A0 | A1));}} 1}
 
 test verilog-domino-note {the header says the model holds X} -body {
-    set note {}
-    foreach line [lrange [split [domino_model] \n] 3 end] {
-        if {![string match "//*" $line]} {
-            break
-        }
-        lappend note [string range $line 3 end]
-    }
-    string match "*Liberty lowers X only on CLK's falling edge, so the model holds X: it rises with its function and stays high until CLK falls.*" [join $note " "]
+    string match "*Liberty lowers X only on CLK's falling edge, so the model holds X: it rises with its function and stays high until CLK falls.*" \
+        [header_note [domino_model]]
 } -result 1
 
 test verilog-domino-static {an A fall arc after or before the clock's fall arc keeps the output static} -body {
